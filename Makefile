@@ -1,0 +1,51 @@
+# sadtrim build: leaf netlists from xschem, the logic from RTL to kit cells
+
+CELLS := sadtrim_ota sadtrim_follower sadtrim_trim sadtrim_bias sadtrim_unit \
+         sadtrim_steer sadtrim_latch sadtrim_clkbuf sadtrim_load
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic stimulus clean
+all: netlists logic stimulus spice/sadtrim_array.spice
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_cell.sh
+	scripts/netlist_cell.sh $* $@
+
+# code sequences of the benches
+SEQUENCES := function ramp step power
+stimulus: $(SEQUENCES:%=build/stimulus/%.vec)
+
+build/stimulus/%.vec: sadtrim/stimulus.py
+	$(PYTHON) -m sadtrim.stimulus $* $@
+
+# the array netlist is committed; this keeps it equal to its generator
+spice/sadtrim_array.spice: scripts/array_netlist.py
+	$(PYTHON) scripts/array_netlist.py $@
+
+# logic: register and decoder, synthesised on sky130_fd_sc_hd, written as SPICE of kit cells
+FLOW_HOME ?= /opt/orfs/flow
+PDK_ROOT ?= /opt/pdk
+LOGIC_FLOW := build/logic/flow
+LOGIC_PORTS := clk rst_n d[7:0] t[14:0] b[3:0]
+
+logic: build/logic/sadtrim_logic.spice
+
+# The flow keeps its own timestamps, so a stale run is cleared to force a fresh synthesis.
+build/logic/sadtrim_logic.v: rtl/sadtrim_logic.sv synth/config.mk synth/constraint.sdc
+	rm -rf $(LOGIC_FLOW) $@
+	mkdir -p $(LOGIC_FLOW)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/synth/config.mk \
+	  WORK_HOME=$(CURDIR)/$(LOGIC_FLOW) NUM_CORES=2 synth > $(LOGIC_FLOW)/synth.log 2>&1 \
+	  || { tail -n 40 $(LOGIC_FLOW)/synth.log; exit 1; }
+	cp $(LOGIC_FLOW)/results/sky130hd/sadtrim_logic/base/1_2_yosys.v $@
+
+build/logic/sadtrim_logic.spice: build/logic/sadtrim_logic.v synth/gate2spice.py
+	$(PYTHON) synth/gate2spice.py --kit $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+	  --ports '$(LOGIC_PORTS)' $< $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurement, stimulus and production-trim code of the sadtrim DAC macro."""

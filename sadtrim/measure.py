@@ -1,0 +1,167 @@
+"""Static and dynamic figures of the DAC from sampled waveforms.
+
+We take the settled differential output 95 ns after each falling clk edge, with the LSB and the straight
+line through codes 0 and 255. The code shown after a falling edge is the one captured at the rising edge
+before it.
+"""
+
+import numpy as np
+
+SETTLED_AFTER = 95e-9
+UNIT_NOMINAL = 500e-9
+FULL_CODE = 255
+
+
+class MeasurementError(ValueError):
+    """The input cannot give the figure: missing codes, no edges, a garbled table."""
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    if not header or not rows:
+        raise MeasurementError(f"{path} holds no table")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasurementError(f"{path}: a row does not have the {len(header)} columns of its header")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasurementError(f"the table has no column {name}; it has {', '.join(table)}") from None
+
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level, rising or falling, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasurementError("a waveform needs two or more points in time order")
+    above = value > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def at(time, value, moments):
+    """Values at the given moments, which must lie inside the waveform."""
+    moments = np.atleast_1d(np.asarray(moments, float))
+    if moments.size and (moments.min() < time[0] or moments.max() > time[-1]):
+        raise MeasurementError("a sample time lies outside the simulated run")
+    return np.interp(moments, time, value)
+
+
+def codes_at(time, bits, moments, threshold):
+    """The code on the input pins at each moment; bits lists the pin waveforms from d0 up."""
+    code = np.zeros(len(np.atleast_1d(moments)), dtype=int)
+    for weight, bit in enumerate(bits):
+        code += (at(time, bit, moments) > threshold).astype(int) << weight
+    return code
+
+
+def static_samples(time, output, clock, bits, threshold):
+    """(falling edge, code, settled output) for every falling clk edge whose code was captured before it."""
+    rising = crossings(time, clock, threshold, True)
+    falling = crossings(time, clock, threshold, False)
+    points = []
+    for edge in falling:
+        before = rising[rising < edge]
+        if not before.size or edge + SETTLED_AFTER > time[-1]:
+            continue
+        # the register samples just before its edge
+        code = codes_at(time, bits, [before[-1] - 1e-9], threshold)[0]
+        points.append((float(edge), int(code), float(at(time, output, [edge + SETTLED_AFTER])[0])))
+    if not points:
+        raise MeasurementError("no falling clk edge has a captured code and a settled sample")
+    return points
+
+
+def static_points(time, output, clock, bits, threshold):
+    """(code, settled output) of every static sample."""
+    return [(code, value) for _, code, value in static_samples(time, output, clock, bits, threshold)]
+
+
+def endpoint_line(points):
+    """(value at code 0, LSB) of the line through the mean outputs at codes 0 and 255."""
+    codes = np.array([code for code, _ in points])
+    values = np.array([value for _, value in points])
+    if not np.any(codes == 0) or not np.any(codes == FULL_CODE):
+        raise MeasurementError("the endpoint line needs samples at codes 0 and 255")
+    zero, full = values[codes == 0].mean(), values[codes == FULL_CODE].mean()
+    lsb = (full - zero) / FULL_CODE
+    if lsb <= 0:
+        raise MeasurementError(f"the output falls from code 0 to code 255 (LSB {lsb:.3g}): a swapped output or code")
+    return zero, lsb
+
+
+def max_error_lsb(points):
+    """Largest distance of any sample from the endpoint line, in LSB."""
+    zero, lsb = endpoint_line(points)
+    return max(abs(value - (zero + code * lsb)) / lsb for code, value in points)
+
+
+def linearity(points):
+    """(largest |DNL|, largest |INL|) in LSB, from exactly one sample at every code 0 to 255."""
+    codes = [code for code, _ in points]
+    if sorted(codes) != list(range(FULL_CODE + 1)):
+        missing = sorted(set(range(FULL_CODE + 1)) - set(codes))
+        raise MeasurementError(f"the ramp needs each code once; missing {missing[:8]}, {len(codes)} samples")
+    values = np.array([value for _, value in sorted(points)])
+    lsb = (values[-1] - values[0]) / FULL_CODE
+    if lsb <= 0:
+        raise MeasurementError("the ramp output does not rise from code 0 to code 255")
+    dnl = np.diff(values) / lsb - 1
+    inl = (values - (values[0] + lsb * np.arange(FULL_CODE + 1))) / lsb
+    return float(np.abs(dnl).max()), float(np.abs(inl).max())
+
+
+def settling_time(time, output, edge, band, final_at=SETTLED_AFTER):
+    """Time from the edge to the last exit of the output from +/- band around its value final_at after it."""
+    final = at(time, output, [edge + final_at])[0]
+    window = (time >= edge) & (time <= edge + final_at)
+    if window.sum() < 2:
+        raise MeasurementError("no simulated points between the edge and the final value")
+    outside = np.nonzero(np.abs(output[window] - final) > band)[0]
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    times, values = time[window], output[window]
+    if last + 1 >= times.size:
+        raise MeasurementError("the output is still outside its band at the final sample")
+    # interpolate the exit between the last point outside and the next one inside
+    level = final + np.sign(values[last] - final) * band
+    share = (level - values[last]) / (values[last + 1] - values[last])
+    return float(times[last] + share * (times[last + 1] - times[last]) - edge)
+
+
+def unit_current_na(current_zero, current_one, current_full):
+    """The unit step normalised to the sample's own mean unit: 500 nA x (I(1) - I(0)) / ((I(255) - I(0)) / 255)."""
+    values = [current_zero, current_one, current_full]
+    if any(value is None or not np.isfinite(value) for value in values):
+        raise MeasurementError("the unit current needs finite currents at codes 0, 1 and 255")
+    mean_unit = (current_full - current_zero) / FULL_CODE
+    if mean_unit <= 0:
+        raise MeasurementError("the current at code 255 is not above the current at code 0")
+    return UNIT_NOMINAL * 1e9 * (current_one - current_zero) / mean_unit
+
+
+def last_exit(time, value, band_fraction, reference_time):
+    """Last time the value leaves a band of band_fraction around its value at reference_time."""
+    reference = at(time, value, [reference_time])[0]
+    if reference == 0:
+        raise MeasurementError("the reference value is zero, so a relative band has no width")
+    outside = np.nonzero(np.abs(value - reference) > band_fraction * abs(reference))[0]
+    outside = outside[time[outside] <= reference_time]
+    return float(time[outside[-1] + 1]) if outside.size else float(time[0])
