@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {input leg, 97 units of W 0.5 L 2 (103 nA each): 10 uA} 20 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M1 L=2 W=48.5 nf=1 mult=1
-ad=14.065 as=14.065 pd=97.58 ps=97.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+T {input leg, 97 units of W 16 L 0.5 (103 nA each): 10 uA, short L keeps the gate line near 13 pF} 20 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M1 L=0.5 W=16 nf=1 mult=97
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l1 lab=avdd}
 C {devices/lab_pin.sym} 80 -300 0 1 {name=l2 lab=a}
 C {devices/lab_pin.sym} 120 -270 0 0 {name=l3 lab=pin}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l4 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M2 L=0.5 W=48.5 nf=1 mult=1
-ad=14.065 as=14.065 pd=97.58 ps=97.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M2 L=0.5 W=4 nf=1 mult=97
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l5 lab=pin}
 C {devices/lab_pin.sym} 80 -200 0 1 {name=l6 lab=vcp}
@@ -21,152 +21,337 @@ C {devices/lab_pin.sym} 120 -170 0 0 {name=l7 lab=iin}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l8 lab=avdd}
 T {gate-line buffer: the PMOS Vsg (1.2 V at ss_cold)} 20 -100 0 0 0.2 0.2 {}
 T {would leave no room for the follower, so the diode is closed through it} 20 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M3 L=0.5 W=10 nf=1 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
+T {native device: a small Vgs keeps iin below the input cascode's source} 20 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 100 0 0 0 {name=M3 L=0.5 W=20 nf=1 mult=1
+ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l9 lab=avdd}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l10 lab=iin}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l11 lab=a}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l12 lab=vss}
 T {0.3 of the gate line: about 0.25 V across every source device} 20 80 0 0 0.2 0.2 {}
-T {50 kOhm: 14 uA in the buffer keeps the gate-line pole near 25 MHz} 20 100 0 0 0.2 0.2 {}
-T {5 pF at iin makes the diode loop's input pole dominant (70 deg); it rang at 16 MHz without} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M6 L=10 W=20 nf=1 mult=3
+T {18 kOhm: 40 uA in the buffer puts the gate-line pole near 14 MHz} 20 100 0 0 0.2 0.2 {}
+T {15 pF at iin makes the diode loop's input pole dominant; the loop rang at 16 MHz without it} 300 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M6 L=10 W=20 nf=1 mult=9
 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 380 100 0 1 {name=l91 lab=iin}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l92 lab=vss}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 150 0 0 {name=R1 L=16.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 150 0 0 {name=R1 L=5.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 120 0 0 {name=l13 lab=a}
 C {devices/lab_pin.sym} 100 180 0 0 {name=l14 lab=vcp}
 C {devices/lab_pin.sym} 80 150 0 1 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 250 0 0 {name=R2 L=38.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 250 0 0 {name=R2 L=13.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 220 0 0 {name=l16 lab=vcp}
 C {devices/lab_pin.sym} 100 280 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 80 250 0 1 {name=l18 lab=vss}
-T {fixed leg, 62 units: trim ratio 0.8 at code 0} 400 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M4 L=2 W=31 nf=1 mult=1
-ad=8.99 as=8.99 pd=62.58 ps=62.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+T {fixed leg, 62 units: trim ratio 0.8 at code 0}
+T {16 um units: the kit's narrow-width shift is 4% there, 3x at 0.5 um} 400 -400 0 0 0.2 0.2 {}
+T {input and fixed leg as m copies of the unit: one mismatch draw each, a pessimistic spread} 400 -380 0 0 0.2 0.2 {} 400 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M4 L=0.5 W=16 nf=1 mult=62
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l19 lab=avdd}
 C {devices/lab_pin.sym} 480 -300 0 1 {name=l20 lab=a}
 C {devices/lab_pin.sym} 520 -270 0 0 {name=l21 lab=pf}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l22 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M5 L=0.5 W=31 nf=1 mult=1
-ad=8.99 as=8.99 pd=62.58 ps=62.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M5 L=0.5 W=4 nf=1 mult=62
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -230 0 0 {name=l23 lab=pf}
 C {devices/lab_pin.sym} 480 -200 0 1 {name=l24 lab=vcp}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=l25 lab=iout}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=l26 lab=avdd}
-T {binary legs 1, 2, 4, 8, 16 units, switched in the drain: 1/77.5 of nominal a step} 700 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M10 L=2 W=0.5 nf=1 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+T {binary legs of 1, 2, 4, 8, 16 repeated units, switched in the drain: 1/77.5 of nominal a step} 700 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M10_0 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -330 0 0 {name=l27 lab=avdd}
-C {devices/lab_pin.sym} 780 -300 0 1 {name=l28 lab=a}
-C {devices/lab_pin.sym} 820 -270 0 0 {name=l29 lab=p0}
-C {devices/lab_pin.sym} 820 -300 0 0 {name=l30 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M20 L=0.5 W=0.5 nf=1 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {devices/lab_pin.sym} 820 -330 0 0 {name=l200 lab=avdd}
+C {devices/lab_pin.sym} 780 -300 0 1 {name=l201 lab=a}
+C {devices/lab_pin.sym} 820 -270 0 0 {name=l202 lab=p0}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l203 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M20 L=0.5 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -230 0 0 {name=l31 lab=p0}
-C {devices/lab_pin.sym} 780 -200 0 1 {name=l32 lab=vcp}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l33 lab=q0}
-C {devices/lab_pin.sym} 820 -200 0 0 {name=l34 lab=avdd}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l204 lab=p0}
+C {devices/lab_pin.sym} 780 -200 0 1 {name=l205 lab=vcp}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l206 lab=q0}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l207 lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -130 0 0 {name=l35 lab=q0}
-C {devices/lab_pin.sym} 780 -100 0 1 {name=l36 lab=trim0}
-C {devices/lab_pin.sym} 820 -70 0 0 {name=l37 lab=iout}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M11 L=2 W=1.0 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l208 lab=q0}
+C {devices/lab_pin.sym} 780 -100 0 1 {name=l209 lab=trim0}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l210 lab=iout}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M11_0 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -330 0 0 {name=l39 lab=avdd}
-C {devices/lab_pin.sym} 980 -300 0 1 {name=l40 lab=a}
-C {devices/lab_pin.sym} 1020 -270 0 0 {name=l41 lab=p1}
-C {devices/lab_pin.sym} 1020 -300 0 0 {name=l42 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M21 L=0.5 W=1.0 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=l212 lab=avdd}
+C {devices/lab_pin.sym} 1180 -300 0 1 {name=l213 lab=a}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l214 lab=p1}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l215 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -300 0 0 {name=M11_1 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -230 0 0 {name=l43 lab=p1}
-C {devices/lab_pin.sym} 980 -200 0 1 {name=l44 lab=vcp}
-C {devices/lab_pin.sym} 1020 -170 0 0 {name=l45 lab=q1}
-C {devices/lab_pin.sym} 1020 -200 0 0 {name=l46 lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -130 0 0 {name=l47 lab=q1}
-C {devices/lab_pin.sym} 980 -100 0 1 {name=l48 lab=trim1}
-C {devices/lab_pin.sym} 1020 -70 0 0 {name=l49 lab=iout}
-C {devices/lab_pin.sym} 1020 -100 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M12 L=2 W=2.0 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -330 0 0 {name=l51 lab=avdd}
-C {devices/lab_pin.sym} 1180 -300 0 1 {name=l52 lab=a}
-C {devices/lab_pin.sym} 1220 -270 0 0 {name=l53 lab=p2}
-C {devices/lab_pin.sym} 1220 -300 0 0 {name=l54 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M22 L=0.5 W=2.0 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -230 0 0 {name=l55 lab=p2}
-C {devices/lab_pin.sym} 1180 -200 0 1 {name=l56 lab=vcp}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l57 lab=q2}
-C {devices/lab_pin.sym} 1220 -200 0 0 {name=l58 lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 0 {name=l59 lab=q2}
-C {devices/lab_pin.sym} 1180 -100 0 1 {name=l60 lab=trim2}
-C {devices/lab_pin.sym} 1220 -70 0 0 {name=l61 lab=iout}
-C {devices/lab_pin.sym} 1220 -100 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M13 L=2 W=4.0 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -330 0 0 {name=l63 lab=avdd}
-C {devices/lab_pin.sym} 1380 -300 0 1 {name=l64 lab=a}
-C {devices/lab_pin.sym} 1420 -270 0 0 {name=l65 lab=p3}
-C {devices/lab_pin.sym} 1420 -300 0 0 {name=l66 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M23 L=0.5 W=4.0 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -230 0 0 {name=l67 lab=p3}
-C {devices/lab_pin.sym} 1380 -200 0 1 {name=l68 lab=vcp}
-C {devices/lab_pin.sym} 1420 -170 0 0 {name=l69 lab=q3}
-C {devices/lab_pin.sym} 1420 -200 0 0 {name=l70 lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -130 0 0 {name=l71 lab=q3}
-C {devices/lab_pin.sym} 1380 -100 0 1 {name=l72 lab=trim3}
-C {devices/lab_pin.sym} 1420 -70 0 0 {name=l73 lab=iout}
-C {devices/lab_pin.sym} 1420 -100 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M14 L=2 W=8.0 nf=1 mult=1
+C {devices/lab_pin.sym} 1280 -330 0 0 {name=l216 lab=avdd}
+C {devices/lab_pin.sym} 1240 -300 0 1 {name=l217 lab=a}
+C {devices/lab_pin.sym} 1280 -270 0 0 {name=l218 lab=p1}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l219 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M21 L=0.5 W=8 nf=1 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -330 0 0 {name=l75 lab=avdd}
-C {devices/lab_pin.sym} 1580 -300 0 1 {name=l76 lab=a}
-C {devices/lab_pin.sym} 1620 -270 0 0 {name=l77 lab=p4}
-C {devices/lab_pin.sym} 1620 -300 0 0 {name=l78 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M24 L=0.5 W=8.0 nf=1 mult=1
-ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -230 0 0 {name=l79 lab=p4}
-C {devices/lab_pin.sym} 1580 -200 0 1 {name=l80 lab=vcp}
-C {devices/lab_pin.sym} 1620 -170 0 0 {name=l81 lab=q4}
-C {devices/lab_pin.sym} 1620 -200 0 0 {name=l82 lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l220 lab=p1}
+C {devices/lab_pin.sym} 1180 -200 0 1 {name=l221 lab=vcp}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l222 lab=q1}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l223 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -130 0 0 {name=l83 lab=q4}
-C {devices/lab_pin.sym} 1580 -100 0 1 {name=l84 lab=trim4}
-C {devices/lab_pin.sym} 1620 -70 0 0 {name=l85 lab=iout}
-C {devices/lab_pin.sym} 1620 -100 0 0 {name=l86 lab=vss}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l224 lab=q1}
+C {devices/lab_pin.sym} 1180 -100 0 1 {name=l225 lab=trim1}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=l226 lab=iout}
+C {devices/lab_pin.sym} 1220 -100 0 0 {name=l227 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M12_0 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -330 0 0 {name=l228 lab=avdd}
+C {devices/lab_pin.sym} 1580 -300 0 1 {name=l229 lab=a}
+C {devices/lab_pin.sym} 1620 -270 0 0 {name=l230 lab=p2}
+C {devices/lab_pin.sym} 1620 -300 0 0 {name=l231 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -300 0 0 {name=M12_1 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -330 0 0 {name=l232 lab=avdd}
+C {devices/lab_pin.sym} 1640 -300 0 1 {name=l233 lab=a}
+C {devices/lab_pin.sym} 1680 -270 0 0 {name=l234 lab=p2}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l235 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -300 0 0 {name=M12_2 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -330 0 0 {name=l236 lab=avdd}
+C {devices/lab_pin.sym} 1700 -300 0 1 {name=l237 lab=a}
+C {devices/lab_pin.sym} 1740 -270 0 0 {name=l238 lab=p2}
+C {devices/lab_pin.sym} 1740 -300 0 0 {name=l239 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -300 0 0 {name=M12_3 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -330 0 0 {name=l240 lab=avdd}
+C {devices/lab_pin.sym} 1760 -300 0 1 {name=l241 lab=a}
+C {devices/lab_pin.sym} 1800 -270 0 0 {name=l242 lab=p2}
+C {devices/lab_pin.sym} 1800 -300 0 0 {name=l243 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M22 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=l244 lab=p2}
+C {devices/lab_pin.sym} 1580 -200 0 1 {name=l245 lab=vcp}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l246 lab=q2}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l247 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -130 0 0 {name=l248 lab=q2}
+C {devices/lab_pin.sym} 1580 -100 0 1 {name=l249 lab=trim2}
+C {devices/lab_pin.sym} 1620 -70 0 0 {name=l250 lab=iout}
+C {devices/lab_pin.sym} 1620 -100 0 0 {name=l251 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=M13_0 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -330 0 0 {name=l252 lab=avdd}
+C {devices/lab_pin.sym} 1980 -300 0 1 {name=l253 lab=a}
+C {devices/lab_pin.sym} 2020 -270 0 0 {name=l254 lab=p3}
+C {devices/lab_pin.sym} 2020 -300 0 0 {name=l255 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 -300 0 0 {name=M13_1 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -330 0 0 {name=l256 lab=avdd}
+C {devices/lab_pin.sym} 2040 -300 0 1 {name=l257 lab=a}
+C {devices/lab_pin.sym} 2080 -270 0 0 {name=l258 lab=p3}
+C {devices/lab_pin.sym} 2080 -300 0 0 {name=l259 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -300 0 0 {name=M13_2 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 -330 0 0 {name=l260 lab=avdd}
+C {devices/lab_pin.sym} 2100 -300 0 1 {name=l261 lab=a}
+C {devices/lab_pin.sym} 2140 -270 0 0 {name=l262 lab=p3}
+C {devices/lab_pin.sym} 2140 -300 0 0 {name=l263 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -300 0 0 {name=M13_3 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -330 0 0 {name=l264 lab=avdd}
+C {devices/lab_pin.sym} 2160 -300 0 1 {name=l265 lab=a}
+C {devices/lab_pin.sym} 2200 -270 0 0 {name=l266 lab=p3}
+C {devices/lab_pin.sym} 2200 -300 0 0 {name=l267 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -380 0 0 {name=M13_4 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -410 0 0 {name=l268 lab=avdd}
+C {devices/lab_pin.sym} 1980 -380 0 1 {name=l269 lab=a}
+C {devices/lab_pin.sym} 2020 -350 0 0 {name=l270 lab=p3}
+C {devices/lab_pin.sym} 2020 -380 0 0 {name=l271 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 -380 0 0 {name=M13_5 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -410 0 0 {name=l272 lab=avdd}
+C {devices/lab_pin.sym} 2040 -380 0 1 {name=l273 lab=a}
+C {devices/lab_pin.sym} 2080 -350 0 0 {name=l274 lab=p3}
+C {devices/lab_pin.sym} 2080 -380 0 0 {name=l275 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -380 0 0 {name=M13_6 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 -410 0 0 {name=l276 lab=avdd}
+C {devices/lab_pin.sym} 2100 -380 0 1 {name=l277 lab=a}
+C {devices/lab_pin.sym} 2140 -350 0 0 {name=l278 lab=p3}
+C {devices/lab_pin.sym} 2140 -380 0 0 {name=l279 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -380 0 0 {name=M13_7 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -410 0 0 {name=l280 lab=avdd}
+C {devices/lab_pin.sym} 2160 -380 0 1 {name=l281 lab=a}
+C {devices/lab_pin.sym} 2200 -350 0 0 {name=l282 lab=p3}
+C {devices/lab_pin.sym} 2200 -380 0 0 {name=l283 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=M23 L=0.5 W=32 nf=1 mult=1
+ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -230 0 0 {name=l284 lab=p3}
+C {devices/lab_pin.sym} 1980 -200 0 1 {name=l285 lab=vcp}
+C {devices/lab_pin.sym} 2020 -170 0 0 {name=l286 lab=q3}
+C {devices/lab_pin.sym} 2020 -200 0 0 {name=l287 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -130 0 0 {name=l288 lab=q3}
+C {devices/lab_pin.sym} 1980 -100 0 1 {name=l289 lab=trim3}
+C {devices/lab_pin.sym} 2020 -70 0 0 {name=l290 lab=iout}
+C {devices/lab_pin.sym} 2020 -100 0 0 {name=l291 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M14_0 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -330 0 0 {name=l292 lab=avdd}
+C {devices/lab_pin.sym} 2380 -300 0 1 {name=l293 lab=a}
+C {devices/lab_pin.sym} 2420 -270 0 0 {name=l294 lab=p4}
+C {devices/lab_pin.sym} 2420 -300 0 0 {name=l295 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -300 0 0 {name=M14_1 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -330 0 0 {name=l296 lab=avdd}
+C {devices/lab_pin.sym} 2440 -300 0 1 {name=l297 lab=a}
+C {devices/lab_pin.sym} 2480 -270 0 0 {name=l298 lab=p4}
+C {devices/lab_pin.sym} 2480 -300 0 0 {name=l299 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -300 0 0 {name=M14_2 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -330 0 0 {name=l300 lab=avdd}
+C {devices/lab_pin.sym} 2500 -300 0 1 {name=l301 lab=a}
+C {devices/lab_pin.sym} 2540 -270 0 0 {name=l302 lab=p4}
+C {devices/lab_pin.sym} 2540 -300 0 0 {name=l303 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -300 0 0 {name=M14_3 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -330 0 0 {name=l304 lab=avdd}
+C {devices/lab_pin.sym} 2560 -300 0 1 {name=l305 lab=a}
+C {devices/lab_pin.sym} 2600 -270 0 0 {name=l306 lab=p4}
+C {devices/lab_pin.sym} 2600 -300 0 0 {name=l307 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -380 0 0 {name=M14_4 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -410 0 0 {name=l308 lab=avdd}
+C {devices/lab_pin.sym} 2380 -380 0 1 {name=l309 lab=a}
+C {devices/lab_pin.sym} 2420 -350 0 0 {name=l310 lab=p4}
+C {devices/lab_pin.sym} 2420 -380 0 0 {name=l311 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -380 0 0 {name=M14_5 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -410 0 0 {name=l312 lab=avdd}
+C {devices/lab_pin.sym} 2440 -380 0 1 {name=l313 lab=a}
+C {devices/lab_pin.sym} 2480 -350 0 0 {name=l314 lab=p4}
+C {devices/lab_pin.sym} 2480 -380 0 0 {name=l315 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -380 0 0 {name=M14_6 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -410 0 0 {name=l316 lab=avdd}
+C {devices/lab_pin.sym} 2500 -380 0 1 {name=l317 lab=a}
+C {devices/lab_pin.sym} 2540 -350 0 0 {name=l318 lab=p4}
+C {devices/lab_pin.sym} 2540 -380 0 0 {name=l319 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -380 0 0 {name=M14_7 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -410 0 0 {name=l320 lab=avdd}
+C {devices/lab_pin.sym} 2560 -380 0 1 {name=l321 lab=a}
+C {devices/lab_pin.sym} 2600 -350 0 0 {name=l322 lab=p4}
+C {devices/lab_pin.sym} 2600 -380 0 0 {name=l323 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -460 0 0 {name=M14_8 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -490 0 0 {name=l324 lab=avdd}
+C {devices/lab_pin.sym} 2380 -460 0 1 {name=l325 lab=a}
+C {devices/lab_pin.sym} 2420 -430 0 0 {name=l326 lab=p4}
+C {devices/lab_pin.sym} 2420 -460 0 0 {name=l327 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -460 0 0 {name=M14_9 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -490 0 0 {name=l328 lab=avdd}
+C {devices/lab_pin.sym} 2440 -460 0 1 {name=l329 lab=a}
+C {devices/lab_pin.sym} 2480 -430 0 0 {name=l330 lab=p4}
+C {devices/lab_pin.sym} 2480 -460 0 0 {name=l331 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -460 0 0 {name=M14_10 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -490 0 0 {name=l332 lab=avdd}
+C {devices/lab_pin.sym} 2500 -460 0 1 {name=l333 lab=a}
+C {devices/lab_pin.sym} 2540 -430 0 0 {name=l334 lab=p4}
+C {devices/lab_pin.sym} 2540 -460 0 0 {name=l335 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -460 0 0 {name=M14_11 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -490 0 0 {name=l336 lab=avdd}
+C {devices/lab_pin.sym} 2560 -460 0 1 {name=l337 lab=a}
+C {devices/lab_pin.sym} 2600 -430 0 0 {name=l338 lab=p4}
+C {devices/lab_pin.sym} 2600 -460 0 0 {name=l339 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -540 0 0 {name=M14_12 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -570 0 0 {name=l340 lab=avdd}
+C {devices/lab_pin.sym} 2380 -540 0 1 {name=l341 lab=a}
+C {devices/lab_pin.sym} 2420 -510 0 0 {name=l342 lab=p4}
+C {devices/lab_pin.sym} 2420 -540 0 0 {name=l343 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -540 0 0 {name=M14_13 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -570 0 0 {name=l344 lab=avdd}
+C {devices/lab_pin.sym} 2440 -540 0 1 {name=l345 lab=a}
+C {devices/lab_pin.sym} 2480 -510 0 0 {name=l346 lab=p4}
+C {devices/lab_pin.sym} 2480 -540 0 0 {name=l347 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -540 0 0 {name=M14_14 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -570 0 0 {name=l348 lab=avdd}
+C {devices/lab_pin.sym} 2500 -540 0 1 {name=l349 lab=a}
+C {devices/lab_pin.sym} 2540 -510 0 0 {name=l350 lab=p4}
+C {devices/lab_pin.sym} 2540 -540 0 0 {name=l351 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -540 0 0 {name=M14_15 L=0.5 W=16 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -570 0 0 {name=l352 lab=avdd}
+C {devices/lab_pin.sym} 2560 -540 0 1 {name=l353 lab=a}
+C {devices/lab_pin.sym} 2600 -510 0 0 {name=l354 lab=p4}
+C {devices/lab_pin.sym} 2600 -540 0 0 {name=l355 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M24 L=0.5 W=64 nf=1 mult=1
+ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -230 0 0 {name=l356 lab=p4}
+C {devices/lab_pin.sym} 2380 -200 0 1 {name=l357 lab=vcp}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l358 lab=q4}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l359 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -100 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -130 0 0 {name=l360 lab=q4}
+C {devices/lab_pin.sym} 2380 -100 0 1 {name=l361 lab=trim4}
+C {devices/lab_pin.sym} 2420 -70 0 0 {name=l362 lab=iout}
+C {devices/lab_pin.sym} 2420 -100 0 0 {name=l363 lab=vss}
 T {switch gate at avdd against a drain near VBN: 0.9 V of drive at ss_cold} 800 -40 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -200 -270 0 0 {name=p2 lab=vss}

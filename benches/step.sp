@@ -1,0 +1,25 @@
+sadtrim step: rising and falling full-scale steps into 4 kOhm and 1 pF
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 dvdd=1.8 vref=0.5 trim=16 period=100n
+.model codesource d_source(input_file="$ROOT/build/stimulus/step.vec")
+.include macro_bench.spice
+
+.control
+save v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+op
+tran 0.25n 1.2u
+let vdiff = v(outp) - v(outn)
+let clk = v(clk)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+let d6 = v(d6)
+let d7 = v(d7)
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt vdiff clk d0 d1 d2 d3 d4 d5 d6 d7
+.endc
+.end

@@ -1,0 +1,119 @@
+"""Command bench of the production trim: the whole macro in ngspice, measured at its pins as a tester does.
+
+It trims at 1.8 V and the corner's temperature, then holds the code at 1.62, 1.8 and 1.98 V, and at
+1.8 V at -20 and 85 C. It prints fs_error_pct and fs_error_temp_pct, the largest error magnitudes.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import trim
+
+PERIOD = 100e-9
+SUPPLIES = (1.62, 1.8, 1.98)
+TEMPERATURES = (-20, 85)
+TRIM_SUPPLY = 1.8
+
+DECK = """* sadtrim trim bench: code {code}, {supply} V, {temperature} C
+{header}
+.include "{netlist}"
+.include "{root}/spice/sadtrim.spice"
+.param supply={supply} period={period}
+
+vavdd avdd 0 {{supply}}
+vdvdd dvdd 0 {{supply}}
+vbuffer bufvdd 0 {{supply}}
+vref vrefsrc 0 {{vref}}
+rref vrefsrc vref 10k
+{trim_pins}
+* tester: outn held at avdd through the ammeter, outp on its load with the bench capacitance
+vammeter avdd outn 0
+cloadp outp 0 1p
+
+* clock, reset and codes through kit buffers: code 0 for two periods, then 255
+vclk clksrc 0 pulse(0 {{supply}} {{period/2}} 1n 1n {{period/2-1n}} {{period}})
+xclkbuf clksrc 0 0 bufvdd bufvdd clk sky130_fd_sc_hd__buf_2
+vrst rstsrc 0 pwl(0 0 {{period/4}} 0 {{period/4+1n}} {{supply}})
+xrstbuf rstsrc 0 0 bufvdd bufvdd rst_n sky130_fd_sc_hd__buf_2
+vcode codesrc 0 pwl(0 0 {{2*period}} 0 {{2*period+1n}} {{supply}})
+{code_buffers}
+xdut avdd dvdd 0 vref clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 outp outn sadtrim
+
+.control
+save i(vammeter)
+op
+tran 2n {stop}
+meas tran zero find i(vammeter) at={zero_at}
+meas tran full find i(vammeter) at={full_at}
+let full_scale = full - zero
+print full_scale
+.endc
+.end
+"""
+
+
+def deck(code, supply, temperature, header, netlist, root):
+    header = re.sub(r"(?m)^\.temp .*$", f".temp {temperature}", header)
+    if f".temp {temperature}" not in header:
+        header += f"\n.temp {temperature}"
+    pins = "\n".join(f"vtrim{bit} trimsrc{bit} 0 {{{(code >> bit) & 1}*supply}}\nrtrim{bit} trimsrc{bit} trim{bit} 10k"
+                     for bit in range(5))
+    buffers = "\n".join(f"xdbuf{bit} codesrc 0 0 bufvdd bufvdd d{bit} sky130_fd_sc_hd__buf_2" for bit in range(8))
+    # code 0 shows after the falling edge at 2 periods, code 255 after the one at 3
+    return DECK.format(code=code, supply=supply, temperature=temperature, header=header, netlist=netlist, root=root,
+                       period=PERIOD, trim_pins=pins, code_buffers=buffers, stop=4 * PERIOD,
+                       zero_at=2.95 * PERIOD, full_at=3.95 * PERIOD)
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, OSError, ValueError) as error:
+            raise trim.TrimError(f"the sign-off environment is incomplete: {error}") from None
+        self.root = Path.cwd()
+        self.runs = 0
+
+    def full_scale(self, code, supply=TRIM_SUPPLY, temperature=None):
+        temperature = self.temperature if temperature is None else temperature
+        self.runs += 1
+        name = f"trim{self.runs:02d}_code{code}_{supply}V_{temperature:g}C"
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck(code, supply, temperature, self.header, self.netlist, self.root))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+        found = re.search(r"(?m)^full_scale\s*=\s*(\S+)", done.stdout)
+        if done.returncode or not found or re.search(r"(?im)^\s*error|failed", done.stdout):
+            raise trim.TrimError(f"ngspice failed in {name}; see {path.with_suffix('.log')}")
+        value = float(found[1])
+        print(f"* {name}: full scale {value * 1e6:.3f} uA")
+        return value
+
+
+def main():
+    try:
+        bench = Bench()
+        code, trimmed = trim.trim(bench.full_scale)
+        print(f"* trimmed to code {code}: {trimmed * 1e6:.3f} uA ({trim.error_pct(trimmed):+.2f}%)")
+        held = [trimmed if supply == TRIM_SUPPLY else bench.full_scale(code, supply) for supply in SUPPLIES]
+        heated = [bench.full_scale(code, TRIM_SUPPLY, temperature) for temperature in TEMPERATURES]
+    except trim.OutOfRange as error:
+        print(f"Error: {error}")
+        return 1
+    except trim.TrimError as error:
+        print(f"Error: {error}")
+        return 1
+    print(f"trim_code = {code}")
+    print(f"fs_error_pct = {max(abs(trim.error_pct(value)) for value in held):.4g}")
+    print(f"fs_error_temp_pct = {max(abs(trim.error_pct(value)) for value in heated + [trimmed]):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,279 @@
+import math
+
+import numpy as np
+import pytest
+
+from sadtrim import measure
+from sadtrim.measure import MeasurementError
+
+PERIOD = 100e-9
+EDGE = 1e-9
+DVDD = 1.8
+DELAY = 2e-9
+ZERO = -0.51
+LSB = 4e-3
+BITS = [f"d{bit}" for bit in range(8)]
+
+
+def ramped(time, starts, levels):
+    """levels[k] from starts[k] on, each reached over a 1 ns edge"""
+    starts = np.asarray(starts, float)
+    levels = np.asarray(levels, float)
+    before = np.concatenate([levels[:1], levels[:-1]])
+    corners = np.ravel(np.column_stack([starts, starts + EDGE]))
+    values = np.ravel(np.column_stack([before, levels]))
+    return np.interp(time, corners, values)
+
+
+def bench(codes, values=None, step=1e-9, taus=(3e-9, 3e-9), pins_at=0.0):
+    """Waveforms of a bench whose pins take codes[k] at the falling edge k*100 ns (or pins_at later).
+
+    Code k is captured at 50 ns + k*100 ns and the output moves to values[k] DELAY after the next
+    falling clk edge, settling with the rising or falling time constant of taus.
+    """
+    codes = np.asarray(codes)
+    values = ZERO + LSB * codes if values is None else np.asarray(values, float)
+    time = np.arange(round((len(codes) + 1.95) * PERIOD / step)) * step
+
+    # clock and pins
+    periods = np.arange(len(codes) + 2)
+    clock_starts = np.ravel(np.column_stack([PERIOD / 2 + periods * PERIOD, (periods + 1) * PERIOD]))
+    clock = ramped(time, [0.0, *clock_starts], [0.0, *np.tile([DVDD, 0.0], len(periods))])
+    table = {"time": time, "clk": clock}
+    for weight, name in enumerate(BITS):
+        table[name] = ramped(time, np.arange(len(codes)) * PERIOD + pins_at, DVDD * ((codes >> weight) & 1))
+
+    # output after each falling edge
+    output = np.full(time.shape, values[0])
+    level = values[0]
+    for index, target in enumerate(values):
+        start = (index + 1) * PERIOD + EDGE / 2 + DELAY
+        tau = taus[0] if target >= level else taus[1]
+        after = time >= start
+        output[after] = target + (level - target) * np.exp(-(time[after] - start) / tau)
+        level = target
+    table["vdiff"] = output
+    return table
+
+
+def write_table(path, table, names=("time", "vdiff", "clk", *BITS)):
+    columns = np.column_stack([table[name] for name in names])
+    np.savetxt(path, columns, fmt="%.9e", header=" ".join(names), comments="")
+    return path
+
+
+def samples(table):
+    bits = [table[name] for name in BITS]
+    return measure.static_samples(table["time"], table["vdiff"], table["clk"], bits, DVDD / 2)
+
+
+def ramp_points(errors):
+    codes = np.arange(256)
+    values = ZERO + LSB * (codes + np.asarray(errors))
+    return [(int(code), float(value)) for code, value in zip(codes, values)]
+
+
+# table reading
+
+def test_read_table(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time VDIFF clk\n0 1.5 0\n1e-9 -2.5e-3 1.8\n\n")
+    table = measure.read_table(path)
+    assert list(table) == ["time", "vdiff", "clk"]
+    assert table["vdiff"].tolist() == [1.5, -2.5e-3]
+    assert measure.column(table, "VDIFF") is table["vdiff"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("", "no table"),
+    ("time vdiff\n", "no table"),
+    ("time vdiff\n0 1\n1e-9\n", "columns"),
+    ("time vdiff\n0 1\n1e-9 x\n", "not a number"),
+    ("time vdiff\n0 1\n1e-9 nan\n", "not finite"),
+])
+def test_read_table_garbled(tmp_path, text, message):
+    path = tmp_path / "run.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        measure.read_table(path)
+
+
+def test_missing_column():
+    with pytest.raises(MeasurementError, match="no column d7"):
+        measure.column({"time": np.zeros(2)}, "d7")
+
+
+# edges and samples
+
+def test_crossings():
+    table = bench([0, 0, 0])
+    rising = measure.crossings(table["time"], table["clk"], DVDD / 2, True)
+    falling = measure.crossings(table["time"], table["clk"], DVDD / 2, False)
+    assert rising[:4] == pytest.approx([50.5e-9, 150.5e-9, 250.5e-9, 350.5e-9], abs=1e-15)
+    assert falling[:4] == pytest.approx([100.5e-9, 200.5e-9, 300.5e-9, 400.5e-9], abs=1e-15)
+
+
+def test_crossings_out_of_order():
+    with pytest.raises(MeasurementError, match="time order"):
+        measure.crossings([0, 2e-9, 1e-9], [0, 1, 0], 0.5, True)
+
+
+def test_static_samples():
+    codes = [1, 128, 77, 254]
+    found = samples(bench(codes, values=[0.1, -0.2, 0.3, -0.4]))
+    assert [code for _, code, _ in found] == codes
+    assert [edge for edge, _, _ in found] == pytest.approx([100.5e-9, 200.5e-9, 300.5e-9, 400.5e-9], abs=1e-15)
+    assert [value for _, _, value in found] == pytest.approx([0.1, -0.2, 0.3, -0.4], abs=1e-12)
+
+
+def test_static_samples_late_pins():
+    # pins that change between the edges are taken at the rising edge, not the falling one
+    codes = [1, 128, 77, 254]
+    found = samples(bench(codes, pins_at=75e-9))
+    assert [code for _, code, _ in found] == [1, 1, 128, 77]
+
+
+def test_static_points_without_edges():
+    table = bench([0, 255])
+    with pytest.raises(MeasurementError, match="no falling clk edge"):
+        measure.static_points(table["time"], table["vdiff"], np.zeros_like(table["time"]),
+                              [table[name] for name in BITS], DVDD / 2)
+
+
+# endpoint line and static error
+
+def test_endpoint_line():
+    zero, lsb = measure.endpoint_line([(0, -0.5), (0, -0.502), (100, 0.0), (255, 0.519)])
+    assert zero == pytest.approx(-0.501)
+    assert lsb == pytest.approx(1.02 / 255)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(1, 0.0), (255, 1.0)], "codes 0 and 255"),
+    ([(0, 0.0), (254, 1.0)], "codes 0 and 255"),
+    ([(0, 1.0), (255, 0.0)], "falls"),
+])
+def test_endpoint_line_bad(points, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.endpoint_line(points)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((15, 0.4), (240, -0.25), 0.4),
+    ((15, 0.25), (240, -0.4), 0.4),
+    ((15, -0.4), (240, 0.25), 0.4),
+    ((15, -0.25), (240, 0.4), 0.4),
+])
+def test_max_error_lsb(first, second, expected):
+    points = [(0, ZERO), (255, ZERO + 255 * LSB)]
+    points += [(code, ZERO + LSB * (code + error)) for code, error in (first, second)]
+    assert measure.max_error_lsb(points) == pytest.approx(expected, abs=1e-9)
+
+
+# linearity
+
+def ramp_errors(code, first, second):
+    errors = np.zeros(256)
+    errors[code], errors[code + 1] = first, second
+    return errors
+
+
+@pytest.mark.parametrize("worst_at", [1, 252])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_linearity(worst_at, sign):
+    # the worst pair gives |DNL| 0.5 and |INL| 0.3, a milder pair sits at the other end
+    errors = ramp_errors(worst_at, 0.3 * sign, -0.2 * sign)
+    errors += ramp_errors(253 - worst_at, -0.1 * sign, 0.15 * sign)
+    dnl, inl = measure.linearity(ramp_points(errors))
+    assert dnl == pytest.approx(0.5, abs=1e-9)
+    assert inl == pytest.approx(0.3, abs=1e-9)
+
+
+def test_linearity_ideal():
+    assert measure.linearity(ramp_points(np.zeros(256))) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda points: points[:100] + points[101:], r"missing \[100\]"),
+    (lambda points: points + [points[7]], "each code once"),
+    (lambda points: [(code, -value) for code, value in points], "does not rise"),
+])
+def test_linearity_bad(change, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.linearity(change(ramp_points(np.zeros(256))))
+
+
+# settling
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settling_time(rising):
+    time = np.arange(0, 200e-9, 0.05e-9)
+    edge, tau, start = 20e-9, 5e-9, 23e-9
+    swing = 1.0 if rising else -1.0
+    output = swing * (1 - np.exp(-np.maximum(time - start, 0) / tau))
+    settled = measure.settling_time(time, output, edge, 0.002)
+    assert settled == pytest.approx(3e-9 + tau * math.log(500), abs=1e-11)
+
+
+def test_settling_time_inside_band():
+    time = np.linspace(0, 200e-9, 201)
+    assert measure.settling_time(time, np.full(201, 0.3), 10e-9, 1e-3) == 0.0
+
+
+def test_settling_time_bad():
+    time = np.arange(11.0)
+    with pytest.raises(MeasurementError, match="still outside"):
+        measure.settling_time(time, time, 0.0, 0.1, final_at=9.5)
+    with pytest.raises(MeasurementError, match="outside the simulated run"):
+        measure.settling_time(time, time, 5.0, 0.1, final_at=9.5)
+    with pytest.raises(MeasurementError, match="no simulated points"):
+        measure.settling_time(time, time, 2.2, 0.1, final_at=0.5)
+
+
+# unit current
+
+def transfer(unit_error=0.0, gain=1.0, offset=3e-9):
+    """Currents at codes 0, 1 and 255 with the code-1 unit cell off by unit_error"""
+    currents = offset + 500e-9 * np.array([0, 1 + unit_error, 255 + unit_error])
+    return [gain * current for current in currents]
+
+
+def test_unit_current_high_cell():
+    value = measure.unit_current_na(*transfer(0.02))
+    assert value == pytest.approx(500 * 1.02 * 255 / 255.02, rel=1e-9)
+    assert abs(value - 510) < 0.05
+
+
+@pytest.mark.parametrize("gain", [0.7, 1.3])
+def test_unit_current_gain(gain):
+    nominal = measure.unit_current_na(*transfer(0.02))
+    assert measure.unit_current_na(*transfer(0.02, gain)) == pytest.approx(nominal, rel=1e-12)
+
+
+@pytest.mark.parametrize("currents, message", [
+    ((0.0, None, 127.5e-6), "codes 0, 1 and 255"),
+    ((0.0, 0.5e-6, float("nan")), "codes 0, 1 and 255"),
+    ((127.5e-6, 0.5e-6, 0.0), "not above"),
+])
+def test_unit_current_bad(currents, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.unit_current_na(*currents)
+
+
+# start-up
+
+def test_last_exit():
+    time = np.arange(0, 30e-6 + 1e-9, 1e-9)
+    tau = 1e-6
+    value = np.where(time < 2e-6, 0.0, 0.4 * (1 - np.exp(-(time - 2e-6) / tau)))
+    expected = 2e-6 + tau * math.log(1 / 0.01)
+    # the first sample back inside the band
+    assert expected <= measure.last_exit(time, value, 0.01, 30e-6) <= expected + 1e-9
+
+
+def test_last_exit_zero_reference():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError, match="zero"):
+        measure.last_exit(time, np.zeros(11), 0.01, 1e-6)

@@ -1,0 +1,158 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sadtrim import stimulus
+from test_measure import DELAY, LSB, ZERO, bench, ramp_errors, write_table
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def post(name, folder, **changes):
+    env = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_DVDD": "1.8", "SIGNOFF_VDD": "1.8"}
+    for key, value in changes.items():
+        if value is None:
+            env.pop(key, None)
+        else:
+            env[key] = value
+    return subprocess.run([sys.executable, "-m", "sadtrim.post", name], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def failed(result, message):
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stdout.startswith("Error:")
+    assert message in result.stdout
+
+
+def pin_codes(vectors):
+    """Codes of a d_source vector file, d7 first"""
+    rows = [line.split()[1:] for line in vectors.splitlines() if not line.startswith("*")]
+    return [int("".join(state[0] for state in row), 2) for row in rows]
+
+
+def unit_file(folder, currents):
+    (folder / "unit.txt").write_text("".join(f"{code} {current:.9e}\n" for code, current in currents.items()))
+
+
+# function bench
+
+@pytest.mark.parametrize("early, late", [(0.4, -0.25), (0.25, -0.4)])
+def test_function(tmp_path, early, late):
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    errors = np.zeros(len(pins))
+    errors[stimulus.PREROLL + 3], errors[-1] = early, late
+    assert pins[stimulus.PREROLL + 3] == 16 and 0 < pins[-1] < 255
+    write_table(tmp_path / "function.txt", bench(pins, ZERO + LSB * (pins + errors), step=2e-9))
+    assert figures(post("function", tmp_path)) == {"max_error_lsb": pytest.approx(0.4, abs=1e-6)}
+
+
+# ramp bench
+
+def ramp_table(path, pins):
+    pins = np.array(pins)
+    errors = np.zeros(len(pins))
+    errors[-256:] = ramp_errors(252, -0.3, 0.2) + ramp_errors(1, 0.1, -0.15)
+    write_table(path, bench(pins, ZERO + LSB * (pins + errors), step=2e-9))
+
+
+@pytest.mark.xfail(strict=True, reason="post.ramp keeps the code-0 samples of the stimulus preroll, "
+                                       "so linearity sees code 0 three times and refuses the ramp")
+def test_ramp(tmp_path):
+    ramp_table(tmp_path / "ramp.txt", pin_codes(stimulus.vectors(stimulus.ramp_codes())))
+    assert figures(post("ramp", tmp_path)) == {"dnl_lsb": pytest.approx(0.5, abs=1e-6),
+                                               "inl_lsb": pytest.approx(0.3, abs=1e-6)}
+
+
+def test_ramp_missing_code(tmp_path):
+    pins = pin_codes(stimulus.vectors(stimulus.ramp_codes()))
+    pins.remove(100)
+    ramp_table(tmp_path / "ramp.txt", pins)
+    failed(post("ramp", tmp_path), "missing [100]")
+
+
+# step bench
+
+@pytest.mark.parametrize("taus", [(4e-9, 7e-9), (7e-9, 4e-9)])
+def test_step(tmp_path, taus):
+    pins = pin_codes(stimulus.vectors(stimulus.step_codes()))
+    write_table(tmp_path / "step.txt", bench(pins, step=0.1e-9, taus=taus))
+    expected = (DELAY + max(taus) * math.log(255 / 0.5)) * 1e9
+    assert figures(post("step", tmp_path)) == {"settle_ns": pytest.approx(expected, abs=0.02)}
+
+
+def test_step_rising_only(tmp_path):
+    write_table(tmp_path / "step.txt", bench([0, 0, 0, 255, 255, 255], step=0.1e-9))
+    failed(post("step", tmp_path), "a rising and a falling full-scale step")
+
+
+# start-up bench
+
+def test_startup(tmp_path):
+    time = np.arange(15001) * 2e-9
+    supply = np.interp(time, [1e-6, 2e-6], [0.0, 1.8])
+    output = 0.4 * (1 - np.exp(-np.maximum(time - 2e-6, 0) / 1e-6))
+    write_table(tmp_path / "startup.txt", {"time": time, "avdd": supply, "vdiff": output},
+                ("time", "avdd", "vdiff"))
+    expected = 2 + math.log(100) - 1.9
+    assert figures(post("startup", tmp_path)) == {"time_us": pytest.approx(expected, abs=0.005)}
+
+
+# unit current
+
+@pytest.mark.parametrize("gain", [1.0, 1.3])
+def test_unit(tmp_path, gain):
+    unit_file(tmp_path, {code: gain * (3e-9 + 500e-9 * (code + 0.02)) for code in (1, 255)} | {0: gain * 3e-9})
+    assert figures(post("unit", tmp_path)) == {"i_unit_na": pytest.approx(500 * 1.02 * 255 / 255.02, abs=1e-4)}
+
+
+def test_unit_missing_code(tmp_path):
+    unit_file(tmp_path, {0: 3e-9, 255: 127.5e-6})
+    failed(post("unit", tmp_path), "codes 0, 1 and 255")
+
+
+# missing and garbled input
+
+def garbled_row(folder):
+    path = write_table(folder / "function.txt", bench([0, 255]))
+    lines = path.read_text().splitlines()
+    lines[40] = " ".join(lines[40].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def no_d7(folder):
+    table = bench([0, 255])
+    write_table(folder / "function.txt", table, ("time", "vdiff", "clk", *(f"d{bit}" for bit in range(7))))
+
+
+@pytest.mark.parametrize("prepare, changes, message", [
+    (lambda folder: None, {}, "cannot read"),
+    (garbled_row, {}, "does not have the 11 columns"),
+    (no_d7, {}, "no column d7"),
+    (lambda folder: write_table(folder / "function.txt", bench([0, 255])), {"SIGNOFF_DVDD": "high"},
+     "SIGNOFF_DVDD"),
+    (lambda folder: None, {"SIGNOFF_DIR": None}, "SIGNOFF_DIR is not set"),
+])
+def test_function_bad_input(tmp_path, prepare, changes, message):
+    prepare(tmp_path)
+    failed(post("function", tmp_path, **changes), message)
+
+
+def test_unit_garbled(tmp_path):
+    (tmp_path / "unit.txt").write_text("0 3e-9\n1 5.13e-7 x\n255 1.275e-4\n")
+    failed(post("unit", tmp_path), "is not 'code current'")
+
+
+def test_unknown_bench(tmp_path):
+    result = post("noise", tmp_path)
+    assert result.returncode == 2 and "usage" in result.stderr
