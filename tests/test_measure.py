@@ -26,11 +26,7 @@ def ramped(time, starts, levels):
 
 
 def bench(codes, values=None, step=1e-9, taus=(3e-9, 3e-9), pins_at=0.0):
-    """Waveforms of a bench whose pins take codes[k] at the falling edge k*100 ns (or pins_at later).
-
-    Code k is captured at 50 ns + k*100 ns and the output moves to values[k] DELAY after the next
-    falling clk edge, settling with the rising or falling time constant of taus.
-    """
+    """Bench whose pins take codes[k] at k*100 ns + pins_at, its output values[k] after the next falling edge"""
     codes = np.asarray(codes)
     values = ZERO + LSB * codes if values is None else np.asarray(values, float)
     time = np.arange(round((len(codes) + 1.95) * PERIOD / step)) * step

@@ -102,8 +102,8 @@ def test_startup(tmp_path):
     time = np.arange(15001) * 2e-9
     supply = np.interp(time, [1e-6, 2e-6], [0.0, 1.8])
     output = 0.4 * (1 - np.exp(-np.maximum(time - 2e-6, 0) / 1e-6))
-    write_table(tmp_path / "startup.txt", {"time": time, "avdd": supply, "vdiff": output},
-                ("time", "avdd", "vdiff"))
+    write_table(tmp_path / "startup.txt", {"time": time, "vdiff": output, "avdd": supply},
+                ("time", "vdiff", "avdd"))
     expected = 2 + math.log(100) - 1.9
     assert figures(post("startup", tmp_path)) == {"time_us": pytest.approx(expected, abs=0.005)}
 

@@ -1,0 +1,51 @@
+# sadtrim
+
+sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY130 impedance-sensor chip. It sinks 255 units of 500 nA from a pair of on-macro 4 kOhm res_high_po loads, and a production tester trims its full scale through five trim pins. Leaf cells are xschem schematics, everything above them is hand-written SPICE, and the register and 4-to-15 decoder are SystemVerilog synthesised on sky130_fd_sc_hd and simulated at transistor level in every whole-circuit run.
+
+```
+ vref -> [OTA] -> [lvt follower + 50 kOhm] --Iref 10 uA--> [5-bit PMOS trim mirror] --8 uA--> [bias: VBN VBC VL]
+                                                                  trim[4:0]                                |
+ d[7:0] -> [register + decoder, kit cells on dvdd] -> 19 x [master-slave latch + driver on avdd] -> [array: 15 x 16 + 8,4,2,1 units] -> outp/outn
+ clk ---------------------------------------------------------------^ falling edge                           [2 x 4 kOhm to avdd]
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| avdd, dvdd | supply | Analog and logic supplies, 1.62 to 1.98 V |
+| vss | ground | The one ground and substrate tie |
+| vref | input | Reference voltage, 0.5 V, high impedance |
+| clk | input | Sample clock, 10 MHz, dvdd levels |
+| rst_n | input | Active-low asynchronous reset of the input register |
+| d[7:0] | input | Offset-binary code, captured on the rising clk edge |
+| trim[4:0] | input | Static trim code, avdd levels, 16 when untrimmed |
+| outp, outn | output | Load nodes; outn carries the current of the set bits |
+
+Full scale is taken at the pins, as a tester can: outn is held at avdd through an ammeter, which then carries all the array current into outn, and full scale is that current at code 255 less that at code 0.
+
+## Results
+
+All figures below are from the schematic (no layout is drawn yet), simulated by `signoff sim` on 2026-12-22 at the commit that added them.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Largest settled error, 48-code sequence, tt | 0.015 LSB | 0.25 LSB | `signoff sim signoff/sadtrim.toml function --corner tt` |
+| Loop phase margin, tt at -20 and 85 C | 85.2 deg | 60 deg | `signoff sim signoff/sadtrim.toml loop --corner tt` |
+| Unit current without mismatch, tt, trim 16 | 499.9 nA | | `signoff sim signoff/sadtrim.toml unit --corner tt --samples 0` |
+
+Every other row of the specification is open and stands in signoff/pending with its reason; `signoff run signoff/sadtrim.toml` prints the present figures. A whole-circuit period costs about 4 s of one thread at tt (the function run of 51 periods took 4 min 40 s), so the 258-period ramp is not yet in CI.
+
+## Use
+
+Set up and run the main job, the code sequence at tt (it writes the differential output to build/signoff/sadtrim.sim.function/spec/function/tt/function.txt):
+
+    make all && signoff sim signoff/sadtrim.toml function --corner tt
+
+Pass the tests:
+
+    python3 -m pytest -q tests
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on these machines; its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, xschem, Yosys with the OpenROAD flow scripts, the sky130A kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest. `.ci/run` installs the Python packages and runs the build, the tests and the sign-off.
