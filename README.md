@@ -26,15 +26,19 @@ Full scale is taken at the pins, as a tester can: outn is held at avdd through a
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), simulated by `signoff sim` on 2026-12-22 at the commit that added them.
+All figures below are from the schematic (no layout is drawn yet), from `signoff run signoff/sadtrim.toml` on 2026-12-22 at commit 959e21a, over tt, ss_cold and ff_hot.
 
-| Figure | Value | Limit | Run |
+| Row | Worst figure | Limit | Status |
 |---|---|---|---|
-| Largest settled error, 48-code sequence, tt | 0.015 LSB | 0.25 LSB | `signoff sim signoff/sadtrim.toml function --corner tt` |
-| Loop phase margin, tt at -20 and 85 C | 85.2 deg | 60 deg | `signoff sim signoff/sadtrim.toml loop --corner tt` |
-| Unit current without mismatch, tt, trim 16 | 499.9 nA | | `signoff sim signoff/sadtrim.toml unit --corner tt --samples 0` |
+| full_scale_trimmed | within limit at all three corners | 2 % | met |
+| loop_phase_margin | above 60 deg at all six points | 60 deg | met |
+| startup | within limit at all six points | 20 us | met |
+| function_typical | 0.436 LSB at tt | 0.25 LSB | open |
+| function_corners | 1.30 LSB at ff_hot | 0.5 LSB | open |
+| settling | 88.7 ns at ff_hot, -20 C | 50 ns | open |
+| full_scale_trimmed_temperature (stretch) | missed | 3 % | printed only |
 
-Every other row of the specification is open and stands in signoff/pending with its reason; `signoff run signoff/sadtrim.toml` prints the present figures. A whole-circuit period costs about 4 s of one thread at tt (the function run of 51 periods took 4 min 40 s), so the 258-period ramp is not yet in CI.
+Every row not met stands in signoff/pending with its reason. The spec check of that run took 495 s on 8 cores. A whole-circuit period costs about 4 s of one thread at tt (the function run of 51 periods took 4 min 40 s), so the 258-period ramp is not yet in CI.
 
 ## Use
 
