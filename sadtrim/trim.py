@@ -61,9 +61,6 @@ def main(argv):
         return 2
     try:
         code = solve(FIRST, float(argv[0]) * 1e-6, SECOND, float(argv[1]) * 1e-6)
-    except OutOfRange as error:
-        print(f"Error: {error}")
-        return 1
     except (TrimError, ValueError) as error:
         print(f"Error: {error}")
         return 1

@@ -103,9 +103,6 @@ def main():
         print(f"* trimmed to code {code}: {trimmed * 1e6:.3f} uA ({trim.error_pct(trimmed):+.2f}%)")
         held = [trimmed if supply == TRIM_SUPPLY else bench.full_scale(code, supply) for supply in SUPPLIES]
         heated = [bench.full_scale(code, TRIM_SUPPLY, temperature) for temperature in TEMPERATURES]
-    except trim.OutOfRange as error:
-        print(f"Error: {error}")
-        return 1
     except trim.TrimError as error:
         print(f"Error: {error}")
         return 1

@@ -30,13 +30,13 @@ All figures below are from the schematic (no layout is drawn yet), from `signoff
 
 | Row | Worst figure | Limit | Status |
 |---|---|---|---|
-| full_scale_trimmed | within limit at all three corners | 2 % | met |
-| loop_phase_margin | above 60 deg at all six points | 60 deg | met |
-| startup | within limit at all six points | 20 us | met |
+| full_scale_trimmed | 1.705 % | 2 % | met |
+| loop_phase_margin | 84.4 deg | 60 deg | met |
+| startup | 18.2 us | 20 us | met |
 | function_typical | 0.436 LSB at tt | 0.25 LSB | open |
 | function_corners | 1.30 LSB at ff_hot | 0.5 LSB | open |
 | settling | 88.7 ns at ff_hot, -20 C | 50 ns | open |
-| full_scale_trimmed_temperature (stretch) | missed | 3 % | printed only |
+| full_scale_trimmed_temperature (stretch) | 782 % (a broken run at one temperature, not yet looked at) | 3 % | printed only |
 
 Every row not met stands in signoff/pending with its reason. The spec check of that run took 495 s on 8 cores. A whole-circuit period costs about 4 s of one thread at tt (the function run of 51 periods took 4 min 40 s), so the 258-period ramp is not yet in CI.
 
