@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic stimulus clean
+.PHONY: all netlists logic stimulus run clean
 all: netlists logic stimulus spice/sadtrim_array.spice
 
 netlists: $(NETLISTS)
@@ -46,6 +46,12 @@ build/logic/sadtrim_logic.v: rtl/sadtrim_logic.sv synth/config.mk synth/constrai
 build/logic/sadtrim_logic.spice: build/logic/sadtrim_logic.v synth/gate2spice.py
 	$(PYTHON) synth/gate2spice.py --kit $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 	  --ports '$(LOGIC_PORTS)' $< $@
+
+# main job: the code sequence at tt, and a plot of its output
+FUNCTION_RUN := build/signoff/sadtrim.sim.function/spec/function/tt
+run: all
+	signoff sim signoff/sadtrim.toml function --corner tt
+	$(PYTHON) -m sadtrim.plot $(FUNCTION_RUN)/function.txt 1.8 doc/function_tt.png
 
 clean:
 	rm -rf build

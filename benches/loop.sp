@@ -31,6 +31,9 @@ xarray avdd avdd vbn vbc 0 vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl
 .control
 set num_threads=1
 op
+let vbn = v(vbn)
+let vbc = v(vbc)
+echo $&vbn $&vbc > bias.txt
 ac dec 50 1 1G
 
 let loop_gain = -v(ota_out)/v(gate)

@@ -5,14 +5,27 @@ sadtrim power: 32 periods of a full-scale sine near Nyquist at 10 MS/s
 .include macro_bench.spice
 
 .control
-save i(vavdd) i(vdvdd)
+set num_threads=1
+save v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
++ v(xdut.vbn) v(xdut.vbc)
 op
-tran 2n 3.5u
-* the sine's first code shows after the falling edge at 3 periods
-meas tran avdd_current avg i(vavdd) from=300n to=3.5u
-meas tran dvdd_current avg i(vdvdd) from=300n to=3.5u
-let analog_mw = -avdd_current*vdd*1e3
-let logic_uw = -dvdd_current*dvdd*1e6
-print analog_mw logic_uw
+tran 2n 3.6u
+let avdd_power = -v(avdd)*i(vavdd)
+let dvdd_power = -v(dvdd)*i(vdvdd)
+let vdiff = v(outp) - v(outn)
+let clk = v(clk)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+let d6 = v(d6)
+let d7 = v(d7)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+set wr_singlescale
+set wr_vecnames
+wrdata power.txt vdiff clk d0 d1 d2 d3 d4 d5 d6 d7 vbn vbc avdd_power dvdd_power
 .endc
 .end

@@ -42,13 +42,16 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-save v(outp) v(outn) v(avdd)
+set num_threads=1
+save v(outp) v(outn) v(avdd) v(xdut.vbn) v(xdut.vbc)
 op
 tran 10n 32u
 let vdiff = v(outp) - v(outn)
 let avdd = v(avdd)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vdiff avdd
+wrdata startup.txt vdiff avdd vbn vbc
 .endc
 .end

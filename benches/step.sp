@@ -5,7 +5,8 @@ sadtrim step: rising and falling full-scale steps into 4 kOhm and 1 pF
 .include macro_bench.spice
 
 .control
-save v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+set num_threads=1
+save v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdut.vbn) v(xdut.vbc)
 op
 tran 0.25n 1.2u
 let vdiff = v(outp) - v(outn)
@@ -18,8 +19,10 @@ let d4 = v(d4)
 let d5 = v(d5)
 let d6 = v(d6)
 let d7 = v(d7)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt vdiff clk d0 d1 d2 d3 d4 d5 d6 d7
+wrdata step.txt vdiff clk d0 d1 d2 d3 d4 d5 d6 d7 vbn vbc
 .endc
 .end

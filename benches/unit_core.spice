@@ -111,17 +111,25 @@ vsense outn outnarray 0
 xload avdd 0 outp outn sadtrim_load
 
 .control
+set num_threads=1
+* code, array current into outn, VBN and VBC at each operating point
 op
 let current = i(vsense)
-echo 0 $&current > unit.txt
+let vbn = v(vbn)
+let vbc = v(vbc)
+echo 0 $&current $&vbn $&vbc > unit.txt
 alterparam code=1
 reset
 op
 let current = i(vsense)
-echo 1 $&current >> unit.txt
+let vbn = v(vbn)
+let vbc = v(vbc)
+echo 1 $&current $&vbn $&vbc >> unit.txt
 alterparam code=255
 reset
 op
 let current = i(vsense)
-echo 255 $&current >> unit.txt
+let vbn = v(vbn)
+let vbc = v(vbc)
+echo 255 $&current $&vbn $&vbc >> unit.txt
 .endc

@@ -15,7 +15,7 @@ The plan was reviewed before design work. This table keeps each finding with the
      - 7 um2 unit gives 1.3 to 1.7% at ss_cold, trim 0
      - serious
      - unit of W 1.4 um, L 18 um (25 um2)
-     - rows unit_sigma and unit_schematic_sigma (open, false operating points); startup row at ss_cold
+     - rows unit_sigma and unit_sigma_schematic at trim 0 and 31 on every corner; startup row at ss_cold
    * - DR2 unit figure counted the reference chain
      - common error of about 1% read as cell mismatch
      - serious
@@ -45,7 +45,7 @@ The plan was reviewed before design work. This table keeps each finding with the
      - about 200 CPU minutes before start-up and faults
      - serious
      - timed runs set the bench minutes
-     - function at tt: 51 periods in 4 min 40 s; the 10-period ss_cold timing and CI wall time are not recorded yet
+     - the 10-period ss_cold timing and the CI wall time in the README's results
    * - DR8 untrimmed cascode bias at high trim codes
      - Vds margin falls to 7 to 17 mV at trim 31
      - minor
@@ -65,4 +65,19 @@ The plan was reviewed before design work. This table keeps each finding with the
      - a res-high die read through the internal load ships 12% low
      - serious
      - full scale is the ammeter current into outn held at avdd, in the trim bench and sadtrim.trim
-     - bench trim
+     - bench trim; the project's row trim_at_pins_res_high at ss_cold, which carries res high
+   * - RV1 bypass option made most misses
+     - bypass=1 let the reference loops wander while the array switched: 0.436 LSB of function error, 88.7 ns of settling
+     - serious
+     - no bypass option in the configuration or any deck
+     - bench function at tt (0.017 LSB) and bench step on every corner
+   * - RV2 decks ran on several threads
+     - reruns of the unit Monte Carlo landed in the false state at different codes
+     - serious
+     - one thread through the spice init and at the top of every control block
+     - every bench; reruns of function at tt give the same figure
+   * - RV3 benches accepted a false DC state
+     - VBN near 1.64 V and tens of mA in the array still gave unit and trim figures
+     - serious
+     - every bench checks VBN, VBC and the full scale against a working window and fails outside it
+     - sadtrim.measure.check_bias and check_full_scale with their tests, test_post's false-state records, and every bench

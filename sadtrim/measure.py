@@ -10,6 +10,13 @@ import numpy as np
 SETTLED_AFTER = 95e-9
 UNIT_NOMINAL = 500e-9
 FULL_CODE = 255
+LOAD_OHMS = 4e3
+
+# bias working window over every corner and trim code
+# A DC solve can also land on a state with VBN near 1.64 V, VBC below VBN and tens of mA in the array.
+VBN_RANGE = (0.45, 1.2)
+VBC_ABOVE_VBN = (0.2, 0.8)
+FULL_SCALE_SHARE = (0.7, 1.35)
 
 
 class MeasurementError(ValueError):
@@ -165,3 +172,54 @@ def last_exit(time, value, band_fraction, reference_time):
     outside = np.nonzero(np.abs(value - reference) > band_fraction * abs(reference))[0]
     outside = outside[time[outside] <= reference_time]
     return float(time[outside[-1] + 1]) if outside.size else float(time[0])
+
+
+def trim_ratio(trim):
+    """Mirror ratio of a trim code: a fixed leg of 62 units and binary legs, nominal at 77.5 units."""
+    if not (float(trim).is_integer() and 0 <= trim <= 31):
+        raise MeasurementError(f"trim code {trim!r} is not a whole number from 0 to 31")
+    return (62 + int(trim)) / 77.5
+
+
+def nominal_full_scale(trim):
+    """Full-scale current in A that the trim code gives a part with nominal resistors."""
+    return UNIT_NOMINAL * FULL_CODE * trim_ratio(trim)
+
+
+def check_bias(vbn, vbc):
+    """Fail unless every VBN and VBC sample lies in the working window."""
+    vbn, vbc = np.atleast_1d(np.asarray(vbn, float)), np.atleast_1d(np.asarray(vbc, float))
+    if not vbn.size or vbn.shape != vbc.shape or not np.all(np.isfinite(vbn) & np.isfinite(vbc)):
+        raise MeasurementError("the bias check needs finite VBN and VBC samples in pairs")
+    low, high = VBN_RANGE
+    worst = int(np.argmax(np.maximum(low - vbn, vbn - high)))
+    if not low <= vbn[worst] <= high:
+        raise MeasurementError(f"the bias left its working window: VBN {vbn[worst]:.3f} V, "
+                               f"outside {low} to {high} V")
+    margin = vbc - vbn
+    low, high = VBC_ABOVE_VBN
+    worst = int(np.argmax(np.maximum(low - margin, margin - high)))
+    if not low <= margin[worst] <= high:
+        raise MeasurementError(f"the bias left its working window: VBC {vbc[worst]:.3f} V with VBN "
+                               f"{vbn[worst]:.3f} V, not {low} to {high} V above it")
+
+
+def check_full_scale(measured, trim, scale=1.0):
+    """Fail unless a full scale (A, or V with scale in ohms) lies in the window about its trim code's nominal."""
+    expected = nominal_full_scale(trim) * scale
+    low, high = FULL_SCALE_SHARE
+    if not (np.isfinite(measured) and low <= measured / expected <= high):
+        raise MeasurementError(f"the full scale of {measured:.4g} is {measured / expected:.2f} times the "
+                               f"{expected:.4g} of trim code {trim:g}, outside {low} to {high}: the bias "
+                               f"is not in its working state")
+
+
+def average(time, value, start, stop):
+    """Mean of a waveform from start to stop, by the trapezoid rule on its own time points."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the simulated run")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([at(time, value, [start]), value[inside], at(time, value, [stop])])
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))

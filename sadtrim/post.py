@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, stimulus
 
 BITS = [f"d{bit}" for bit in range(8)]
 
@@ -30,16 +30,24 @@ def level(name):
 
 
 def samples(path):
-    """The table and its static samples (falling edge, code, settled output)."""
+    """The table and its static samples (falling edge, code, settled output), with the bias checked at each."""
     table = measure.read_table(path)
+    time = measure.column(table, "time")
     bits = [measure.column(table, bit) for bit in BITS]
-    found = measure.static_samples(measure.column(table, "time"), measure.column(table, "vdiff"),
-                                   measure.column(table, "clk"), bits, level("dvdd") / 2)
+    found = measure.static_samples(time, measure.column(table, "vdiff"), measure.column(table, "clk"), bits,
+                                   level("dvdd") / 2)
+    moments = [edge + measure.SETTLED_AFTER for edge, _, _ in found]
+    measure.check_bias(measure.at(time, measure.column(table, "vbn"), moments),
+                       measure.at(time, measure.column(table, "vbc"), moments))
     return table, found
 
 
 def waveform_points(path):
-    return [(code, value) for _, code, value in samples(path)[1]]
+    """(code, settled output) of every static sample, once the full scale is checked against the trim code."""
+    points = [(code, value) for _, code, value in samples(path)[1]]
+    _, lsb = measure.endpoint_line(points)
+    measure.check_full_scale(lsb * measure.FULL_CODE, level("trim"), 2 * measure.LOAD_OHMS)
+    return points
 
 
 def function():
@@ -48,7 +56,9 @@ def function():
 
 
 def ramp():
-    points = waveform_points(folder() / "ramp.txt")
+    # code 0 is held for the preroll before the ramp, and the last code stays on the pins after it
+    start = stimulus.PREROLL
+    points = waveform_points(folder() / "ramp.txt")[start:start + len(stimulus.ramp_codes())]
     dnl, inl = measure.linearity(points)
     return {"dnl_lsb": dnl, "inl_lsb": inl}
 
@@ -56,6 +66,7 @@ def ramp():
 def step():
     table, found = samples(folder() / "step.txt")
     _, lsb = measure.endpoint_line([(code, value) for _, code, value in found])
+    measure.check_full_scale(lsb * measure.FULL_CODE, level("trim"), 2 * measure.LOAD_OHMS)
     time, output = measure.column(table, "time"), measure.column(table, "vdiff")
     worst, seen = 0.0, set()
     for (_, before, _), (edge, code, _) in zip(found, found[1:]):
@@ -67,9 +78,20 @@ def step():
     return {"settle_ns": worst * 1e9}
 
 
+def power():
+    table, _ = samples(folder() / "power.txt")
+    time = measure.column(table, "time")
+    # the sine's first code shows after the falling edge that ends the preroll
+    start = (stimulus.PREROLL + 1) * stimulus.PERIOD
+    stop = start + len(stimulus.power_codes()) * stimulus.PERIOD
+    return {"analog_mw": measure.average(time, measure.column(table, "avdd_power"), start, stop) * 1e3,
+            "logic_uw": measure.average(time, measure.column(table, "dvdd_power"), start, stop) * 1e6}
+
+
 def startup():
     table = measure.read_table(folder() / "startup.txt")
     time, supply, output = (measure.column(table, name) for name in ("time", "avdd", "vdiff"))
+    measure.check_bias(measure.column(table, "vbn")[-1], measure.column(table, "vbc")[-1])
     ready = measure.crossings(time, supply, 0.9 * level("vdd"), True)
     if not ready.size:
         raise measure.MeasurementError("avdd never reaches 90% of its value")
@@ -77,27 +99,46 @@ def startup():
     return {"time_us": max(settled - ready[0], 0.0) * 1e6}
 
 
-def unit():
-    path = folder() / "unit.txt"
-    currents = {}
+def loop():
+    """No figure: the deck prints the phase margin; this fails the run when its operating point is false."""
+    vbn, vbc = numbers(folder() / "bias.txt", 2)[0]
+    measure.check_bias(vbn, vbc)
+    return {}
+
+
+def numbers(path, width):
+    """Rows of a whitespace table of numbers with width columns and no header."""
     try:
         lines = path.read_text().split("\n")
     except OSError as error:
         raise measure.MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
     for line in filter(str.strip, lines):
-        words = line.split()
-        if len(words) != 2:
-            raise measure.MeasurementError(f"{path}: '{line}' is not 'code current'")
         try:
-            currents[int(words[0])] = float(words[1])
+            row = [float(word) for word in line.split()]
         except ValueError:
-            raise measure.MeasurementError(f"{path}: '{line}' is not 'code current'") from None
+            row = []
+        if len(row) != width:
+            raise measure.MeasurementError(f"{path}: '{line}' is not {width} numbers")
+        rows.append(row)
+    if not rows:
+        raise measure.MeasurementError(f"{path} holds no rows")
+    return rows
+
+
+def unit():
+    path = folder() / "unit.txt"
+    rows = numbers(path, 4)
+    currents = {int(code): current for code, current, _, _ in rows}
     if not {0, 1, measure.FULL_CODE} <= set(currents):
         raise measure.MeasurementError(f"{path} needs the currents at codes 0, 1 and 255")
+    measure.check_bias([row[2] for row in rows], [row[3] for row in rows])
+    measure.check_full_scale(currents[measure.FULL_CODE] - currents[0], level("trim"))
     return {"i_unit_na": measure.unit_current_na(currents[0], currents[1], currents[measure.FULL_CODE])}
 
 
-BENCHES = {"function": function, "ramp": ramp, "step": step, "startup": startup, "unit": unit}
+BENCHES = {"function": function, "ramp": ramp, "step": step, "power": power, "startup": startup, "loop": loop,
+           "unit": unit}
 
 
 def main(argv):

@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import trim
+from . import measure, trim
 
 PERIOD = 100e-9
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -43,13 +43,16 @@ vcode codesrc 0 pwl(0 0 {{2*period}} 0 {{2*period+1n}} {{supply}})
 xdut avdd dvdd 0 vref clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 outp outn sadtrim
 
 .control
-save i(vammeter)
+set num_threads=1
+save i(vammeter) v(xdut.vbn) v(xdut.vbc)
 op
 tran 2n {stop}
 meas tran zero find i(vammeter) at={zero_at}
 meas tran full find i(vammeter) at={full_at}
+meas tran vbn find v(xdut.vbn) at={full_at}
+meas tran vbc find v(xdut.vbc) at={full_at}
 let full_scale = full - zero
-print full_scale
+print full_scale vbn vbc
 .endc
 .end
 """
@@ -88,10 +91,15 @@ class Bench:
         path.write_text(deck(code, supply, temperature, self.header, self.netlist, self.root))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        found = re.search(r"(?m)^full_scale\s*=\s*(\S+)", done.stdout)
-        if done.returncode or not found or re.search(r"(?im)^\s*error|failed", done.stdout):
+        found = {key: re.search(rf"(?m)^{key}\s*=\s*(\S+)", done.stdout) for key in ("full_scale", "vbn", "vbc")}
+        if done.returncode or not all(found.values()) or re.search(r"(?im)^\s*error|failed", done.stdout):
             raise trim.TrimError(f"ngspice failed in {name}; see {path.with_suffix('.log')}")
-        value = float(found[1])
+        value, vbn, vbc = (float(found[key][1]) for key in ("full_scale", "vbn", "vbc"))
+        try:
+            measure.check_bias(vbn, vbc)
+            measure.check_full_scale(value, code)
+        except measure.MeasurementError as error:
+            raise trim.TrimError(f"{name}: {error}") from None
         print(f"* {name}: full scale {value * 1e6:.3f} uA")
         return value
 

@@ -13,6 +13,8 @@ DELAY = 2e-9
 ZERO = -0.51
 LSB = 4e-3
 BITS = [f"d{bit}" for bit in range(8)]
+VBN = 0.78
+VBC = 1.18
 
 
 def ramped(time, starts, levels):
@@ -49,10 +51,12 @@ def bench(codes, values=None, step=1e-9, taus=(3e-9, 3e-9), pins_at=0.0):
         output[after] = target + (level - target) * np.exp(-(time[after] - start) / tau)
         level = target
     table["vdiff"] = output
+    table["vbn"] = np.full(time.shape, VBN)
+    table["vbc"] = np.full(time.shape, VBC)
     return table
 
 
-def write_table(path, table, names=("time", "vdiff", "clk", *BITS)):
+def write_table(path, table, names=("time", "vdiff", "clk", *BITS, "vbn", "vbc")):
     columns = np.column_stack([table[name] for name in names])
     np.savetxt(path, columns, fmt="%.9e", header=" ".join(names), comments="")
     return path
@@ -273,3 +277,78 @@ def test_last_exit_zero_reference():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasurementError, match="zero"):
         measure.last_exit(time, np.zeros(11), 0.01, 1e-6)
+
+
+# bias working window
+
+def test_check_bias_working():
+    measure.check_bias([0.62, 0.78, 1.05], [0.95, 1.18, 1.4])
+
+
+@pytest.mark.parametrize("vbn, vbc, message", [
+    # the false state of the reference chain
+    ([0.78, 1.64], [1.18, 0.90], "VBN 1.640 V"),
+    ([0.30, 0.78], [0.70, 1.18], "VBN 0.300 V"),
+    ([0.78, 0.80], [1.18, 0.85], "VBC 0.850 V with VBN 0.800 V"),
+    ([0.78, 0.70], [1.18, 1.60], "VBC 1.600 V with VBN 0.700 V"),
+])
+def test_check_bias_outside(vbn, vbc, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.check_bias(vbn, vbc)
+    with pytest.raises(MeasurementError, match=message):
+        measure.check_bias(vbn[::-1], vbc[::-1])
+
+
+@pytest.mark.parametrize("vbn, vbc", [([], []), ([0.78], [1.18, 1.18]), ([float("nan")], [1.18])])
+def test_check_bias_garbled(vbn, vbc):
+    with pytest.raises(MeasurementError, match="finite VBN and VBC"):
+        measure.check_bias(vbn, vbc)
+
+
+def test_nominal_full_scale():
+    assert measure.trim_ratio(0) == pytest.approx(0.8, abs=0.001)
+    assert measure.trim_ratio(31) == pytest.approx(1.2, abs=0.001)
+    assert measure.nominal_full_scale(16) == pytest.approx(127.5e-6 * 78 / 77.5)
+    with pytest.raises(MeasurementError, match="trim code"):
+        measure.trim_ratio(32)
+    with pytest.raises(MeasurementError, match="trim code"):
+        measure.trim_ratio(3.5)
+
+
+@pytest.mark.parametrize("measured, trim", [(128e-6, 16), (102e-6, 0), (153e-6, 31), (100e-6, 16), (170e-6, 16)])
+def test_check_full_scale_working(measured, trim):
+    measure.check_full_scale(measured, trim)
+
+
+@pytest.mark.parametrize("measured, trim", [(30e-3, 16), (85e-6, 16), (180e-6, 16), (150e-6, 0), (-128e-6, 16)])
+def test_check_full_scale_outside(measured, trim):
+    with pytest.raises(MeasurementError, match="not in its working state"):
+        measure.check_full_scale(measured, trim)
+
+
+def test_check_full_scale_volts():
+    measure.check_full_scale(1.02, 16, 2 * measure.LOAD_OHMS)
+    with pytest.raises(MeasurementError, match="not in its working state"):
+        measure.check_full_scale(0.51, 16, 2 * measure.LOAD_OHMS)
+
+
+# average power
+
+def test_average():
+    # 1 mW with a 1 ns step to 11 mW in every 10 ns period, on uneven time points: 2 mW
+    edges = np.arange(10) * 10e-9
+    time = np.unique(np.concatenate([np.linspace(0, 100e-9, 37), edges + 2e-9, edges + 2.001e-9,
+                                     edges + 3e-9, edges + 3.001e-9]))
+    phase = np.round(np.mod(time, 10e-9) * 1e12)
+    power = np.where((phase > 2000) & (phase <= 3000), 11e-3, 1e-3)
+    assert measure.average(time, power, 0.0, 100e-9) == pytest.approx(2e-3, rel=2e-3)
+
+
+def test_average_window():
+    # a triangle cut off mid-slope: the window ends are interpolated
+    assert measure.average([0, 1, 2, 3], [0, 2, 0, 2], 0.5, 2) == pytest.approx(1.75 / 1.5)
+
+
+def test_average_outside():
+    with pytest.raises(MeasurementError, match="outside the simulated run"):
+        measure.average([0, 1, 2], [1, 1, 1], 0.5, 3)

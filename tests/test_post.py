@@ -8,13 +8,14 @@ import numpy as np
 import pytest
 
 from sadtrim import stimulus
-from test_measure import DELAY, LSB, ZERO, bench, ramp_errors, write_table
+from test_measure import BITS, DELAY, LSB, ZERO, bench, ramp_errors, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def post(name, folder, **changes):
-    env = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_DVDD": "1.8", "SIGNOFF_VDD": "1.8"}
+    env = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_DVDD": "1.8", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_TRIM": "16"}
     for key, value in changes.items():
         if value is None:
             env.pop(key, None)
@@ -41,8 +42,9 @@ def pin_codes(vectors):
     return [int("".join(state[0] for state in row), 2) for row in rows]
 
 
-def unit_file(folder, currents):
-    (folder / "unit.txt").write_text("".join(f"{code} {current:.9e}\n" for code, current in currents.items()))
+def unit_file(folder, currents, vbn=0.78, vbc=1.18):
+    (folder / "unit.txt").write_text("".join(f"{code} {current:.9e} {vbn} {vbc}\n"
+                                             for code, current in currents.items()))
 
 
 # function bench
@@ -66,8 +68,6 @@ def ramp_table(path, pins):
     write_table(path, bench(pins, ZERO + LSB * (pins + errors), step=2e-9))
 
 
-@pytest.mark.xfail(strict=True, reason="post.ramp keeps the code-0 samples of the stimulus preroll, "
-                                       "so linearity sees code 0 three times and refuses the ramp")
 def test_ramp(tmp_path):
     ramp_table(tmp_path / "ramp.txt", pin_codes(stimulus.vectors(stimulus.ramp_codes())))
     assert figures(post("ramp", tmp_path)) == {"dnl_lsb": pytest.approx(0.5, abs=1e-6),
@@ -102,8 +102,9 @@ def test_startup(tmp_path):
     time = np.arange(15001) * 2e-9
     supply = np.interp(time, [1e-6, 2e-6], [0.0, 1.8])
     output = 0.4 * (1 - np.exp(-np.maximum(time - 2e-6, 0) / 1e-6))
-    write_table(tmp_path / "startup.txt", {"time": time, "vdiff": output, "avdd": supply},
-                ("time", "vdiff", "avdd"))
+    bias = np.full(time.shape, 0.78)
+    write_table(tmp_path / "startup.txt", {"time": time, "vdiff": output, "avdd": supply, "vbn": bias,
+                                           "vbc": bias + 0.4}, ("time", "vdiff", "avdd", "vbn", "vbc"))
     expected = 2 + math.log(100) - 1.9
     assert figures(post("startup", tmp_path)) == {"time_us": pytest.approx(expected, abs=0.005)}
 
@@ -119,6 +120,73 @@ def test_unit(tmp_path, gain):
 def test_unit_missing_code(tmp_path):
     unit_file(tmp_path, {0: 3e-9, 255: 127.5e-6})
     failed(post("unit", tmp_path), "codes 0, 1 and 255")
+
+
+# power bench
+
+def test_power(tmp_path):
+    # 0.4 mW of analog power with 0.1 us spikes to 1.4 mW once a period, and 12 uW of logic power
+    pins = pin_codes(stimulus.vectors(stimulus.power_codes()))
+    table = bench(pins, step=2e-9)
+    phase = np.mod(np.round(table["time"] / 2e-9), 50)
+    table["avdd_power"] = np.where(phase == 10, 0.4e-3 + 1e-3 * 50, 0.4e-3)
+    table["dvdd_power"] = np.full(table["time"].shape, 12e-6)
+    write_table(tmp_path / "power.txt", table, ("time", "vdiff", "clk", *BITS, "vbn", "vbc", "avdd_power",
+                                                "dvdd_power"))
+    assert figures(post("power", tmp_path)) == {"analog_mw": pytest.approx(1.4, rel=0.02),
+                                                "logic_uw": pytest.approx(12, rel=1e-6)}
+
+
+# bias working window
+
+def false_state(table):
+    """The second DC state of the reference chain: VBN near 1.64 V, VBC at 0.90 V"""
+    table["vbn"] = np.full(table["time"].shape, 1.64)
+    table["vbc"] = np.full(table["time"].shape, 0.90)
+    return table
+
+
+def test_function_false_state(tmp_path):
+    pins = pin_codes(stimulus.vectors(stimulus.function_codes()))
+    write_table(tmp_path / "function.txt", false_state(bench(pins, step=2e-9)))
+    failed(post("function", tmp_path), "VBN 1.640 V")
+
+
+def test_function_low_full_scale(tmp_path):
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    write_table(tmp_path / "function.txt", bench(pins, ZERO / 2 + LSB / 2 * pins, step=2e-9))
+    failed(post("function", tmp_path), "not in its working state")
+
+
+def test_unit_false_state(tmp_path):
+    unit_file(tmp_path, {0: 3e-9, 1: 503e-9, 255: 127.5e-6}, vbn=1.64, vbc=0.90)
+    failed(post("unit", tmp_path), "VBN 1.640 V")
+
+
+def test_unit_false_current(tmp_path):
+    # the false state draws tens of mA through the array
+    unit_file(tmp_path, {0: 1e-3, 1: 1.2e-3, 255: 30e-3})
+    failed(post("unit", tmp_path), "not in its working state")
+
+
+@pytest.mark.parametrize("text, message", [("0.78 1.18\n", None), ("1.64 0.90\n", "VBN 1.640 V"),
+                                           ("0.78\n", "is not 2 numbers"), (None, "cannot read")])
+def test_loop_bias(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "bias.txt").write_text(text)
+    result = post("loop", tmp_path)
+    if message is None:
+        assert figures(result) == {}
+    else:
+        failed(result, message)
+
+
+def test_startup_false_state(tmp_path):
+    time = np.arange(15001) * 2e-9
+    supply = np.interp(time, [1e-6, 2e-6], [0.0, 1.8])
+    table = false_state({"time": time, "vdiff": np.full(time.shape, 0.2), "avdd": supply})
+    write_table(tmp_path / "startup.txt", table, ("time", "vdiff", "avdd", "vbn", "vbc"))
+    failed(post("startup", tmp_path), "VBN 1.640 V")
 
 
 # missing and garbled input
@@ -137,7 +205,7 @@ def no_d7(folder):
 
 @pytest.mark.parametrize("prepare, changes, message", [
     (lambda folder: None, {}, "cannot read"),
-    (garbled_row, {}, "does not have the 11 columns"),
+    (garbled_row, {}, "does not have the 13 columns"),
     (no_d7, {}, "no column d7"),
     (lambda folder: write_table(folder / "function.txt", bench([0, 255])), {"SIGNOFF_DVDD": "high"},
      "SIGNOFF_DVDD"),
@@ -149,8 +217,8 @@ def test_function_bad_input(tmp_path, prepare, changes, message):
 
 
 def test_unit_garbled(tmp_path):
-    (tmp_path / "unit.txt").write_text("0 3e-9\n1 5.13e-7 x\n255 1.275e-4\n")
-    failed(post("unit", tmp_path), "is not 'code current'")
+    (tmp_path / "unit.txt").write_text("0 3e-9 0.78 1.18\n1 5.13e-7 x 0.78 1.18\n255 1.275e-4 0.78 1.18\n")
+    failed(post("unit", tmp_path), "is not 4 numbers")
 
 
 def test_unknown_bench(tmp_path):

@@ -1,0 +1,28 @@
+sadtrim ramp: the 256-code ramp at 10 MS/s, untrimmed
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 dvdd=1.8 vref=0.5 trim=16 period=100n
+.model codesource d_source(input_file="$ROOT/build/stimulus/ramp.vec")
+.include macro_bench.spice
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdut.vbn) v(xdut.vbc)
+op
+tran 2n 25.95u
+let vdiff = v(outp) - v(outn)
+let clk = v(clk)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+let d6 = v(d6)
+let d7 = v(d7)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt vdiff clk d0 d1 d2 d3 d4 d5 d6 d7 vbn vbc
+.endc
+.end
