@@ -81,3 +81,24 @@ The plan was reviewed before design work. This table keeps each finding with the
      - serious
      - every bench checks VBN, VBC and the full scale against a working window and fails outside it
      - sadtrim.measure.check_bias and check_full_scale with their tests, test_post's false-state records, and every bench
+   * - RV4 unit sigma has little margin
+     - 0.93% at ss_cold and trim 0 against the 1% row, with 13% spread in a 30-sample estimate
+     - serious
+     - open: the unit device is not resized yet
+     - rows unit_sigma and unit_sigma_schematic (met, 0.93% at ss_cold and trim 0)
+   * - RV5 full scale sags at low supply on the slow corner
+     - trimmed at ss, full scale falls 1.83% from 1.8 V to 1.62 V; start-up at ss_cold and trim 31 settles 13% low
+     - serious
+     - open: the stage that runs out of headroom is not found yet
+     - row full_scale_trimmed (met, 1.827% at ss_cold)
+   * - RV6 start-up figure accepts a wrong final state
+     - the bench times settling to its own final value
+     - minor
+     - the bench checks VBN and VBC at the end of the run; the check of the final output against its trim code is open
+     - bench startup
+   * - RV7 smaller repairs
+     - power deck gave no figure; the loop break unloads the OTA; no neighbouring-code step in the trim; no plot of the main job
+     - minor
+     - power deck and plot fixed; the loop-side gate copy and the neighbouring-code step are open
+     - bench power; make run writes doc/function_tt.png
+

@@ -42,11 +42,16 @@ def samples(path):
     return table, found
 
 
-def waveform_points(path):
-    """(code, settled output) of every static sample, once the full scale is checked against the trim code."""
-    points = [(code, value) for _, code, value in samples(path)[1]]
-    _, lsb = measure.endpoint_line(points)
+def endpoint_line(points):
+    """(value at code 0, LSB) of the settled samples, once their full scale is checked against the trim code."""
+    zero, lsb = measure.endpoint_line(points)
     measure.check_full_scale(lsb * measure.FULL_CODE, level("trim"), 2 * measure.LOAD_OHMS)
+    return zero, lsb
+
+
+def waveform_points(path):
+    points = [(code, value) for _, code, value in samples(path)[1]]
+    endpoint_line(points)
     return points
 
 
@@ -65,8 +70,7 @@ def ramp():
 
 def step():
     table, found = samples(folder() / "step.txt")
-    _, lsb = measure.endpoint_line([(code, value) for _, code, value in found])
-    measure.check_full_scale(lsb * measure.FULL_CODE, level("trim"), 2 * measure.LOAD_OHMS)
+    _, lsb = endpoint_line([(code, value) for _, code, value in found])
     time, output = measure.column(table, "time"), measure.column(table, "vdiff")
     worst, seen = 0.0, set()
     for (_, before, _), (edge, code, _) in zip(found, found[1:]):
