@@ -26,7 +26,43 @@ Full scale is taken at the pins, as a tester can: outn is held at avdd through a
 
 ## Results
 
-RESULTS
+All figures below are from the schematic (no layout is drawn yet) and come from `signoff run signoff/sadtrim.toml` inside `.ci/run` on a clean clone of commit fad870c, run on 2026-12-22 over tt, ss_cold and ff_hot. The margin is the distance from the worst figure to the limit, as a share of the limit.
+
+| Row | Worst figure | Where | Limit | Margin |
+|---|---|---|---|---|
+| function_typical | 0.017 LSB | tt | 0.25 LSB | 93% |
+| function_corners | 0.026 LSB | ss_cold | 0.5 LSB | 95% |
+| dnl | 0.076 LSB | ss_cold, seed 1 | 0.7 LSB | 89% |
+| inl | 0.097 LSB | ss_cold, seed 1 | 0.8 LSB | 88% |
+| unit_sigma | 0.93% | ss_cold, trim 0 | 1% | 7% |
+| unit_sigma_schematic | 0.93% | ss_cold, trim 0 | 1% | 7% |
+| full_scale_trimmed | 1.827% | ss_cold (code 26) | 2% | 9% |
+| settling | 37.4 ns | ss_cold, 85 C | 50 ns | 25% |
+| power_analog | 0.406 mW | tt | 0.8 mW | 49% |
+| loop_phase_margin | 84.4 deg | ff_hot, 85 C | at least 60 deg | 41% |
+| startup | 6.24 us | ss_cold, 85 C | 20 us | 69% |
+| trim_at_pins_res_high (own row) | 1.827% | ss_cold | 2% | 9% |
+| full_scale_trimmed_temperature (stretch) | 2.81% | ff_hot | 3% | 6% |
+| power_logic (reported only) | 5.45 uW | tt | none | |
+
+Every transistor row of the specification is met. The error model rows (sfdr, model_inl), the logic bench, reset test and flow rows, the drawn array and three of the four planted faults are not built yet and stand in signoff/pending. The planted circuit fault (one unary cell's cascode gate on VBN) is caught by function_typical at 2.39 LSB. The unit row at ss_cold and trim 0 and the trimmed full scale at ss_cold have the least margin.
+
+### Simulation time
+
+A whole-circuit period costs about 3 s of one thread at tt and 4 s at ss_cold. A 10-period run of the function deck at ss_cold took 74 s, of which 35 s went to loading the models and the operating point (the deck that `signoff sim` wrote, with its transient cut to 1 us, under `/usr/bin/time` on 2026-12-22). Each bench's minutes are set at about twice the longest run measured with `signoff sim signoff/sadtrim.toml BENCH --corner CORNER` on the same day, with other runs alongside on 8 cores.
+
+| Bench | Runs in the sign-off | Longest run measured | minutes |
+|---|---|---|---|
+| function | 3 | 3.4 min (ff_hot) | 7 |
+| ramp | 6 | 16.5 min (ss_cold) | 34 |
+| unit, unit_schematic | 360 | a few seconds | 1 |
+| trim | 3 | 2.2 min | 5 |
+| step | 6 | 1.2 min | 3 |
+| power | 1 | 1.8 min | 4 |
+| startup | 6 | 1.2 min | 3 |
+| loop | 6 | under 5 s | 1 |
+
+The whole `.ci/run` of commit fad870c took 22 min 9 s on 8 cores and 146 min of user CPU time. Its spec check took 1,132 s and the planted fault 173 s.
 
 Every bench also checks that the bias sits in its working window (VBN from 0.45 to 1.2 V, VBC 0.2 to 0.8 V above VBN, and the full scale within 0.7 to 1.35 times the nominal of its trim code) and fails with an error outside it, because a DC solve can land the reference chain in a second state with VBN near 1.64 V.
 
