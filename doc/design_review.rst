@@ -67,10 +67,10 @@ The plan was reviewed before design work. This table keeps each finding with the
      - full scale is the ammeter current into outn held at avdd, in the trim bench and sadtrim.trim
      - bench trim; the project's row trim_at_pins_res_high at ss_cold, which carries res high
    * - RV1 bypass option made most misses
-     - bypass=1 let the reference loops wander while the array switched: 0.436 LSB of function error, 88.7 ns of settling
+     - bypass=1 let the reference loops wander while the array switched: 0.436 LSB of function error, 88.7 ns of settling (sign-off run at commit 959e21a)
      - serious
      - no bypass option in the configuration or any deck
-     - bench function at tt (0.017 LSB) and bench step on every corner
+     - bench function at tt (0.017 LSB) and bench step on every corner (37.4 ns worst), CI run of commit fad870c
    * - RV2 decks ran on several threads
      - reruns of the unit Monte Carlo landed in the false state at different codes
      - serious
@@ -82,15 +82,15 @@ The plan was reviewed before design work. This table keeps each finding with the
      - every bench checks VBN, VBC and the full scale against a working window and fails outside it
      - sadtrim.measure.check_bias and check_full_scale with their tests, test_post's false-state records, and every bench
    * - RV4 unit sigma has little margin
-     - 0.93% at ss_cold and trim 0 against the 1% row, with 13% spread in a 30-sample estimate
+     - 0.93% at ss_cold and trim 0 against the 1% row, with 13% spread in a 30-sample estimate (rerun of the unit bench in the review of the first whole circuit)
      - serious
      - open: the unit device is not resized yet
-     - rows unit_sigma and unit_sigma_schematic (met, 0.93% at ss_cold and trim 0)
+     - rows unit_sigma and unit_sigma_schematic (met, 0.93% at ss_cold and trim 0 in the CI run of commit fad870c)
    * - RV5 full scale sags at low supply on the slow corner
-     - trimmed at ss, full scale falls 1.83% from 1.8 V to 1.62 V; start-up at ss_cold and trim 31 settles 13% low
+     - trimmed at ss, full scale falls 1.83% from 1.8 V to 1.62 V; start-up at ss_cold and trim 31 settles 13% low (runs of the review of the first whole circuit)
      - serious
      - open: the stage that runs out of headroom is not found yet
-     - row full_scale_trimmed (met, 1.827% at ss_cold)
+     - row full_scale_trimmed (met, 1.827% at ss_cold in the CI run of commit fad870c)
    * - RV6 start-up figure accepts a wrong final state
      - the bench times settling to its own final value
      - minor

@@ -13,7 +13,7 @@ An nfet_01v8_lvt buffer with its source near 1 V needs about 0.7 V of gate-sourc
 The kit's models shift the threshold with total device width: a unit-width replica (W = 22.4 um, nf = 16) ran 15% off 16 unit devices of 1.4 um, and pfet legs of 0.5 um ran three times the density of 31 um devices, which made the trim steps 2 to 4 times too large. Fix: the VBN replica, the VBC copy and the VL sink are repeated unit devices, and the trim mirror is built from one 16 um unit (the binary legs as repeated instances, the input and fixed legs as m copies).
 
 ## Simulator setup made most of the first misses
-The first whole sign-off ran with `bypass=1` in the spice options and let ngspice take several threads. Bypass skips device evaluations whose terminals moved little, so the reference loops wandered by millivolts while the array switched: function_typical read 0.436 LSB, settling 88.7 ns, and the trim at ff_hot picked a code one step off. Several threads made reruns of the same deck differ. Fix: no bypass option, and `set num_threads=1` through the spice init of the configuration and at the top of every control block. With that alone, function at tt reads 0.017 LSB and settling at tt 32.7 ns (`signoff sim signoff/sadtrim.toml function --corner tt` and `step`).
+The first whole sign-off ran with `bypass=1` in the spice options and let ngspice take several threads. Bypass skips device evaluations whose terminals moved little, so the reference loops wandered by millivolts while the array switched: function_typical read 0.436 LSB, settling 88.7 ns, and the trim at ff_hot picked a code one step off. Several threads made reruns of the same deck differ. Fix: no bypass option, and `set num_threads=1` through the spice init of the configuration and at the top of every control block. With that alone, function at tt reads 0.017 LSB and settling at tt 32.7 ns (`signoff sim signoff/sadtrim.toml function --corner tt` and `step --corner tt`, 2026-12-22, on the tree of commit a725a9c).
 
 ## Unit Monte Carlo landed on a false operating point
 Some samples solved code 0 into a second DC state of the reference chain (VBN near 1.64 V, VBC at 0.90 V, tens of mA in the array). A .nodeset on the bias nodes did not remove it. The state came from the solver setup above: with no bypass and one thread every sample reaches the working state. Fix: the setup, and every bench now checks VBN, VBC and the full scale against a working window (sadtrim.measure.check_bias and check_full_scale) and fails with a clear error outside it, so a false state can no longer give a figure.
@@ -24,5 +24,5 @@ The deck computed its figure from .param values inside the control block, which 
 ## Function run cut its last code
 The transient stopped at 5.05 us, before the settled sample of the last sine code at 5.095 us. Fix: it runs to 5.2 us.
 
-## Ramp figures refused the preroll
-The stimulus holds code 0 for two periods before the ramp, so the ramp post saw code 0 three times and refused the ramp. Fix: it drops the preroll samples.
+## Ramp figures refused the preroll and the held last code
+The stimulus holds code 0 for two periods before the ramp, so the ramp post saw code 0 three times and refused the ramp. Once that was fixed, the first ramp run at tt still gave 257 samples, because the pins hold code 255 after the ramp and the run to 26 us took one more settled sample of it. Fix: the post keeps exactly the 256 samples after the preroll, and the run stops at 25.95 us.
