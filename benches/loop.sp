@@ -2,7 +2,6 @@ sadtrim V-I converter loop gain, broken between sadtrim_ota and sadtrim_follower
 .param vdd=1.8 vref=0.5 trim=16
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/sadtrim_array.spice
-.include ../spice/sadtrim_wires.spice
 
 * supply and reference
 Vavdd avdd 0 {vdd}
@@ -16,6 +15,10 @@ xfollower iref gate fb 0 sadtrim_follower
 Lbreak ota_out gate 1T
 Cinject gate inject 1T
 Vinject inject 0 dc 0 ac 1
+
+* The OTA output keeps its load at AC: a copy of the follower, its drain following iref
+xcopy copy_drain ota_out copy_fb 0 sadtrim_follower
+ecopy copy_drain 0 iref 0 1
 
 * next stages: trim mirror at the corner's trim code, bias, and the array's gates on VBN and VBC
 vtrim0 trim0 0 {(trim-2*floor(trim/2))*vdd}

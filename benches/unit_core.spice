@@ -1,7 +1,6 @@
 * sadtrim unit-cell bench body: reference chain, bias, array and loads at DC, one operating point a code
 * The latches are left out: at DC they only set the switch gates, which static sources do here through 1 kOhm.
 .include ../spice/sadtrim_array.spice
-.include ../spice/sadtrim_wires.spice
 
 vavdd avdd 0 {vdd}
 vref vrefsrc 0 {vref}

@@ -214,6 +214,13 @@ def check_full_scale(measured, trim, scale=1.0):
                                f"is not in its working state")
 
 
+def trim_error_pct(measured, trim, scale=1.0):
+    """Distance in % of a full scale (A, or V with scale in ohms) from the nominal of its trim code."""
+    if not np.isfinite(measured):
+        raise MeasurementError("the full scale is not a finite number")
+    return 100 * abs(measured / (nominal_full_scale(trim) * scale) - 1)
+
+
 def average(time, value, start, stop):
     """Mean of a waveform from start to stop, by the trapezoid rule on its own time points."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -13,6 +13,7 @@ import numpy as np
 from . import measure, stimulus
 
 BITS = [f"d{bit}" for bit in range(8)]
+FINAL = 30e-6
 
 
 def folder():
@@ -99,8 +100,11 @@ def startup():
     ready = measure.crossings(time, supply, 0.9 * level("vdd"), True)
     if not ready.size:
         raise measure.MeasurementError("avdd never reaches 90% of its value")
-    settled = measure.last_exit(time, output, 0.01, 30e-6)
-    return {"time_us": max(settled - ready[0], 0.0) * 1e6}
+    settled = measure.last_exit(time, output, 0.01, FINAL)
+    # at code 255 all of the full scale flows through the outn load
+    final = measure.at(time, output, [FINAL])[0]
+    return {"time_us": max(settled - ready[0], 0.0) * 1e6,
+            "final_error_pct": measure.trim_error_pct(final, level("trim"), measure.LOAD_OHMS)}
 
 
 def loop():

@@ -88,9 +88,6 @@ def netlist():
         for column in range(-1, SIDE + 1):
             if row in (-1, SIDE) or column in (-1, SIDE):
                 lines.append(f"xd_r{row + 1:02d}c{column + 1:02d} vss vss vss sadtrim_unit")
-    lines += ["", "* estimated wiring, dropped once the array is extracted"]
-    lines.append("xwires outp outn vbn vbc vss " + " ".join(f"on{cell}" for cell in range(19)) + " "
-                 + " ".join(f"onb{cell}" for cell in range(19)) + " " + " ".join(f"src{cell}" for cell in range(19)) + " sadtrim_wires")
     lines += [".ends sadtrim_array", ""]
     return "\n".join(lines)
 

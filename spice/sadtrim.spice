@@ -26,4 +26,8 @@ xarray outp outn vbn vbc vss on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 o
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18
 + sadtrim_array
 xload avdd vss outp outn sadtrim_load
+
+* estimated wiring of the array's ports, for the schematic only
+xwires outp outn vbn vbc vss on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
++ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18 sadtrim_wires
 .ends sadtrim

@@ -1,7 +1,6 @@
 * sadtrim estimated wire loads of the array, until it is drawn and extracted
 * Estimates for a 16 x 16 matrix of about 80 um x 330 um, routed in met2 and met3 at about 0.15 fF/um.
 .subckt sadtrim_wires outp outn vbn vbc vss on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18
-+ src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 src12 src13 src14 src15 src16 src17 src18
 
 * output and bias lines across the array
 cwoutp outp vss 150f
@@ -48,25 +47,4 @@ cwon17 on17 vss 15f
 cwonb17 onb17 vss 15f
 cwon18 on18 vss 15f
 cwonb18 onb18 vss 15f
-
-* cell source nodes, 10 fF and 3 fF a unit
-cwsrc0 src0 vss 13f
-cwsrc1 src1 vss 16f
-cwsrc2 src2 vss 22f
-cwsrc3 src3 vss 34f
-cwsrc4 src4 vss 58f
-cwsrc5 src5 vss 58f
-cwsrc6 src6 vss 58f
-cwsrc7 src7 vss 58f
-cwsrc8 src8 vss 58f
-cwsrc9 src9 vss 58f
-cwsrc10 src10 vss 58f
-cwsrc11 src11 vss 58f
-cwsrc12 src12 vss 58f
-cwsrc13 src13 vss 58f
-cwsrc14 src14 vss 58f
-cwsrc15 src15 vss 58f
-cwsrc16 src16 vss 58f
-cwsrc17 src17 vss 58f
-cwsrc18 src18 vss 58f
 .ends sadtrim_wires

@@ -98,15 +98,28 @@ def test_step_rising_only(tmp_path):
 
 # start-up bench
 
-def test_startup(tmp_path):
+def startup_file(folder, final):
     time = np.arange(15001) * 2e-9
     supply = np.interp(time, [1e-6, 2e-6], [0.0, 1.8])
-    output = 0.4 * (1 - np.exp(-np.maximum(time - 2e-6, 0) / 1e-6))
+    output = final * (1 - np.exp(-np.maximum(time - 2e-6, 0) / 1e-6))
     bias = np.full(time.shape, 0.78)
-    write_table(tmp_path / "startup.txt", {"time": time, "vdiff": output, "avdd": supply, "vbn": bias,
-                                           "vbc": bias + 0.4}, ("time", "vdiff", "avdd", "vbn", "vbc"))
+    write_table(folder / "startup.txt", {"time": time, "vdiff": output, "avdd": supply, "vbn": bias,
+                                         "vbc": bias + 0.4}, ("time", "vdiff", "avdd", "vbn", "vbc"))
+
+
+# full scale at trim 16 is 127.5 uA x 78 / 77.5, all of it through one 4 kOhm load at code 255
+@pytest.mark.parametrize("share, error", [(1.015, 1.5), (0.985, 1.5), (0.87, 13.0)])
+def test_startup(tmp_path, share, error):
+    startup_file(tmp_path, share * 127.5e-6 * 78 / 77.5 * 4e3)
     expected = 2 + math.log(100) - 1.9
-    assert figures(post("startup", tmp_path)) == {"time_us": pytest.approx(expected, abs=0.005)}
+    assert figures(post("startup", tmp_path)) == {"time_us": pytest.approx(expected, abs=0.005),
+                                                  "final_error_pct": pytest.approx(error, abs=0.01)}
+
+
+def test_startup_trim_code(tmp_path):
+    startup_file(tmp_path, 127.5e-6 * 93 / 77.5 * 4e3)
+    assert figures(post("startup", tmp_path, SIGNOFF_TRIM="31"))["final_error_pct"] == pytest.approx(0, abs=0.01)
+    assert figures(post("startup", tmp_path, SIGNOFF_TRIM="0"))["final_error_pct"] == pytest.approx(50, abs=0.01)
 
 
 # unit current

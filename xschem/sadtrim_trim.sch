@@ -47,9 +47,9 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 100 250 0 0 {name=R2 L=13.9 model=res_high
 C {devices/lab_pin.sym} 100 220 0 0 {name=l16 lab=vcp}
 C {devices/lab_pin.sym} 100 280 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 80 250 0 1 {name=l18 lab=vss}
-T {fixed leg, 62 units: trim ratio 0.8 at code 0}
+T {fixed leg, 62 units: trim ratio 0.8 at code 0} 400 -420 0 0 0.2 0.2 {}
 T {16 um units: the kit's narrow-width shift is 4% there, 3x at 0.5 um} 400 -400 0 0 0.2 0.2 {}
-T {input and fixed leg as m copies of the unit: one mismatch draw each, a pessimistic spread} 400 -380 0 0 0.2 0.2 {} 400 -420 0 0 0.2 0.2 {}
+T {input and fixed leg as m copies of the unit: one mismatch draw each, a pessimistic spread} 400 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M4 L=0.5 W=16 nf=1 mult=62
 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -79,13 +79,13 @@ C {devices/lab_pin.sym} 820 -230 0 0 {name=l204 lab=p0}
 C {devices/lab_pin.sym} 780 -200 0 1 {name=l205 lab=vcp}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l206 lab=q0}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l207 lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M30 L=0.15 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l208 lab=q0}
-C {devices/lab_pin.sym} 780 -100 0 1 {name=l209 lab=trim0}
+C {devices/lab_pin.sym} 780 -100 0 1 {name=l209 lab=trimb0}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l210 lab=iout}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l211 lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M11_0 L=0.5 W=16 nf=1 mult=1
 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -107,13 +107,13 @@ C {devices/lab_pin.sym} 1220 -230 0 0 {name=l220 lab=p1}
 C {devices/lab_pin.sym} 1180 -200 0 1 {name=l221 lab=vcp}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l222 lab=q1}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l223 lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -130 0 0 {name=l224 lab=q1}
-C {devices/lab_pin.sym} 1180 -100 0 1 {name=l225 lab=trim1}
+C {devices/lab_pin.sym} 1180 -100 0 1 {name=l225 lab=trimb1}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l226 lab=iout}
-C {devices/lab_pin.sym} 1220 -100 0 0 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 1220 -100 0 0 {name=l227 lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M12_0 L=0.5 W=16 nf=1 mult=1
 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -149,13 +149,13 @@ C {devices/lab_pin.sym} 1620 -230 0 0 {name=l244 lab=p2}
 C {devices/lab_pin.sym} 1580 -200 0 1 {name=l245 lab=vcp}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l246 lab=q2}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l247 lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -130 0 0 {name=l248 lab=q2}
-C {devices/lab_pin.sym} 1580 -100 0 1 {name=l249 lab=trim2}
+C {devices/lab_pin.sym} 1580 -100 0 1 {name=l249 lab=trimb2}
 C {devices/lab_pin.sym} 1620 -70 0 0 {name=l250 lab=iout}
-C {devices/lab_pin.sym} 1620 -100 0 0 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 1620 -100 0 0 {name=l251 lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=M13_0 L=0.5 W=16 nf=1 mult=1
 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -219,13 +219,13 @@ C {devices/lab_pin.sym} 2020 -230 0 0 {name=l284 lab=p3}
 C {devices/lab_pin.sym} 1980 -200 0 1 {name=l285 lab=vcp}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l286 lab=q3}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l287 lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=M33 L=0.15 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l288 lab=q3}
-C {devices/lab_pin.sym} 1980 -100 0 1 {name=l289 lab=trim3}
+C {devices/lab_pin.sym} 1980 -100 0 1 {name=l289 lab=trimb3}
 C {devices/lab_pin.sym} 2020 -70 0 0 {name=l290 lab=iout}
-C {devices/lab_pin.sym} 2020 -100 0 0 {name=l291 lab=vss}
+C {devices/lab_pin.sym} 2020 -100 0 0 {name=l291 lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M14_0 L=0.5 W=16 nf=1 mult=1
 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -345,14 +345,13 @@ C {devices/lab_pin.sym} 2420 -230 0 0 {name=l356 lab=p4}
 C {devices/lab_pin.sym} 2380 -200 0 1 {name=l357 lab=vcp}
 C {devices/lab_pin.sym} 2420 -170 0 0 {name=l358 lab=q4}
 C {devices/lab_pin.sym} 2420 -200 0 0 {name=l359 lab=avdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -100 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=M34 L=0.15 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -130 0 0 {name=l360 lab=q4}
-C {devices/lab_pin.sym} 2380 -100 0 1 {name=l361 lab=trim4}
+C {devices/lab_pin.sym} 2380 -100 0 1 {name=l361 lab=trimb4}
 C {devices/lab_pin.sym} 2420 -70 0 0 {name=l362 lab=iout}
-C {devices/lab_pin.sym} 2420 -100 0 0 {name=l363 lab=vss}
-T {switch gate at avdd against a drain near VBN: 0.9 V of drive at ss_cold} 800 -40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 -100 0 0 {name=l363 lab=avdd}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -200 -270 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=iin}
@@ -362,3 +361,74 @@ C {devices/ipin.sym} -200 -150 0 0 {name=p6 lab=trim2}
 C {devices/ipin.sym} -200 -120 0 0 {name=p7 lab=trim1}
 C {devices/ipin.sym} -200 -90 0 0 {name=p8 lab=trim0}
 C {devices/opin.sym} -200 -60 0 0 {name=p9 lab=iout}
+C {sky130_fd_pr/pfet_01v8.sym} 800 50 0 0 {name=M40 L=0.15 W=0.84 nf=1 mult=1
+ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 20 0 0 {name=l500 lab=avdd}
+C {devices/lab_pin.sym} 780 50 0 1 {name=l501 lab=trim0}
+C {devices/lab_pin.sym} 820 80 0 0 {name=l502 lab=trimb0}
+C {devices/lab_pin.sym} 820 50 0 0 {name=l503 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1
+ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l504 lab=trimb0}
+C {devices/lab_pin.sym} 780 150 0 1 {name=l505 lab=trim0}
+C {devices/lab_pin.sym} 820 180 0 0 {name=l506 lab=vss}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l507 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 50 0 0 {name=M41 L=0.15 W=0.84 nf=1 mult=1
+ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 20 0 0 {name=l508 lab=avdd}
+C {devices/lab_pin.sym} 1180 50 0 1 {name=l509 lab=trim1}
+C {devices/lab_pin.sym} 1220 80 0 0 {name=l510 lab=trimb1}
+C {devices/lab_pin.sym} 1220 50 0 0 {name=l511 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M51 L=0.15 W=0.42 nf=1 mult=1
+ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 120 0 0 {name=l512 lab=trimb1}
+C {devices/lab_pin.sym} 1180 150 0 1 {name=l513 lab=trim1}
+C {devices/lab_pin.sym} 1220 180 0 0 {name=l514 lab=vss}
+C {devices/lab_pin.sym} 1220 150 0 0 {name=l515 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 50 0 0 {name=M42 L=0.15 W=0.84 nf=1 mult=1
+ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 20 0 0 {name=l516 lab=avdd}
+C {devices/lab_pin.sym} 1580 50 0 1 {name=l517 lab=trim2}
+C {devices/lab_pin.sym} 1620 80 0 0 {name=l518 lab=trimb2}
+C {devices/lab_pin.sym} 1620 50 0 0 {name=l519 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1
+ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 120 0 0 {name=l520 lab=trimb2}
+C {devices/lab_pin.sym} 1580 150 0 1 {name=l521 lab=trim2}
+C {devices/lab_pin.sym} 1620 180 0 0 {name=l522 lab=vss}
+C {devices/lab_pin.sym} 1620 150 0 0 {name=l523 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 50 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1
+ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 20 0 0 {name=l524 lab=avdd}
+C {devices/lab_pin.sym} 1980 50 0 1 {name=l525 lab=trim3}
+C {devices/lab_pin.sym} 2020 80 0 0 {name=l526 lab=trimb3}
+C {devices/lab_pin.sym} 2020 50 0 0 {name=l527 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1
+ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 120 0 0 {name=l528 lab=trimb3}
+C {devices/lab_pin.sym} 1980 150 0 1 {name=l529 lab=trim3}
+C {devices/lab_pin.sym} 2020 180 0 0 {name=l530 lab=vss}
+C {devices/lab_pin.sym} 2020 150 0 0 {name=l531 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 50 0 0 {name=M44 L=0.15 W=0.84 nf=1 mult=1
+ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 20 0 0 {name=l532 lab=avdd}
+C {devices/lab_pin.sym} 2380 50 0 1 {name=l533 lab=trim4}
+C {devices/lab_pin.sym} 2420 80 0 0 {name=l534 lab=trimb4}
+C {devices/lab_pin.sym} 2420 50 0 0 {name=l535 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1
+ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 120 0 0 {name=l536 lab=trimb4}
+C {devices/lab_pin.sym} 2380 150 0 1 {name=l537 lab=trim4}
+C {devices/lab_pin.sym} 2420 180 0 0 {name=l538 lab=vss}
+C {devices/lab_pin.sym} 2420 150 0 0 {name=l539 lab=vss}
+T {PMOS switches from inverted bits: an NMOS pass at VBN (about 0.8 V) stops conducting at 1.62 V, slow and cold} 800 -40 0 0 0.2 0.2 {}
