@@ -1,6 +1,5 @@
-* sadtrim unit-cell bench body: reference chain, bias, array and loads at DC, one operating point a code
+* sadtrim unit-cell bench body: reference chain, bias and loads at DC around the deck's array, one operating point a code
 * The latches are left out: at DC they only set the switch gates, which static sources do here through 1 kOhm.
-.include ../spice/sadtrim_array.spice
 
 vavdd avdd 0 {vdd}
 vref vrefsrc 0 {vref}
@@ -103,9 +102,7 @@ ronb16 gonb16 onb16 1k
 ronb17 gonb17 onb17 1k
 ronb18 gonb18 onb18 1k
 
-* array into the loads, with an ammeter on the outn side
-xarray outp outnarray vbn vbc 0 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
-+ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18 sadtrim_array
+* the array into the loads, with an ammeter on the outn side; the deck places the array on outnarray
 vsense outn outnarray 0
 xload avdd 0 outp outn sadtrim_load
 

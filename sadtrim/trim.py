@@ -24,8 +24,8 @@ class OutOfRange(TrimError):
         self.closest = closest
 
 
-def solve(first_code, first_fs, second_code, second_fs, target=TARGET):
-    """The code whose full scale lies nearest the target on the line through two measurements."""
+def step(first_code, first_fs, second_code, second_fs):
+    """Full-scale change of one trim step, from two measurements."""
     if first_code == second_code:
         raise TrimError("the two measurements need two different trim codes")
     for value in (first_fs, second_fs):
@@ -34,6 +34,12 @@ def solve(first_code, first_fs, second_code, second_fs, target=TARGET):
     slope = (second_fs - first_fs) / (second_code - first_code)
     if slope <= 0:
         raise TrimError(f"full scale falls as the trim code rises ({slope:.3g} A a step): a swapped trim bus")
+    return slope
+
+
+def solve(first_code, first_fs, second_code, second_fs, target=TARGET):
+    """The code whose full scale lies nearest the target on the line through two measurements."""
+    slope = step(first_code, first_fs, second_code, second_fs)
     exact = first_code + (target - first_fs) / slope
     code = round(exact)
     if code not in CODES:
@@ -49,9 +55,21 @@ def error_pct(full_scale, target=TARGET):
 
 
 def trim(measure, target=TARGET):
-    """Run the procedure with measure(code) -> full scale in A. Returns (code, its measured full scale)."""
-    code = solve(FIRST, measure(FIRST), SECOND, measure(SECOND), target)
-    return code, measure(code)
+    """Run the procedure with measure(code) -> full scale in A. Returns (code, its measured full scale).
+
+    The line through two codes misses the bends of the binary legs, so where the chosen code lands more
+    than half a step from the target we also measure its neighbour towards the target and keep the closer.
+    """
+    first, second = measure(FIRST), measure(SECOND)
+    half_step = step(FIRST, first, SECOND, second) / 2
+    code = solve(FIRST, first, SECOND, second, target)
+    value = measure(code)
+    neighbour = code + (1 if value < target else -1)
+    if abs(value - target) > half_step and neighbour in CODES:
+        other = measure(neighbour)
+        if abs(other - target) < abs(value - target):
+            return neighbour, other
+    return code, value
 
 
 def main(argv):

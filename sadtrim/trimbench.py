@@ -19,6 +19,8 @@ TRIM_SUPPLY = 1.8
 
 DECK = """* sadtrim trim bench: code {code}, {supply} V, {temperature} C
 {header}
+* ngspice keeps the first definition of a subcircuit, so the configured (extracted) array of the
+* sign-off netlist stands and the schematic copy that sadtrim.spice includes is ignored
 .include "{netlist}"
 .include "{root}/spice/sadtrim.spice"
 .param supply={supply} period={period}

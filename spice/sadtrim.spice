@@ -1,6 +1,5 @@
 * sadtrim top level
 .include sadtrim_array.spice
-.include sadtrim_wires.spice
 .include sadtrim_latchbank.spice
 
 .subckt sadtrim avdd dvdd vss vref clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 outp outn
@@ -26,8 +25,4 @@ xarray outp outn vbn vbc vss on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 o
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18
 + sadtrim_array
 xload avdd vss outp outn sadtrim_load
-
-* estimated wiring of the array's ports, for the schematic only
-xwires outp outn vbn vbc vss on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
-+ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18 sadtrim_wires
 .ends sadtrim

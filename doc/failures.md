@@ -26,3 +26,14 @@ The transient stopped at 5.05 us, before the settled sample of the last sine cod
 
 ## Ramp figures refused the preroll and the held last code
 The stimulus holds code 0 for two periods before the ramp, so the ramp post saw code 0 three times and refused the ramp. Once that was fixed, the first ramp run at tt still gave 257 samples, because the pins hold code 255 after the ramp and the run to 26 us took one more settled sample of it. Fix: the post keeps exactly the 256 samples after the preroll, and the run stops at 25.95 us.
+
+## Trim legs lost their switches at low supply
+At 1.62 V, slow and cold, the full scale at trim 31 fell to 120.1 uA against 137.5 uA at 1.8 V (-12.7%), and at trim 16 by 9%. The binary legs were switched in the drain by nfet_01v8 passes with the gate at avdd and the source at VBN, about 0.8 V. With the body effect that left well under a threshold of drive, so the legs' drain nodes rose to avdd and the legs stopped. Fix: each leg switch is a 4 um pfet_01v8 driven from an inverter on its trim pin, which has the whole gate line below it to work with. The change from 1.62 to 1.98 V at trim 31 is now 0.16% at ss_cold. Both figures are from DC operating points of the reference chain, bias, array and loads at code 255 (hand decks on the kit's ss, res-high and cap-high models at -20 C, before and after the change).
+
+## Unit device had no matching margin
+With the simulator setup repaired, the unit read 0.93% at ss_cold and trim 0. We aimed at 0.8% at most. The kit bins nfet_01v8 only up to L = 20 um, so a longer single device has no model. Attempts, each `signoff sim signoff/sadtrim.toml unit --corner ss_cold --samples 30 --at trim=0` on a copy of the tree, with the replicas in the bias resized alike:
+1. One device of W = 2, L = 20 (40 um2): 0.79%. It meets the aim by 1%, which the 13% spread of a 30-sample estimate does not support.
+2. Two devices of W = 1.4, L = 18 in series (50 um2, L = 36): 0.46%. The VBN gate load doubles, and start-up at ss_cold and 85 C took 16.3 us against a design target of 16 us.
+3. Two devices of W = 1.0, L = 18 in series: the higher overdrive pushed VBN to 0.93 V at trim 0, only 0.17 V under VBC, and every sample failed the bias window check.
+4. Two devices of W = 1.4, L = 12 in series (34 um2): 0.72%, with start-up at 9.2 us.
+Fix: two devices of W = 1.4, L = 15 in series (42 um2). That gives 0.59% at ss_cold and trim 0, and start-up at ss_cold takes 11.5 us at -20 C and 12.8 us at 85 C (`signoff sim signoff/sadtrim.toml unit --corner ss_cold --samples 30 --at trim=0` and `startup --corner ss_cold` on commit 7dced8d's tree). The VL sink went from 20 to 10 single devices, which keeps its current near 10 uA at the higher VBN.
