@@ -14,7 +14,7 @@ The plan was reviewed before design work. This table keeps each finding with the
    * - DR1 unit device too small
      - 7 um2 unit gives 1.3 to 1.7% at ss_cold, trim 0
      - serious
-     - unit of W 1.4 um, L 18 um (25 um2)
+     - unit of W 1.4 um, L 18 um (25 um2), later two W 1.4 um, L 15 um devices in series (42 um2) after RV4
      - rows unit_sigma and unit_sigma_schematic at trim 0 and 31 on every corner; startup row at ss_cold
    * - DR2 unit figure counted the reference chain
      - common error of about 1% read as cell mismatch
@@ -84,21 +84,20 @@ The plan was reviewed before design work. This table keeps each finding with the
    * - RV4 unit sigma has little margin
      - 0.93% at ss_cold and trim 0 against the 1% row, with 13% spread in a 30-sample estimate (rerun of the unit bench in the review of the first whole circuit)
      - serious
-     - open: the unit device is not resized yet
-     - rows unit_sigma and unit_sigma_schematic (met, 0.93% at ss_cold and trim 0 in the CI run of commit fad870c)
+     - the unit is two W 1.4 um, L 15 um devices in series, since the kit bins nfet_01v8 only to L 20 um; four other sizes are recorded in doc/failures.md
+     - rows unit_sigma (0.39%, extracted array), unit_sigma_schematic (0.47%) and array_unit_sigma (0.44%), all at trim 0, in the CI run of commit e9fd98f
    * - RV5 full scale sags at low supply on the slow corner
      - trimmed at ss, full scale falls 1.83% from 1.8 V to 1.62 V; start-up at ss_cold and trim 31 settles 13% low (runs of the review of the first whole circuit)
      - serious
-     - open: the stage that runs out of headroom is not found yet
-     - row full_scale_trimmed (met, 1.827% at ss_cold in the CI run of commit fad870c)
+     - the NMOS drain switches of the trim legs lost their drive with the source near VBN; they are now PMOS driven from inverters, and the full scale at ss_cold and trim 31 changes by 0.16% from 1.62 to 1.98 V (hand DC runs)
+     - the project's row startup_final_level_trim_high (0.41% at ss_cold, -20 C, trim 31) and full_scale_trimmed (0.215% worst), CI run of commit e9fd98f; bench unit and startup at the crossings in doc/crossings.md
    * - RV6 start-up figure accepts a wrong final state
      - the bench times settling to its own final value
      - minor
-     - the bench checks VBN and VBC at the end of the run; the check of the final output against its trim code is open
-     - bench startup
+     - the bench also prints final_error_pct, the distance of the output 30 us after the ramp from the full scale that its trim code sets, and the project's row startup_final_level holds it within 2%
+     - row startup_final_level (0.92% worst, ff_hot at 85 C, CI run of commit e9fd98f); tests of the start-up post in test_post
    * - RV7 smaller repairs
      - power deck gave no figure; the loop break unloads the OTA; no neighbouring-code step in the trim; no plot of the main job
      - minor
-     - power deck and plot fixed; the loop-side gate copy and the neighbouring-code step are open
-     - bench power; make run writes doc/function_tt.png
-
+     - power deck and plot fixed; a copy of the follower, its drain following iref, loads the OTA side of the loop break; the trim measures the neighbouring code towards the target when the verified error exceeds half a step and keeps the closer
+     - bench power; bench loop (84.6 deg worst); sadtrim.trim and test_trim; make run writes doc/function_tt.png

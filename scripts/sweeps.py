@@ -88,27 +88,33 @@ def crossings(jobs):
     return 0
 
 
-def mismatch(jobs):
+def mismatch(jobs, reuse=False):
     out = Path("build/mismatch")
-    command = ["signoff", "sim", "signoff/sadtrim.toml", "ramp", "--corner", "tt", "--samples", str(SEEDS),
-               "-j", str(jobs), "--out", str(out)]
-    done, seconds = run(command, Path("build/mismatch.log"))
+    if not reuse:
+        command = ["signoff", "sim", "signoff/sadtrim.toml", "ramp", "--corner", "tt", "--samples", str(SEEDS),
+                   "-j", str(jobs), "--out", str(out)]
+        _, seconds = run(command, Path("build/mismatch.log"))
+        (out / "minutes.txt").write_text(f"{seconds / 60:.0f} {jobs}\n")
+    minutes, cores = (out / "minutes.txt").read_text().split()
     lines = ["| Seed | DNL (LSB) | INL (LSB) |", "|---|---|---|"]
     found = 0
     for seed in range(1, SEEDS + 1):
-        log = out / "spec" / "ramp" / f"tt_sample_{seed}" / "post.log"
-        text = log.read_text() if log.exists() else ""
+        folder = out / "spec" / "ramp" / f"tt_sample_{seed}"
+        text = (folder / "post.log").read_text() if (folder / "post.log").exists() else ""
         values = {name: re.search(rf"(?m)^{name} = (\S+)", text) for name in ("dnl_lsb", "inl_lsb")}
         if all(values.values()):
             found += 1
             lines.append(f"| {seed} | {float(values['dnl_lsb'][1]):.3f} | {float(values['inl_lsb'][1]):.3f} |")
         else:
             lines.append(f"| {seed} | no figure | no figure |")
-    netlist = "extracted array" if "extracted" in done.stdout else "schematic array"
-    body = [f"Made by `python3 scripts/sweeps.py mismatch -j {jobs}` (through `make mismatch`): the 256-code ramp "
-            f"at tt with seeds 1 to {SEEDS}, on the {netlist}, {time.strftime('%Y-%m-%d')}, "
-            f"{seconds / 60:.0f} minutes on {jobs} cores. {found} of {SEEDS} runs gave figures; the limits are "
-            f"0.7 LSB of DNL and 0.8 LSB of INL.", ""] + lines
+    # the grounded couplings of scripts/lump_caps.py mark the extracted array
+    cells = out / "spec" / "ramp" / "tt_sample_1" / "cells.spice"
+    extracted = cells.exists() and "\nClump" in cells.read_text()
+    body = [f"Made by `python3 scripts/sweeps.py mismatch -j {cores}` (through `make mismatch`): the 256-code ramp "
+            f"at tt with seeds 1 to {SEEDS}, on the {'extracted' if extracted else 'schematic'} array, "
+            f"{time.strftime('%Y-%m-%d')}, {minutes} minutes on {cores} cores. {found} of {SEEDS} runs gave figures; "
+            f"the limits are 0.7 LSB of DNL and 0.8 LSB of INL."
+            + (" The table was written again from those runs with --reuse." if reuse else ""), ""] + lines
     write_section("Mismatch", body)
     return 0 if found == SEEDS else 1
 
@@ -128,8 +134,11 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="sweeps.py")
     parser.add_argument("sweep", choices=["crossings", "mismatch"])
     parser.add_argument("-j", type=int, default=8, help="cores")
+    parser.add_argument("--reuse", action="store_true", help="mismatch: rewrite the table from the runs in build/mismatch")
     arguments = parser.parse_args(argv)
-    return {"crossings": crossings, "mismatch": mismatch}[arguments.sweep](arguments.j)
+    if arguments.sweep == "crossings":
+        return crossings(arguments.j)
+    return mismatch(arguments.j, arguments.reuse)
 
 
 if __name__ == "__main__":

@@ -23,3 +23,18 @@ Made by `python3 scripts/sweeps.py crossings -j 5` (through `make crossings`) on
 | ss, 85 C, 1.98 V, res and cap typical | unit (reference chain, bias and array at DC, two mismatch samples) | 0,31 | temp=85.0 trim=0.0 mismatch: i_unit_na=499.46..499.83(sigma 0.261)<br>temp=85.0 trim=31.0 mismatch: i_unit_na=499.6..499.86(sigma 0.187) | met |
 | ss, 85 C, 1.98 V, res and cap typical | step (latches, drivers, array and loads) | 16 | temp=85.0 trim=16.0: settle_ns=32.602 | met |
 | ss, 85 C, 1.98 V, res and cap typical | startup (whole macro from a supply ramp) | 0,31 | temp=85.0 trim=0.0: time_us=12.637, final_error_pct=0.058414<br>temp=85.0 trim=31.0: time_us=9.1256, final_error_pct=0.19966 | met |
+## Mismatch
+Made by `python3 scripts/sweeps.py mismatch -j 10` (through `make mismatch`): the 256-code ramp at tt with seeds 1 to 10, on the extracted array, 2026-12-22, 22 minutes on 10 cores. 10 of 10 runs gave figures; the limits are 0.7 LSB of DNL and 0.8 LSB of INL. The table was written again from those runs with --reuse.
+
+| Seed | DNL (LSB) | INL (LSB) |
+|---|---|---|
+| 1 | 0.043 | 0.045 |
+| 2 | 0.051 | 0.052 |
+| 3 | 0.044 | 0.069 |
+| 4 | 0.051 | 0.073 |
+| 5 | 0.057 | 0.055 |
+| 6 | 0.039 | 0.080 |
+| 7 | 0.039 | 0.036 |
+| 8 | 0.044 | 0.047 |
+| 9 | 0.036 | 0.055 |
+| 10 | 0.037 | 0.038 |

@@ -42,7 +42,7 @@ Fix: two devices of W = 1.4, L = 15 in series (42 um2). That gives 0.59% at ss_c
 Magic's extraction of the drawn array holds about 3,000 coupling capacitors under 0.1 fF, 34 fF of its 8.9 pF. With it, a 15-period function run at tt took 114 s of CPU against 97 s with the schematic array and estimated wire loads, and the first function run on it at tt ran past its 7 minutes. The tiny couplings make stiff nodes, and the run needed 24% more Newton iterations. Fix: scripts/lump_caps.py grounds each coupling under 0.1 fF from both of its nets, so every net keeps its total capacitance, and the macro benches simulate that netlist. With the ramp's tolerance below, the same 15-period run took 92 s with every coupling and 58 s without the small ones, and its settled samples moved by 0.0011 LSB (hand runs of the deck that `signoff sim` wrote, on the tree of commit fbb0277).
 
 ## Ramp runs overran the time budget
-The six ramp runs took 114 minutes of the spec check's CPU once the unit became a series pair, and the whole sign-off was heading for about 250 CPU minutes against 200. Fix: the ramp deck alone sets reltol = 2e-3 and a 10 ns step limit, which took a fifth off a 15-period run. Its settled samples moved by 0.00003 LSB at tt, 0.0045 LSB at ss_cold and 0.0005 LSB at ff_hot against the default tolerance, while reltol = 5e-3 broke the run (15 LSB of error), so we went no further.
+Once the unit became a series pair, the six ramp runs took 114 minutes in the spec check on the schematic (summed run times with every core busy), and an estimate from those run times put the whole sign-off with the extracted array near 250 CPU minutes against 200. Fix: the ramp deck alone sets reltol = 2e-3 and a 10 ns step limit, which took a fifth off a 15-period run. Its settled samples moved by 0.00003 LSB at tt, 0.0045 LSB at ss_cold and 0.0005 LSB at ff_hot against the default tolerance, while reltol = 5e-3 broke the run (15 LSB of error), so we went no further. With this and the grounded couplings below, the whole CI run of commit e9fd98f took 176 minutes of user CPU time.
 
 ## Planted cascode fault stopped acting
 The planted circuit fault wired one unary cell's cascode gate to VBN in the array's netlist. Once the benches simulate the extracted array, a change to the array's schematic no longer reaches them, and it would only fail LVS. Fix: the planted circuit fault is now a latch that drives its switch gates the wrong way round (tests/faults/latch_outputs_swapped.patch), in the latch bank that stays schematic, still aimed at function_typical. The array's own planted fault is a layout slip, caught by LVS.
