@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 720 -330 0 0 {name=l17 lab=avdd}
 C {devices/lab_pin.sym} 680 -300 0 1 {name=l18 lab=pc}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l19 lab=vbc}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l20 lab=avdd}
-T {weak diode, Vov near 0.45 V: unit source keeps about 0.4 V, Vdsat + 0.2 V} 640 -20 0 0 0.2 0.2 {}
+T {weak diode, Vov near 0.45 V: the unit source keeps 0.36 V or more (ss_cold, trim 0)} 640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M6 L=8 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}

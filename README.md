@@ -66,7 +66,7 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 
 ### Simulation time
 
-The whole `.ci/run` of commit e9fd98f took 27 min 25 s on 8 cores and 176 min of user CPU time (5 min of system time), under `/usr/bin/time -v`. The main configuration's spec check took 1,386 s and its planted fault 234 s. The array's configuration ran beside it on two cores. Its spec check took 142 s, DRC 30 s, LVS 12 s and the extraction 12 s.
+The whole `.ci/run` of commit e9fd98f took 27 min 25 s on 8 cores and 176 min of user CPU time (5 min of system time), under `/usr/bin/time -v`. The main configuration's spec check took 1,386 s and its planted fault 234 s. A second `.ci/run` on a clean clone of commit 8eff97c, which changed only documents and the sweep script, also exited 0 with the same verdicts, in 28 min 33 s and 182 min of user CPU time. The array's configuration ran beside it on two cores. Its spec check took 142 s, DRC 30 s, LVS 12 s and the extraction 12 s.
 
 The run times below are from the same run, read from the run folders, with every core busy.
 
