@@ -26,47 +26,9 @@ ivbc 0 vbc {4*unit}
 xmvbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .nodeset v(vbn)=0.85 v(vbc)=1.15
 
-* switch gates for {code}: on at vdd, off at 0 V
-.param u=floor(code/16)
-von0 on0 0 {(code-2*floor(code/2))*vdd}
-von1 on1 0 {(floor(code/2)-2*floor(code/4))*vdd}
-von2 on2 0 {(floor(code/4)-2*floor(code/8))*vdd}
-von3 on3 0 {(floor(code/8)-2*floor(code/16))*vdd}
-von4 on4 0 {min(max(u-0,0),1)*vdd}
-von5 on5 0 {min(max(u-1,0),1)*vdd}
-von6 on6 0 {min(max(u-2,0),1)*vdd}
-von7 on7 0 {min(max(u-3,0),1)*vdd}
-von8 on8 0 {min(max(u-4,0),1)*vdd}
-von9 on9 0 {min(max(u-5,0),1)*vdd}
-von10 on10 0 {min(max(u-6,0),1)*vdd}
-von11 on11 0 {min(max(u-7,0),1)*vdd}
-von12 on12 0 {min(max(u-8,0),1)*vdd}
-von13 on13 0 {min(max(u-9,0),1)*vdd}
-von14 on14 0 {min(max(u-10,0),1)*vdd}
-von15 on15 0 {min(max(u-11,0),1)*vdd}
-von16 on16 0 {min(max(u-12,0),1)*vdd}
-von17 on17 0 {min(max(u-13,0),1)*vdd}
-von18 on18 0 {min(max(u-14,0),1)*vdd}
-eonb0 onb0 0 vdd on0 1
-eonb1 onb1 0 vdd on1 1
-eonb2 onb2 0 vdd on2 1
-eonb3 onb3 0 vdd on3 1
-eonb4 onb4 0 vdd on4 1
-eonb5 onb5 0 vdd on5 1
-eonb6 onb6 0 vdd on6 1
-eonb7 onb7 0 vdd on7 1
-eonb8 onb8 0 vdd on8 1
-eonb9 onb9 0 vdd on9 1
-eonb10 onb10 0 vdd on10 1
-eonb11 onb11 0 vdd on11 1
-eonb12 onb12 0 vdd on12 1
-eonb13 onb13 0 vdd on13 1
-eonb14 onb14 0 vdd on14 1
-eonb15 onb15 0 vdd on15 1
-eonb16 onb16 0 vdd on16 1
-eonb17 onb17 0 vdd on17 1
-eonb18 onb18 0 vdd on18 1
-vgate vdd 0 {vdd}
+* switch gates for {code}, on at avdd
+vavdd avdd 0 {vdd}
+.include code_gates.spice
 
 xarray outp outn vbn vbc 0 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18 sadtrim_array

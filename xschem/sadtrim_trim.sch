@@ -432,3 +432,4 @@ C {devices/lab_pin.sym} 2380 150 0 1 {name=l537 lab=trim4}
 C {devices/lab_pin.sym} 2420 180 0 0 {name=l538 lab=vss}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l539 lab=vss}
 T {PMOS switches from inverted bits: an NMOS pass at VBN (about 0.8 V) stops conducting at 1.62 V, slow and cold} 800 -40 0 0 0.2 0.2 {}
+T {bit inverters at minimum size: static levels on avdd, no load but the switch gate} 800 200 0 0 0.2 0.2 {}
