@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic stimulus layout extract layout-png crossings mismatch run clean
+.PHONY: all netlists logic stimulus layout extract layout-png crossings mismatch trim-spread run clean
 all: netlists logic stimulus spice/sadtrim_array.spice build/array/sadtrim_array_schematic.spice layout extract
 
 netlists: $(NETLISTS)
@@ -33,6 +33,7 @@ build/array/sadtrim_array_schematic.spice: scripts/array_netlist.py
 
 # array layout: Magic draws it from the matrix order of the netlist script
 PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/sadtrim_array.gds
@@ -61,26 +62,11 @@ layout-png: doc/array_layout.png
 doc/array_layout.png: build/layout/sadtrim_array.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-# logic: register and decoder, synthesised on sky130_fd_sc_hd, written as SPICE of kit cells
-FLOW_HOME ?= /opt/orfs/flow
-PDK_ROOT ?= /opt/pdk
-LOGIC_FLOW := build/logic/flow
-LOGIC_PORTS := clk rst_n d[7:0] t[14:0] b[3:0]
-
+# logic: register and decoder, through the ORFS flow to a routed layout, written as SPICE of kit cells
 logic: build/logic/sadtrim_logic.spice
 
-# The flow keeps its own timestamps, so a stale run is cleared to force a fresh synthesis.
-build/logic/sadtrim_logic.v: rtl/sadtrim_logic.sv synth/config.mk synth/constraint.sdc
-	rm -rf $(LOGIC_FLOW) $@
-	mkdir -p $(LOGIC_FLOW)
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/synth/config.mk \
-	  WORK_HOME=$(CURDIR)/$(LOGIC_FLOW) NUM_CORES=2 synth > $(LOGIC_FLOW)/synth.log 2>&1 \
-	  || { tail -n 40 $(LOGIC_FLOW)/synth.log; exit 1; }
-	cp $(LOGIC_FLOW)/results/sky130hd/sadtrim_logic/base/1_2_yosys.v $@
-
-build/logic/sadtrim_logic.spice: build/logic/sadtrim_logic.v synth/gate2spice.py
-	$(PYTHON) synth/gate2spice.py --kit $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
-	  --ports '$(LOGIC_PORTS)' $< $@
+build/logic/sadtrim_logic.spice: rtl/sadtrim_logic.sv synth/config.mk synth/constraint.sdc synth/flow.py
+	$(PYTHON) synth/flow.py build/logic
 
 # sweeps beyond CI, recorded in doc/crossings.md
 crossings: all
@@ -88,6 +74,11 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) scripts/sweeps.py mismatch
+
+# production trim on model dies from a Monte Carlo at each corner, recorded in doc/trim_spread.md
+TRIM_SPREAD_RUN ?= build/trim_spread/main
+trim-spread: all
+	$(PYTHON) scripts/trim_spread.py --out $(TRIM_SPREAD_RUN) -j 3
 
 # main job: the code sequence at tt, and a plot of its output
 FUNCTION_RUN := build/signoff/sadtrim.sim.function/spec/function/tt

@@ -3,6 +3,7 @@ sadtrim function: code sequence at 10 MS/s through register, decoder, latches an
 .param vdd=1.8 dvdd=1.8 vref=0.5 trim=16 period=100n
 .model codesource d_source(input_file="$ROOT/build/stimulus/function.vec")
 .include macro_bench.spice
+.include code_vectors.spice
 
 .control
 set num_threads=1

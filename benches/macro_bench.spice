@@ -1,5 +1,5 @@
 * sadtrim bench fixture: the macro with its supplies, reference, trim pins, clock and code inputs
-* The deck that includes this gives the model codesource, the d_source of its code sequence.
+* The deck that includes this drives the code nodes s7 to s0.
 .include ../spice/sadtrim.spice
 
 * supplies, reference through the chip's source impedance
@@ -31,10 +31,7 @@ xclkbuf clksrc 0 0 bufvdd bufvdd clk sky130_fd_sc_hd__buf_2
 vrst rstsrc 0 pwl(0 0 {period/4} 0 {period/4+1n} {dvdd})
 xrstbuf rstsrc 0 0 bufvdd bufvdd rst_n sky130_fd_sc_hd__buf_2
 
-* code sequence from its vector file, edges of 1 ns, through kit buffers
-adata [a7 a6 a5 a4 a3 a2 a1 a0] codesource
-abridge [a7 a6 a5 a4 a3 a2 a1 a0] [s7 s6 s5 s4 s3 s2 s1 s0] tobench
-.model tobench dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n)
+* codes s7 to s0 from the deck, through kit buffers
 xdbuf7 s7 0 0 bufvdd bufvdd d7 sky130_fd_sc_hd__buf_2
 xdbuf6 s6 0 0 bufvdd bufvdd d6 sky130_fd_sc_hd__buf_2
 xdbuf5 s5 0 0 bufvdd bufvdd d5 sky130_fd_sc_hd__buf_2

@@ -3,6 +3,7 @@ sadtrim power: 32 periods of a full-scale sine near Nyquist at 10 MS/s
 .param vdd=1.8 dvdd=1.8 vref=0.5 trim=16 period=100n
 .model codesource d_source(input_file="$ROOT/build/stimulus/power.vec")
 .include macro_bench.spice
+.include code_vectors.spice
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ sadtrim ramp: the 256-code ramp at 10 MS/s, untrimmed
 .param vdd=1.8 dvdd=1.8 vref=0.5 trim=16 period=100n
 .model codesource d_source(input_file="$ROOT/build/stimulus/ramp.vec")
 .include macro_bench.spice
+.include code_vectors.spice
 
 * Looser tolerance and a 10 ns step limit take a fifth off the run. The settled samples of a 15-period
 * run moved by 0.0045 LSB at most against the default tolerance at tt, ss_cold and ff_hot.

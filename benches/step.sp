@@ -3,6 +3,7 @@ sadtrim step: rising and falling full-scale steps into 4 kOhm and 1 pF
 .param vdd=1.8 dvdd=1.8 vref=0.5 trim=16 period=100n
 .model codesource d_source(input_file="$ROOT/build/stimulus/step.vec")
 .include macro_bench.spice
+.include code_vectors.spice
 
 .control
 set num_threads=1

@@ -1,0 +1,377 @@
+"""Command bench of the error model: block runs, one whole-circuit run in two parts, the model's figures."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model
+
+PERIOD = model.PERIOD
+PREROLL = 2
+FIT_SEQUENCE = list(model.FIT_CODES) + [0]
+CHECK_LENGTH = 2 + len(model.FIXED_CHECK_CODES) + model.WORST_COUNT
+SLOTS = PREROLL + max(len(FIT_SEQUENCE), CHECK_LENGTH)
+UNIT_SAMPLES = 30
+SHIFT = 0.1
+HELD_DROP = 0.26
+SAME_DIE_LSB = 0.05
+NOISE_BAND = (1e3, 5e6)
+
+SAVED = ["v(outp)", "v(outn)", "v(clk)"] + [f"v(d{bit})" for bit in range(8)] + ["v(xdut.vbn)", "v(xdut.vbc)"] \
+    + [f"v(xdut.on{cell})" for cell in range(model.CELLS)] + [f"v(xdut.onb{cell})" for cell in range(model.CELLS)]
+ERROR = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed")
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or its record cannot give a figure."""
+
+
+class Environment:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.dvdd = float(os.environ["SIGNOFF_DVDD"])
+            self.trim = float(os.environ["SIGNOFF_TRIM"])
+            self.seed = int(os.environ["SIGNOFF_SEED"])
+        except (KeyError, OSError, ValueError) as error:
+            raise BenchError(f"the sign-off environment is incomplete: {error}") from None
+        self.root = Path.cwd()
+
+    def head(self, mismatch=True, klu=True):
+        """The sign-off header, with mismatch or KLU turned off where asked."""
+        text = self.header
+        if not mismatch:
+            text, count = re.subn(r"(?m)^\.param MC_MM_SWITCH=\S+", ".param MC_MM_SWITCH=0", text)
+            if count != 1:
+                raise BenchError("the header has no MC_MM_SWITCH line to turn mismatch off")
+        if not klu:
+            # KLU breaks .noise
+            text, count = re.subn(r"(?m)^(\.option.*?)\s+klu\b", r"\1", text)
+            if count != 1:
+                raise BenchError("the header has no KLU option to turn off")
+        return text
+
+    def includes(self, *files):
+        return "\n".join([f'.include "{self.netlist}"'] + [f'.include "{self.root / name}"' for name in files])
+
+
+def batch(env, name, text):
+    """Run a deck in batch mode in the run folder and return its output."""
+    path = env.folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=env.folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (env.folder / f"{name}.log").write_text(output)
+    if done.returncode or ERROR.search(output):
+        raise BenchError(f"ngspice failed in {name}; see {path.with_suffix('.log')}")
+    return output
+
+
+def printed(output, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", output)
+        try:
+            values[name] = float(found[-1])
+        except (IndexError, ValueError):
+            raise BenchError(f"the run printed no number for {name}") from None
+        if not np.isfinite(values[name]):
+            raise BenchError(f"the run printed {name} = {found[-1]}, which is not finite")
+    return values
+
+
+# block runs
+
+ARRAY_DC = """* sadtrim model bench: reference chain, array and loads at DC, devices at their mean
+{header}
+{includes}
+.param code=0 shift=0
+xarray outparray outn vbn vbc 0 {gates} sadtrim_array
+* the shift source also serves as the noise input, whose gain we do not use
+vshift outp outparray dc {{shift}} ac 1
+xload avdd 0 outp outn sadtrim_load
+
+.control
+set num_threads=1
+op
+let near = i(vshift)
+let near_drop = {vdd} - v(outparray)
+let vbn0 = v(vbn)
+let vbc0 = v(vbc)
+print near near_drop vbn0 vbc0
+alterparam shift={shift}
+reset
+op
+let far = i(vshift)
+let far_drop = {vdd} - v(outparray)
+print far far_drop
+alterparam code=255
+alterparam shift=0
+reset
+op
+noise v(outp,outn) vshift dec 10 {start} {stop}
+print onoise_total
+.endc
+.end
+"""
+
+
+def gates():
+    return " ".join([f"on{cell}" for cell in range(model.CELLS)] + [f"onb{cell}" for cell in range(model.CELLS)])
+
+
+def array_block(env):
+    """Lambda from two load drops at code 0, and the output noise at code 255 to NOISE_BAND[1], in V rms."""
+    text = ARRAY_DC.format(header=env.head(mismatch=False, klu=False),
+                           includes=env.includes("benches/reference_chain.spice", "benches/code_gates.spice"),
+                           gates=gates(), vdd=env.vdd, shift=SHIFT, start=NOISE_BAND[0], stop=NOISE_BAND[1])
+    values = printed(batch(env, "array_block", text),
+                     ["near", "near_drop", "far", "far_drop", "vbn0", "vbc0", "onoise_total"])
+    try:
+        measure.check_bias(values["vbn0"], values["vbc0"])
+    except measure.MeasurementError as error:
+        raise BenchError(f"array block: {error}") from None
+    near, far = values["near"], values["far"]
+    near_drop, far_drop = values["near_drop"], values["far_drop"]
+    if not (near > 0 and far > 0 and far_drop > near_drop):
+        raise BenchError(f"array block: currents {near:.4g} and {far:.4g} A at drops {near_drop:.3f} and "
+                         f"{far_drop:.3f} V do not give an output conductance")
+    conductance = (near - far) / (near * far_drop - far * near_drop)
+    return conductance, values["onoise_total"]
+
+
+UNIT_MC = """* sadtrim model bench: {count} unit sources and their switches, one mismatch draw each
+{header}
+{includes}
+vheld held 0 {{vdd-{drop}}}
+{cells}
+
+.control
+set num_threads=1
+op
+print {currents} v(vbn) v(vbc)
+.endc
+.end
+"""
+
+
+def unit_block(env):
+    """sigma / mean of the unit current over UNIT_SAMPLES sources drawn in one run."""
+    cells = "\n".join(f"xu{index} src{index} vbn 0 sadtrim_unit\n"
+                      f"xs{index} held sink{index} avdd 0 vbc src{index} 0 sadtrim_steer weight=1\n"
+                      f"vsense{index} held sink{index} 0" for index in range(UNIT_SAMPLES))
+    currents = [f"i(vsense{index})" for index in range(UNIT_SAMPLES)]
+    text = UNIT_MC.format(count=UNIT_SAMPLES, header=env.head(), includes=env.includes("benches/reference_chain.spice"),
+                          drop=HELD_DROP, cells=cells, currents=" ".join(currents))
+    values = printed(batch(env, "unit_block", text), currents + ["v(vbn)", "v(vbc)"])
+    try:
+        measure.check_bias(values["v(vbn)"], values["v(vbc)"])
+    except measure.MeasurementError as error:
+        raise BenchError(f"unit block: {error}") from None
+    samples = np.array([values[name] for name in currents])
+    if not np.all(samples > 0):
+        raise BenchError("unit block: a unit source carries no current")
+    return float(samples.std(ddof=1) / samples.mean())
+
+
+# whole circuit
+
+WHOLE = """* sadtrim model bench: the macro, codes from slot parameters
+{header}
+{includes}
+.param period={period}
+.param {slots}
+* With the configuration's gear steps and default trtol, latches whose bit changes next flipped at
+* the rising clk edge before their inputs moved, at ff_hot. Trapezoidal steps under trtol=1 keep them.
+.option method=trap trtol=1
+{sources}
+.end
+"""
+
+
+def bit_source(bit, dvdd):
+    """PWL of code bit from the slot parameters, 1 ns edges at each slot boundary."""
+    def level(slot):
+        return f"{{{dvdd}*(floor(c{slot}/{1 << bit})-2*floor(c{slot}/{2 << bit}))}}"
+    points = [f"0 {level(0)}"]
+    for slot in range(1, SLOTS):
+        points.append(f"{slot * PERIOD:.4e} {level(slot - 1)} {slot * PERIOD + 1e-9:.4e} {level(slot)}")
+    return f"vs{bit} s{bit} 0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def slot_values(sequence):
+    codes = [0] * PREROLL + list(sequence)
+    return codes + [codes[-1]] * (SLOTS - len(codes))
+
+
+class Session:
+    """ngspice in pipe mode, so the second part can be chosen after the first without losing the die."""
+
+    def __init__(self, env, name, text):
+        self.env = env
+        self.path = env.folder / f"{name}.sp"
+        self.path.write_text(text)
+        self.log = open(env.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=env.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def run(self, commands, marker):
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise BenchError(f"ngspice ended before {marker}; see {self.log.name}")
+        if ERROR.search("".join(lines)):
+            raise BenchError(f"ngspice failed before {marker}; see {self.log.name}")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.log.write(self.process.stdout.read())
+            self.process.wait()
+        self.log.close()
+
+
+def part(session, name, sequence):
+    """One part of the whole-circuit run: slots set, reset, transient, table written."""
+    stop = (PREROLL + len(sequence)) * PERIOD + 98e-9
+    commands = [f"alterparam c{slot}={code}" for slot, code in enumerate(slot_values(sequence))]
+    commands += ["reset", "set num_threads=1", "save " + " ".join(SAVED), f"tran 2n {stop:.4e}",
+                 "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(SAVED)]
+    session.run(commands, f"@@{name}")
+    return settled(session.env, name, sequence)
+
+
+def settled(env, name, sequence):
+    """(table, falling edges, settled vdiff, on-side drop, off-side drop) of each code of the sequence."""
+    try:
+        table = measure.read_table(env.folder / f"{name}.txt")
+        time = measure.column(table, "time")
+        outp, outn = measure.column(table, "v(outp)"), measure.column(table, "v(outn)")
+        bits = [measure.column(table, f"v(d{bit})") for bit in range(8)]
+        found = measure.static_samples(time, outp - outn, measure.column(table, "v(clk)"), bits, env.dvdd / 2)
+        found = found[PREROLL:PREROLL + len(sequence)]
+        codes = [code for _, code, _ in found]
+        if codes != list(sequence):
+            raise BenchError(f"{name}: the settled samples show codes {codes}, not {list(sequence)}")
+        edges = np.array([edge for edge, _, _ in found])
+        moments = edges + measure.SETTLED_AFTER
+        measure.check_bias(measure.at(time, measure.column(table, "v(xdut.vbn)"), moments),
+                           measure.at(time, measure.column(table, "v(xdut.vbc)"), moments))
+        vdiff = np.array([value for _, _, value in found])
+        on_drop = env.vdd - measure.at(time, outn, moments)
+        off_drop = env.vdd - measure.at(time, outp, moments)
+    except measure.MeasurementError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return table, edges, vdiff, on_drop, off_drop
+
+
+def switch_delays(table, edges, sequence, threshold=0.0):
+    """Mean delay from each falling clk edge to the crossing of on and onb, per cell turning on and off."""
+    time = measure.column(table, "time")
+    found = {True: [[] for _ in range(model.CELLS)], False: [[] for _ in range(model.CELLS)]}
+    states = model.on_matrix(sequence)
+    for index in range(1, len(sequence)):
+        edge = edges[index]
+        for cell in np.nonzero(states[index] != states[index - 1])[0]:
+            rising = bool(states[index][cell])
+            swing = measure.column(table, f"v(xdut.on{cell})") - measure.column(table, f"v(xdut.onb{cell})")
+            window = (time >= edge) & (time <= edge + PERIOD / 2)
+            crossed = measure.crossings(time[window], swing[window], threshold, rising)
+            if not crossed.size:
+                raise BenchError(f"cell {cell} does not switch within half a period of the edge at {edge:.4g} s")
+            found[rising][cell].append(crossed[0] - edge)
+    if any(not delays for side in found.values() for delays in side):
+        raise BenchError("the fit sequence left a cell without an edge in each direction")
+    return (np.array([np.mean(delays) for delays in found[True]]),
+            np.array([np.mean(delays) for delays in found[False]]))
+
+
+def whole_circuit(env, conductance):
+    """The die's model, fitted in the first part, and its agreement with the second."""
+    includes = env.includes("benches/macro_bench.spice")
+    slots = " ".join(f"c{slot}={code}" for slot, code in enumerate(slot_values(FIT_SEQUENCE)))
+    sources = "\n".join(bit_source(bit, env.dvdd) for bit in range(8))
+    text = WHOLE.format(header=env.head(), includes=includes, period=PERIOD, slots=slots, sources=sources)
+    session = Session(env, "whole", text)
+    try:
+        table, edges, vdiff, on_drop, off_drop = part(session, "fit", FIT_SEQUENCE)
+        die = model.fit(FIT_SEQUENCE, on_drop, off_drop, conductance)
+        delay_on, delay_off = switch_delays(table, edges, FIT_SEQUENCE)
+        die = replace(die, delay_on=delay_on, delay_off=delay_off)
+        fitted = dict(zip(FIT_SEQUENCE, vdiff))
+        sequence = [0, model.FULL_CODE] + model.check_codes(die)
+        _, _, seen, _, _ = part(session, "check", sequence)
+    finally:
+        session.close()
+    measured = dict(zip(sequence, seen))
+    lsb = (fitted[model.FULL_CODE] - fitted[0]) / model.FULL_CODE
+    try:
+        measure.check_full_scale(lsb * model.FULL_CODE, env.trim, 2 * measure.LOAD_OHMS)
+    except measure.MeasurementError as error:
+        raise BenchError(f"whole circuit: {error}") from None
+    moved = max(abs(measured[code] - fitted[code]) for code in (0, model.FULL_CODE)) / lsb
+    if moved > SAME_DIE_LSB:
+        raise BenchError(f"codes 0 and 255 moved by {moved:.3f} LSB across the reset: not the same die")
+    return die, measured, lsb, moved
+
+
+def log_cells(die, lsb):
+    units = (die.on_weights + die.off_weights) / lsb
+    for cell in range(model.CELLS):
+        print(f"* cell {cell}: {units[cell]:.4f} LSB ({model.UNITS[cell]} units), switches on "
+              f"{die.delay_on[cell] * 1e12:.0f} ps and off {die.delay_off[cell] * 1e12:.0f} ps after the clk edge")
+
+
+def keep(env, die, measured, lsb, sigma, noise, figures):
+    """The fitted model and the comparison, for the datasheet's plots."""
+    record = {"seed": env.seed, "lsb_v": lsb, "unit_sigma": sigma, "noise_v": noise, "conductance": die.conductance,
+              "on_weights": die.on_weights.tolist(), "off_weights": die.off_weights.tolist(),
+              "on_leak": die.on_leak, "off_leak": die.off_leak,
+              "delay_on": die.delay_on.tolist(), "delay_off": die.delay_off.tolist(),
+              "measured": {str(code): value for code, value in measured.items()}, "sfdr_db": figures}
+    (env.folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def main():
+    try:
+        env = Environment()
+        conductance, noise = array_block(env)
+        sigma = unit_block(env)
+        die, measured, lsb, moved = whole_circuit(env, conductance)
+        log_cells(die, lsb)
+        agreement = model.agreement_lsb(die, measured)
+        sfdr, figures = model.sfdr_met_by(die, sigma, noise, env.seed)
+        keep(env, die, measured, lsb, sigma, noise, figures)
+    except (BenchError, model.ModelError) as error:
+        print(f"Error: {error}")
+        return 1
+    print(f"* same die across the reset: codes 0 and 255 within {moved:.4f} LSB")
+    print(f"* compared at codes {sorted(code for code in measured if code not in (0, model.FULL_CODE))}")
+    print(f"inl_agreement_lsb = {agreement:.4g}")
+    print(f"sfdr_db = {sfdr:.4g}")
+    print(f"unit_sigma_pct = {100 * sigma:.4g}")
+    print(f"conductance_ppm_per_v = {1e6 * conductance:.4g}")
+    print(f"noise_lsb = {noise / lsb:.4g}")
+    skew = np.concatenate([die.delay_on, die.delay_off])
+    print(f"skew_ps = {(skew.max() - skew.min()) * 1e12:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,0 @@
-module bad(a, y);
-  input a;
-  output y;
-  sky130_fd_sc_hd__inv_1 _0_ (.A(a), .Y(y));
-  sky130_fd_sc_hd__buf_1 _1_ (.A(a), .X(y));
-endmodule
