@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic stimulus layout extract layout-png crossings mismatch trim-spread run clean
+.PHONY: all netlists logic stimulus layout extract layout-png datasheet crossings mismatch trim-spread run clean
 all: netlists logic stimulus spice/sadtrim_array.spice build/array/sadtrim_array_schematic.spice layout extract
 
 netlists: $(NETLISTS)
@@ -61,6 +61,12 @@ layout-png: doc/array_layout.png
 
 doc/array_layout.png: build/layout/sadtrim_array.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# the datasheet's curves, from the spec folder of a whole sign-off run; RUN names that run
+SIGNOFF_SPEC ?= build/signoff/sadtrim/spec
+RUN ?= the sign-off run in $(SIGNOFF_SPEC)
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_SPEC) doc '$(RUN)'
 
 # logic: register and decoder, through the ORFS flow to a routed layout, written as SPICE of kit cells
 logic: build/logic/sadtrim_logic.spice

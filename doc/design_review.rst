@@ -24,13 +24,13 @@ The plan was reviewed before design work. This table keeps each finding with the
    * - DR3 agreement codes missed the binary cells
      - swapped b1 and b2 weights score 0 LSB on a 33-code staircase
      - serious
-     - fit on isolating codes, compare on others
-     - not built yet: the error model and its test
+     - fit on isolating codes (0, 1, 2, 4, 8, 16k, 255), compare on 16k - 1, 16k + 7 and the model's four worst-INL codes
+     - tests/test_model.py feeds the agreement a model with the b1 and b2 weights swapped and requires about 2 LSB, which fails the row; row model_inl on every corner and seed (CI_MODEL_INL)
    * - DR4 model and transistors on two dies
      - two draws differ by about 0.3 LSB of INL
      - serious
-     - fit and compare in one whole-circuit run
-     - not built yet: the model bench
+     - fit and compare in one whole-circuit run, two parts joined by alterparam and reset; block runs give only lambda, noise and the unit sigma
+     - row model_inl on every corner and seed; the bench logs each fitted cell and fails if codes 0 and 255 move by more than 0.05 LSB across the reset (CI_SAME_DIE)
    * - DR5 kind models cannot judge the drawn array
      - no DRC, LVS or extraction check
      - serious

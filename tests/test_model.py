@@ -205,3 +205,27 @@ def test_a_missing_printed_number_fails():
 def test_slots_hold_the_preroll_and_the_last_code():
     values = modelbench.slot_values([5, 9])
     assert values[:4] == [0, 0, 5, 9] and set(values[4:]) == {9} and len(values) == modelbench.SLOTS
+
+
+def test_switch_delays_follow_the_latches_that_switch():
+    # every latch turns on 300 ps after the first edge and off 500 ps after the second, whatever its bit
+    time = np.linspace(0, 300e-9, 30001)
+    edges = np.array([100e-9, 200e-9])
+    table = {"time": time}
+    for cell in range(model.CELLS):
+        on = ((time > edges[0] + 300e-12) & (time < edges[1] + 500e-12)).astype(float)
+        table[f"v(xdut.on{cell})"] = on
+        table[f"v(xdut.onb{cell})"] = 1 - on
+    delay_on, delay_off = modelbench.switch_delays(table, edges)
+    assert delay_on == pytest.approx(np.full(model.CELLS, 300e-12), abs=2e-11)
+    assert delay_off == pytest.approx(np.full(model.CELLS, 500e-12), abs=2e-11)
+
+
+def test_switch_delays_need_both_directions():
+    time = np.linspace(0, 300e-9, 3001)
+    table = {"time": time}
+    for cell in range(model.CELLS):
+        table[f"v(xdut.on{cell})"] = (time > 100.5e-9).astype(float)
+        table[f"v(xdut.onb{cell})"] = (time <= 100.5e-9).astype(float)
+    with pytest.raises(modelbench.BenchError, match="each direction"):
+        modelbench.switch_delays(table, np.array([100e-9, 200e-9]))
