@@ -25,17 +25,17 @@ The plan was reviewed before design work. This table keeps each finding with the
      - swapped b1 and b2 weights score 0 LSB on a 33-code staircase
      - serious
      - fit on isolating codes (0, 1, 2, 4, 8, 16k, 255), compare on 16k - 1, 16k + 7 and the model's four worst-INL codes
-     - tests/test_model.py feeds the agreement a model with the b1 and b2 weights swapped and requires about 2 LSB, which fails the row; row model_inl on every corner and seed (CI_MODEL_INL)
+     - tests/test_model.py feeds the agreement a model with the b1 and b2 weights swapped and requires about 2 LSB, which fails the row; row model_inl on every corner and seed (0.0056 LSB worst, ss_cold seed 2, CI run of commit e5419a2)
    * - DR4 model and transistors on two dies
      - two draws differ by about 0.3 LSB of INL
      - serious
      - fit and compare in one whole-circuit run, two parts joined by alterparam and reset; block runs give only lambda, noise and the unit sigma
-     - row model_inl on every corner and seed; the bench logs each fitted cell and fails if codes 0 and 255 move by more than 0.05 LSB across the reset (CI_SAME_DIE)
+     - row model_inl on every corner and seed; the bench logs each fitted cell and fails if codes 0 and 255 move by more than 0.05 LSB across the reset (they moved by under 0.006 LSB in all six runs of the CI run of commit e5419a2)
    * - DR5 kind models cannot judge the drawn array
      - no DRC, LVS or extraction check
      - serious
      - own configuration of kind analog for the drawn array
-     - not built yet: the drawn array (pending key drawn_array)
+     - signoff/sadtrim_array.toml ends SIGNOFF PASS (DRC, LVS, extraction, row array_unit_sigma 0.44%) in the CI run of commit e5419a2
    * - DR6 phase margin could not be measured
      - OTA output, follower gate and feedback in one cell
      - serious
@@ -45,7 +45,7 @@ The plan was reviewed before design work. This table keeps each finding with the
      - about 200 CPU minutes before start-up and faults
      - serious
      - timed runs set the bench minutes
-     - the 10-period ss_cold timing and the CI wall time in the README's results
+     - the CI run of commit e5419a2 took 44 min 52 s and 263 CPU minutes against the 30-minute aim (README, simulation time)
    * - DR8 untrimmed cascode bias at high trim codes
      - Vds margin falls to 7 to 17 mV at trim 31
      - minor

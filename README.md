@@ -1,6 +1,6 @@
 # sadtrim
 
-sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY130 impedance-sensor chip. It sinks 255 units of 500 nA from a pair of on-macro 4 kOhm res_high_po loads, and a production tester trims its full scale through five trim pins. Leaf cells are xschem schematics, everything above them is hand-written SPICE, and the register and 4-to-15 decoder are SystemVerilog synthesised on sky130_fd_sc_hd and simulated at transistor level in every whole-circuit run.
+sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY130 impedance-sensor chip. It sinks 255 units of 500 nA from a pair of on-macro 4 kOhm res_high_po loads, and a production tester trims its full scale through five trim pins. Leaf cells are xschem schematics, everything above them is hand-written SPICE, and the register and 4-to-15 decoder are SystemVerilog, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow and simulated at transistor level in every whole-circuit run. doc/datasheet.md describes its operation and every figure.
 
 ```
  vref -> [OTA] -> [lvt follower + 50 kOhm] --Iref 10 uA--> [5-bit PMOS trim mirror] --8 uA--> [bias: VBN VBC VL]
@@ -26,33 +26,11 @@ Full scale is taken at the pins, as a tester can: outn is held at avdd through a
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of commit e9fd98f, run on 2026-12-22 over tt, ss_cold and ff_hot. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends by scripts/lump_caps.py) inside a macro whose other blocks are schematics, so `signoff` reports them as met on the schematic. The margin is the distance from the worst figure to the limit, as a share of the limit. We designed for 20% margin at the worst corner, and every row has it.
+`.ci/run` on a clean clone of commit e5419a2, run on 2026-12-23 with shared/ beside it, CI=true and an empty HOME, exited 0. pytest gave 177 passed, and both configurations ended SIGNOFF PASS: signoff/sadtrim.toml with its 21 spec rows and 3 planted faults, and signoff/sadtrim_array.toml with DRC, LVS (705 devices, 43 ports), extraction, its row and its planted fault. signoff/pending holds no open item. The table of every row, with its worst figure, corner, margin and source, is in doc/datasheet.md. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends by scripts/lump_caps.py) inside a macro whose other blocks are schematics, so `signoff` reports them as met on the schematic.
 
-| Row | Worst figure | Where | Limit | Margin | Array netlist |
-|---|---|---|---|---|---|
-| function_typical | 0.0076 LSB | tt | 0.25 LSB | 97% | extracted |
-| function_corners | 0.0094 LSB | ss_cold | 0.5 LSB | 98% | extracted |
-| dnl | 0.060 LSB | ss_cold, seed 2 | 0.7 LSB | 91% | extracted |
-| inl | 0.061 LSB | ss_cold, seed 2 | 0.8 LSB | 92% | extracted |
-| unit_sigma | 0.39% | ss_cold, trim 0 | 1% | 61% | extracted |
-| unit_sigma_schematic | 0.47% | ss_cold, trim 0 | 1% | 53% | schematic |
-| full_scale_trimmed | 0.215% | tt (code 16) | 2% | 89% | extracted |
-| settling | 37.3 ns | ss_cold, 85 C | 50 ns | 25% | extracted |
-| power_analog | 0.407 mW | tt | 0.8 mW | 49% | extracted |
-| loop_phase_margin | 84.6 deg | ff_hot, 85 C | at least 60 deg | 41% | extracted |
-| startup | 13.3 us | ss_cold, 85 C | 20 us | 33% | extracted |
-| array_unit_sigma (drawn array alone) | 0.44% | tt, trim 0 | 1% | 56% | extracted |
-| trim_at_pins_res_high (own row) | 0.18% | ss_cold | 2% | 91% | extracted |
-| startup_final_level (own row) | 0.92% | ff_hot, 85 C | 2% | 54% | extracted |
-| startup_final_level_trim_high (own row) | 0.41% | ss_cold, -20 C, trim 31 | 2% | 80% | extracted |
-| full_scale_trimmed_temperature (stretch) | 2.74% | ss_cold | 3% | 9% | extracted |
-| power_logic (reported only) | 5.45 uW | tt | none | | extracted |
+The least margins are settling (37.3 ns against 50 ns, ss_cold at 85 C) and the temperature stretch row (2.74% against 3%, which gates nothing). The error model agrees with the transistors within 0.0056 LSB of INL at the codes it did not fit, and the SFDR that 90 of 100 model instances reach is 67.2 dB against 50 dB.
 
-The array's own configuration, signoff/sadtrim_array.toml, ends SIGNOFF PASS: Magic's full rules and the kit's KLayout deck find no DRC error, LVS matches 705 devices and 43 ports, and the extraction holds 9.7 pF of wiring capacitance (its report.json). Its one row, array_unit_sigma, is sampled at tt only, as its limits file sets; the extracted array at ss_cold and ff_hot is covered by unit_sigma. The main configuration ends SIGNOFF OPEN, because the error model rows (sfdr, model_inl), the logic bench, reset test and flow rows and two of the four planted faults are not built yet. They stand in signoff/pending.
-
-Both planted faults that exist are caught. A latch that drives its switch gates the wrong way round fails function_typical, and a layout script that ignores the row flip when it places the unit drain vias fails LVS.
-
-The trim mirror's leg switches are PMOS, and the unit is two 1.4/15 devices in series (doc/failures.md has the attempts). At ss_cold and trim 31 the full scale now changes by 0.16% from 1.62 to 1.98 V, against 12.7% with the old NMOS switches (DC operating points at code 255 in hand decks, described in doc/failures.md).
+The planted faults are all caught. A latch that drives its switch gates the wrong way round fails function_typical, decoder bits b2 and b3 crossed at the latch inputs fail sfdr, a decoder comparison off by one fails logic_bench, and unit drain vias that ignore the row flip fail the array's LVS.
 
 ### Array layout
 
@@ -62,27 +40,29 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 
 ### Crossings and mismatch
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make mismatch` runs the ramp at tt with ten seeds. Both write doc/crossings.md. Every crossing met every row, and over the ten seeds the worst DNL was 0.057 LSB (seed 5) and the worst INL 0.080 LSB (seed 6), on the extracted array.
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make mismatch` runs the ramp at tt with ten seeds. Both write doc/crossings.md. Every crossing met every row, and over the ten seeds the worst DNL was 0.057 LSB (seed 5) and the worst INL 0.080 LSB (seed 6), on the extracted array. Both records were made on commit fbb0277, with the synthesised logic netlist that the routed one has since replaced, and were not rerun.
 
 ### Simulation time
 
-The whole `.ci/run` of commit e9fd98f took 27 min 25 s on 8 cores and 176 min of user CPU time (5 min of system time), under `/usr/bin/time -v`. The main configuration's spec check took 1,386 s and its planted fault 234 s. A second `.ci/run` on a clean clone of commit 8eff97c, which changed only documents and the sweep script, also exited 0 with the same verdicts, in 28 min 33 s and 182 min of user CPU time. The array's configuration ran beside it on two cores. Its spec check took 142 s, DRC 30 s, LVS 12 s and the extraction 12 s.
+The whole `.ci/run` of commit e5419a2 took 44 min 52 s on 8 cores and 263 min of user CPU time (6 min of system time), under `/usr/bin/time -v`. That misses the 30 minutes that CI aims at. The main configuration's spec check took 1,828 s and its three planted faults 787 s, most of it the six model runs of the crossed-bits fault. The array's configuration ran beside it on two cores.
 
-The run times below are from the same run, read from the run folders, with every core busy.
+The run times below are from the same run, read from the run folders, with every core busy. The routed logic, with its clock tree and hold delay gates, made every whole-circuit run slower than the synthesised netlist before it (the ramp from 89.5 to 113 CPU minutes in all), and doc/failures.md records what we tried.
 
 | Bench | Runs | Longest run | All runs | minutes |
 |---|---|---|---|---|
-| ramp | 6 | 15.3 min (ss_cold) | 89.5 min | 34 |
-| function | 3 | 5.0 min (tt) | 14.8 min | 10 |
-| step | 6 | 2.0 min | 11.3 min | 5 |
-| startup | 7 | 1.7 min | 11.0 min | 4 |
-| trim | 3 | 3.1 min | 8.7 min | 6 |
-| power | 1 | 3.1 min | 3.1 min | 6 |
-| unit, unit_schematic | 360 | 12 s | 37.7 min | 1 |
-| array_unit | 60 | 13 s | 4.2 min | 2 |
-| loop | 6 | 6 s | 0.6 min | 1 |
+| ramp | 6 | 19.9 min (ss_cold) | 113.2 min | 50 |
+| model | 6 | 4.5 min (tt) | 25.5 min | 12 |
+| function | 3 | 6.9 min (ff_hot) | 20.4 min | 15 |
+| step | 6 | 2.2 min | 12.4 min | 5 |
+| startup | 7 | 2.1 min | 12.9 min | 4 |
+| trim | 3 | 3.1 min | 8.9 min | 10 |
+| power | 1 | 4.6 min | 4.6 min | 10 |
+| unit, unit_schematic | 360 | 0.1 min | 36.1 min | 1 |
+| loop | 6 | 0.1 min | 0.6 min | 1 |
+| flow | 1 | 0.9 min | 0.9 min | 3 |
+| logic | 1 | under 0.1 min | under 0.1 min | 1 |
 
-The ramp deck alone runs with reltol = 2e-3 and a 10 ns step limit. That takes a fifth off its time, and the settled samples of a 15-period run moved by 0.0045 LSB at most against the default tolerance.
+The ramp deck alone runs with reltol = 2e-3 and a 10 ns step limit. That takes a fifth off its time, and the settled samples of a 15-period run moved by 0.0045 LSB at most against the default tolerance. The model deck instead runs trapezoidal steps with trtol = 1, because the configuration's steps let latches flip between time steps in its code jumps (doc/failures.md).
 
 Every bench also checks that the bias sits in its working window (VBN from 0.45 to 1.2 V, VBC 0.2 to 0.8 V above VBN, and the full scale within 0.7 to 1.35 times the nominal of its trim code) and fails with an error outside it, because a DC solve can land the reference chain in a second state with VBN near 1.64 V.
 
@@ -98,8 +78,8 @@ Pass the tests:
 
     python3 -m pytest -q tests
 
-Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 45 CPU minutes) and `make mismatch` (ten ramp runs, about 150 CPU minutes).
+Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 45 CPU minutes), `make mismatch` (ten ramp runs, about 150 CPU minutes) and `make trim-spread` (90 Monte Carlo runs, about 14 minutes on 3 cores). `make datasheet` redraws the datasheet's curves from the spec folder of a whole sign-off run.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines; its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, xschem, Yosys with the OpenROAD flow scripts, the sky130A kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (matplotlib for the plot). `.ci/run` installs the Python packages and runs the build, the tests and the sign-off.
+The project needs `signoff`, the sign-off command installed on these machines; its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, xschem, the OpenROAD flow scripts with Yosys, Icarus Verilog, the sky130A kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (matplotlib for the plots). `.ci/run` installs the Python packages and runs the build, the tests and the sign-off.

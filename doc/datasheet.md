@@ -74,3 +74,63 @@ For SFDR we draw 100 instances from the fitted die, each cell of n units moved b
 ## Logic
 
 The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock OpenROAD flow on sky130_fd_sc_hd by synth/flow.py, timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. The routed netlist, written by write_cdl, is what every whole-circuit run simulates at transistor level. Its ports are not buffered, and the hold repair adds delay gates on the outputs to meet the 0.5 ns hold that the latches need. A self-checking testbench in Icarus Verilog (tb/sadtrim_logic_tb.sv) drives every code, a reset in mid-run and 2000 seeded random codes against its own reference model, and a second testbench checks that no output is unknown after reset while d is still unknown.
+
+## Characteristics
+
+Every figure below comes from `.ci/run` on a clean clone of commit e5419a2, run on 2026-12-23, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends) inside a macro whose other blocks are schematics with junction areas, and the routed logic at transistor level. The model rows come from the error model, whose parameters come from those same transistor runs at the row's corner. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
+
+| Row | Limit | Worst | Where | Margin | Source |
+|---|---|---|---|---|---|
+| function_typical: code sequence at tt, largest settled error | at most 0.25 LSB | 0.0076 LSB | tt | 97% | extracted array |
+| function_corners: the same at every corner | at most 0.5 LSB | 0.0094 LSB | ss_cold | 98% | extracted array |
+| dnl: 256-code ramp, untrimmed | at most 0.7 LSB | 0.056 LSB | ss_cold, seed 2 | 92% | extracted array |
+| inl: endpoint INL of the ramp | at most 0.8 LSB | 0.060 LSB | ss_cold, seed 1 | 93% | extracted array |
+| unit_sigma: sigma(I)/I of one unit | at most 1% | 0.39% | ss_cold, trim 0 | 61% | extracted array |
+| unit_sigma_schematic | at most 1% | 0.47% | ss_cold, trim 0 | 53% | array schematic |
+| array_unit_sigma: the drawn array alone | at most 1% | 0.44% | tt, trim 0 | 56% | extracted array |
+| full_scale_trimmed: after trim at 1.8 V, over 1.62 to 1.98 V | at most 2% | 0.214% | tt, code 16 | 89% | extracted array |
+| settling to 0.5 LSB after a full-scale step | at most 50 ns | 37.3 ns | ss_cold, 85 C | 25% | extracted array |
+| power_analog at 10 MS/s | at most 0.8 mW | 0.407 mW | tt | 49% | extracted array |
+| loop_phase_margin of the V-I loop | at least 60 deg | 84.6 deg | ff_hot, 85 C | 41% | extracted array |
+| startup: supply ramp to within 1% of full scale | at most 20 us | 13.3 us | ss_cold, 85 C | 33% | extracted array |
+| sfdr: near-Nyquist tone, level met by 90 of 100 instances | at least 50 dB | 67.2 dB | ss_cold, seed 2 | 34% | model |
+| model_inl: INL difference, model against transistors | at most 0.25 LSB | 0.0056 LSB | ss_cold, seed 2 | 98% | model and extracted array |
+| logic_bench: failures of the self-checking testbench | 0 | 0 | | | RTL in Icarus |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
+| setup_slack, worst of ss 100 C and ff -40 C with 5% derate | at least 0 ns | 44.8 ns | worst of both corners | | routed logic |
+| hold_slack, the same corners | at least 0 ns | 0.200 ns | worst of both corners | | routed logic |
+| route_violations | 0 | 0 | | | routed logic |
+| trim_at_pins_res_high (project row) | at most 2% | 0.18% | ss_cold | 91% | extracted array |
+| startup_final_level (project row) | at most 2% | 0.92% | ff_hot, 85 C | 54% | extracted array |
+| startup_final_level_trim_high (project row) | at most 2% | 0.41% | ss_cold, -20 C, trim 31 | 80% | extracted array |
+| full_scale_trimmed_temperature (stretch): trimmed at 27 C, held over -20 to 85 C | at most 3% | 2.74% | ss_cold | 9% | extracted array |
+| sfdr_stretch | at least 55 dB | 67.2 dB | ss_cold, seed 2 | 22% | model |
+| power_logic (reported only) | none | 8.46 uW | tt | | routed logic, transistors |
+
+Both stretch rows are met. No row is pending. The temperature stretch row has the least margin, because the res_high_po loads drift by +0.51e-3 /C and nothing in the reference corrects for it.
+
+The same run gives the model's other parameters at each corner and seed. The unit sigma from the 30-source block run ranged from 0.26% to 0.47%, lambda from 19 to 31 ppm/V (ss_cold to ff_hot), the noise estimate from 0.0194 to 0.0196 LSB rms, and the spread of switch delays over cells and directions from 120 ps to 293 ps. Over the six runs, codes 0 and 255 read the same within 0.006 LSB before and after the reset that joins the two parts.
+
+The planted faults are all caught in that run. A latch that drives its switch gates the wrong way round fails function_typical, decoder bits b2 and b3 crossed at the latch inputs fail sfdr (40.2 dB at tt, while model_inl still agrees, since the model fits the crossed cells), a decoder comparison off by one fails logic_bench, and unit drain vias that ignore the row flip fail the array's LVS.
+
+## Trim spread
+
+`make trim-spread` runs the production trim on 200 model dies at each corner, drawn from a 30-sample Monte Carlo of the reference chain, trim mirror, bias and array. Every die trimmed to within 2% and none fell outside the trim range. The worst residual was +1.0% at ff_hot, where the small legs come out short and the carry from code 7 to 8 is 1.3 steps. doc/trim_spread.md has the tables and the run that made them.
+
+![Trim codes and full-scale error after trim](trim_spread.png)
+
+## Curves
+
+scripts/datasheet_plots.py generates the first three plots from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit e5419a2.
+
+![Ramp at tt: settled output, DNL and INL](transfer.png)
+
+![Full-scale steps at ss_cold and 85 C](settling.png)
+
+![Spectrum of one model instance at tt, and model against transistors](spectrum.png)
+
+## Layout
+
+The current-source array is drawn in Magic by layout/sadtrim_array.tcl in a 16 x 16 common-centroid order with a dummy ring, and measures 322.7 um x 134.2 um. Its own configuration (signoff/sadtrim_array.toml) finds no DRC error, matches LVS, and simulates the extraction. The logic has its own routed layout of 60 um x 60 um from the OpenROAD flow. The rest of the macro is not drawn yet.
+
+![Array layout](array_layout.png)

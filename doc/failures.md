@@ -52,3 +52,6 @@ The first model bench run at tt read 16 LSB of INL disagreement. At codes 151, 1
 
 ## Latches flipped between time steps
 To save time we first gave the model bench the ramp's reltol of 2e-3 and 10 ns step limit. At ff_hot the latches whose bit was about to change then flipped at the start of the rising clk edge, before their clocks or inputs had moved, and at tt two unary cells turned off at the step from code 240 to 255 (`signoff sim signoff/sadtrim.toml model` at ff_hot and tt, with the routed logic). With the default tolerance ss_cold and tt were clean, but ff_hot still flipped. Trapezoidal integration alone cleared one ff_hot sample and not the other. A node of a holding latch that jumps within one 0.2 ns step while its inputs stand still is the solver converging into the other state, and the same deck with a 0.05 ns step limit kept every latch. Fix: the model deck alone sets trapezoidal integration and trtol = 1, which kept every latch in both failing windows with gear or trap (hand reruns of the first 620 ns) and costs 1.7 times the time points. The other whole-circuit benches keep the configuration's gear and default trtol. Their settled samples would show a flipped latch as an error of one cell, and none has shown one.
+
+## Routed logic pushed CI past its aim
+With the logic placed and routed, its 3 clock-tree buffers and the delay gates of the hold repair enter every whole-circuit run. Hand reruns of the function deck at tt took 445 s with a 1 ns hold (28 delay gates) and 356 s with 0.5 ns (14 gates). Between the CI runs of commits e9fd98f (synthesised netlist) and e5419a2 (routed, 0.5 ns), the longest function run went from 5.0 to 6.9 minutes and the six ramp runs from 89.5 to 113 CPU minutes. With the model bench and its planted fault, the CI run of commit e5419a2 took 44 min 52 s and 263 CPU minutes against an aim of 30 minutes. Not fixed: the 0.5 ns hold keeps 0.4 ns of margin at the latches, and the model fault must rerun its row at every corner and seed.

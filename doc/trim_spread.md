@@ -70,4 +70,4 @@ worst distance of codes 24 and 31 from the trim law, and the last column trims t
 ## Run
 
 `make trim-spread` runs the simulations and writes this page. This page was made by `python3 scripts/trim_spread.py --out build/trim_spread/main -j 3` at
-commit d7f88d7 with uncommitted changes in the tree, on 2026-12-23. The 90 simulations took 13.5 min on 3 cores. The run folders are in build/trim_spread/main/spec/trim_spread.
+commit e5419a2, on 2026-12-23. The 90 simulations took 12.7 min on 3 cores. The run folders are in build/trim_spread/main/spec/trim_spread.
