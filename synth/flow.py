@@ -109,8 +109,9 @@ class Names:
         return self.map[old]
 
 
-def write_spice(cdl, masters, output):
+def write_spice(cdl, masters, output, simulated):
     kit = subcircuits(masters)
+    spice = subcircuits(simulated)
     top = subcircuits(cdl).get(DESIGN)
     if top is None:
         raise FlowError(f"no subcircuit {DESIGN} in {cdl}")
@@ -126,6 +127,9 @@ def write_spice(cdl, masters, output):
             raise FlowError(f"{words[0]} is a {cell}, which {masters} does not hold")
         if len(words) - 2 != len(kit[cell]["pins"]):
             raise FlowError(f"{words[0]} connects {len(words) - 2} pins of {cell}")
+        # write_cdl orders pins as the CDL masters do, and ngspice connects them in the kit SPICE's order
+        if cell not in spice or spice[cell]["pins"] != kit[cell]["pins"]:
+            raise FlowError(f"{cell} has other pins, or none, in {simulated} than in {masters}")
 
         # Tap cells hold no devices, and an empty subcircuit is no use to ngspice.
         if not kit[cell]["devices"]:
@@ -161,7 +165,8 @@ def main():
         home, results = run_flow(work, env)
         setup, hold, violations = figures(home)
         masters = os.path.join(env["FLOW_HOME"], "platforms", "sky130hd", "cdl", "sky130hd.cdl")
-        write_spice(os.path.join(results, "6_final.cdl"), masters, os.path.join(work, f"{DESIGN}.spice"))
+        simulated = os.path.join(env["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+        write_spice(os.path.join(results, "6_final.cdl"), masters, os.path.join(work, f"{DESIGN}.spice"), simulated)
     except (FlowError, OSError) as error:
         print(f"flow: error: {error}", file=sys.stderr)
         return 1

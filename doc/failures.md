@@ -48,10 +48,10 @@ Once the unit became a series pair, the six ramp runs took 114 minutes in the sp
 The planted circuit fault wired one unary cell's cascode gate to VBN in the array's netlist. Once the benches simulate the extracted array, a change to the array's schematic no longer reaches them, and it would only fail LVS. Fix: the planted circuit fault is now a latch that drives its switch gates the wrong way round (tests/faults/latch_outputs_swapped.patch), in the latch bank that stays schematic, still aimed at function_typical. The array's own planted fault is a layout slip, caught by LVS.
 
 ## Decoder outputs raced through the retiming latches
-The first model bench run at tt read 16 LSB of INL disagreement. At codes 151, 159, 183 and 207 one cell showed the state of the next or the previous code, while the samples of the ramp and function benches, which step the code by one or jump between segment ends, were clean. Each latch opens its master on the rising clk edge, the same edge that launches the register's new code, and its slave closes on that edge too. In a rerun of that stretch with a 0.1 ns step limit, b3 from the logic crossed mid-rail 0.3 ns after clk at the macro pin and only about 0.1 ns after the latch's ckb, so whether a new bit got through the closing slave depended on the mismatch draw and the time steps. Fix: the logic's SDC asks for the outputs to hold 0.5 ns after the rising edge (`set_output_delay -min -0.5`). The flow's hold repair meets it at the fast corner with 14 delay gates on the outputs, and its hold slack row now covers the latch interface. The ports are left unbuffered, since the 28 port buffers of the first routed netlist only added transistors to every whole-circuit run. In transistor runs of the first microsecond of the model bench's codes, the first logic output now changes at least 415 ps (ff_hot), 549 ps (tt) and 555 ps (ss_cold) after the latches' ckb has crossed mid-rail. A hold of 1 ns needed 28 delay gates and made a function run at tt take 445 s against 356 s, so we kept 0.5 ns. The setup side has over 40 ns of slack, because the latches take the code on the falling edge, 50 ns later.
+The first model bench run at tt (`signoff sim signoff/sadtrim.toml model --corner tt`, 2026-12-22, with the synthesised logic) read 16 LSB of INL disagreement. At codes 151, 159, 183 and 207 one cell showed the state of the next or the previous code, while the samples of the ramp and function benches, which step the code by one or jump between segment ends, were clean. Each latch opens its master on the rising clk edge, the same edge that launches the register's new code, and its slave closes on that edge too. In a rerun of that stretch with a 0.1 ns step limit, b3 from the logic crossed mid-rail 0.3 ns after clk at the macro pin and only about 0.1 ns after the latch's ckb, so whether a new bit got through the closing slave depended on the mismatch draw and the time steps. Fix: the logic's SDC asks for the outputs to hold 0.5 ns after the rising edge (`set_output_delay -min -0.5`). The flow's hold repair meets it at the fast corner with 14 delay gates on the outputs, and its hold slack row now covers the latch interface. The ports are left unbuffered, since the 28 port buffers of the first routed netlist only added transistors to every whole-circuit run. In hand transistor runs of the first microsecond of the model bench's fit codes on 2026-12-23 (0.05 ns step limit, seed 1, the 0.5 ns netlist that commit e5419a2 builds), the first logic output now changes at least 415 ps (ff_hot), 549 ps (tt) and 555 ps (ss_cold) after the latches' ckb has crossed mid-rail. A hold of 1 ns needed 28 delay gates and made a function run at tt take 445 s against 356 s, so we kept 0.5 ns. The setup side has over 40 ns of slack, because the latches take the code on the falling edge, 50 ns later.
 
 ## Latches flipped between time steps
-To save time we first gave the model bench the ramp's reltol of 2e-3 and 10 ns step limit. At ff_hot the latches whose bit was about to change then flipped at the start of the rising clk edge, before their clocks or inputs had moved, and at tt two unary cells turned off at the step from code 240 to 255 (`signoff sim signoff/sadtrim.toml model` at ff_hot and tt, with the routed logic). With the default tolerance ss_cold and tt were clean, but ff_hot still flipped. Trapezoidal integration alone cleared one ff_hot sample and not the other. A node of a holding latch that jumps within one 0.2 ns step while its inputs stand still is the solver converging into the other state, and the same deck with a 0.05 ns step limit kept every latch. Fix: the model deck alone sets trapezoidal integration and trtol = 1, which kept every latch in both failing windows with gear or trap (hand reruns of the first 620 ns) and costs 1.7 times the time points. The other whole-circuit benches keep the configuration's gear and default trtol. Their settled samples would show a flipped latch as an error of one cell, and none has shown one.
+To save time we first gave the model bench the ramp's reltol of 2e-3 and 10 ns step limit. At ff_hot the latches whose bit was about to change then flipped at the start of the rising clk edge, before their clocks or inputs had moved, and at tt two unary cells turned off at the step from code 240 to 255 (`signoff sim signoff/sadtrim.toml model` at ff_hot and tt, with the routed logic). With the default tolerance ss_cold and tt were clean, but ff_hot still flipped. Trapezoidal integration alone cleared one ff_hot sample and not the other. A node of a holding latch that jumps within one 0.2 ns step while its inputs stand still is the solver converging into the other state, and the same deck with a 0.05 ns step limit kept every latch. Fix: the model deck alone sets trapezoidal integration and trtol = 1, which kept every latch in both failing windows with gear or trap (hand reruns of the first 620 ns of ff_hot seed 2 on 2026-12-23, on the tree committed as 3615a66) and costs 1.7 times the time points. The other whole-circuit benches keep the configuration's gear and default trtol. Their settled samples would show a flipped latch as an error of one cell, and none has shown one.
 
 ## Routed logic pushed CI past its aim
 With the logic placed and routed, its 3 clock-tree buffers and the delay gates of the hold repair enter every whole-circuit run. Hand reruns of the function deck at tt took 445 s with a 1 ns hold (28 delay gates) and 356 s with 0.5 ns (14 gates). Between the CI runs of commits e9fd98f (synthesised netlist) and e5419a2 (routed, 0.5 ns), the longest function run went from 5.0 to 6.9 minutes and the six ramp runs from 89.5 to 113 CPU minutes. With the model bench and its planted fault, the CI run of commit e5419a2 took 44 min 52 s and 263 CPU minutes against an aim of 30 minutes. Not fixed: the 0.5 ns hold keeps 0.4 ns of margin at the latches, and the model fault must rerun its row at every corner and seed.
