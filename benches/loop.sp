@@ -68,6 +68,9 @@ end
 let t = gain_db[kc]/(gain_db[kc] - gain_db[kc+1])
 let phase_at_unity = phase_deg[kc] + t*(phase_deg[kc+1] - phase_deg[kc])
 let phase_margin_deg = 180 + phase_at_unity
+* phase at 1 Hz and margin, for the sign check in sadtrim.post
+let phase_dc_deg = phase_deg[0]
+echo $&phase_dc_deg $&phase_margin_deg > loop.txt
 print phase_margin_deg
 quit 0
 .endc

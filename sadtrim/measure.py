@@ -230,3 +230,36 @@ def average(time, value, start, stop):
     times = np.concatenate([[start], time[inside], [stop]])
     values = np.concatenate([at(time, value, [start]), value[inside], at(time, value, [stop])])
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def hold_margin(time, ck, ckb, inputs, avdd, dvdd):
+    """Least time from a latch slave closing to the next departure of a latch input from its rail.
+
+    A slave closes when ck has risen and ckb has fallen through mid-rail of avdd, whichever is later. An
+    input departs when it leaves the lower or upper tenth of dvdd. A departure while ck is low (slave open,
+    master closed) counts against the next close, as a negative margin, because the master hands the new
+    bit to the slave as it opens.
+    """
+    time = np.asarray(time, float)
+    rises, falls = crossings(time, ck, avdd / 2, True), crossings(time, ck, avdd / 2, False)
+    ckb_falls = crossings(time, ckb, avdd / 2, False)
+    if not rises.size or not ckb_falls.size:
+        raise MeasurementError("the latch clocks have no rising edge")
+    closes = np.array([max(rise, ckb_falls[np.argmin(np.abs(ckb_falls - rise))]) for rise in rises])
+
+    worst, departures = np.inf, 0
+    for signal in inputs:
+        for moment in np.concatenate([crossings(time, signal, 0.1 * dvdd, True),
+                                      crossings(time, signal, 0.9 * dvdd, False)]):
+            departures += 1
+            before = closes[closes <= moment]
+            fallen = falls[(falls > before[-1]) & (falls < moment)] if before.size else falls[falls < moment]
+            if before.size and not fallen.size:
+                margin = moment - before[-1]
+            else:
+                after = closes[closes > moment]
+                margin = moment - after[0] if after.size else -np.inf
+            worst = min(worst, margin)
+    if not departures:
+        raise MeasurementError("no latch input changed, so the hold margin cannot be measured")
+    return worst

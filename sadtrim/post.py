@@ -13,7 +13,15 @@ import numpy as np
 from . import measure, stimulus
 
 BITS = [f"d{bit}" for bit in range(8)]
+LATCH_INPUTS = [f"latch_b{bit}" for bit in range(4)] + [f"latch_t{bit}" for bit in range(15)]
 FINAL = 30e-6
+
+# avdd feeds the whole full scale at every code, through one load or the other
+ANALOG_FLOOR_AMPS = measure.UNIT_NOMINAL * measure.FULL_CODE
+
+# loop sign window, in deg
+LOOP_PHASE_AT_DC = 45
+LOOP_MARGIN_CEILING = 180
 
 
 def folder():
@@ -57,8 +65,13 @@ def waveform_points(path):
 
 
 def function():
-    points = waveform_points(folder() / "function.txt")
-    return {"max_error_lsb": measure.max_error_lsb(points)}
+    path = folder() / "function.txt"
+    points = waveform_points(path)
+    table = measure.read_table(path)
+    margin = measure.hold_margin(measure.column(table, "time"), measure.column(table, "ck"),
+                                 measure.column(table, "ckb"), [measure.column(table, name) for name in LATCH_INPUTS],
+                                 level("vdd"), level("dvdd"))
+    return {"max_error_lsb": measure.max_error_lsb(points), "hold_margin_ns": margin * 1e9}
 
 
 def ramp():
@@ -89,8 +102,16 @@ def power():
     # the sine's first code shows after the falling edge that ends the preroll
     start = (stimulus.PREROLL + 1) * stimulus.PERIOD
     stop = start + len(stimulus.power_codes()) * stimulus.PERIOD
-    return {"analog_mw": measure.average(time, measure.column(table, "avdd_power"), start, stop) * 1e3,
-            "logic_uw": measure.average(time, measure.column(table, "dvdd_power"), start, stop) * 1e6}
+    analog_mw = measure.average(time, measure.column(table, "avdd_power"), start, stop) * 1e3
+    logic_uw = measure.average(time, measure.column(table, "dvdd_power"), start, stop) * 1e6
+
+    floor_mw = ANALOG_FLOOR_AMPS * level("vdd") * 1e3
+    if not analog_mw > floor_mw:
+        raise measure.MeasurementError(f"analog power {analog_mw:.4g} mW is not above the {floor_mw:.4g} mW "
+                                       f"that the full scale alone draws from avdd")
+    if not logic_uw >= 0:
+        raise measure.MeasurementError(f"logic power {logic_uw:.4g} uW is negative")
+    return {"analog_mw": analog_mw, "logic_uw": logic_uw}
 
 
 def startup():
@@ -108,9 +129,17 @@ def startup():
 
 
 def loop():
-    """No figure: the deck prints the phase margin; this fails the run when its operating point is false."""
+    """No figure, as the deck prints the phase margin. This fails the run on a false operating point or loop sign."""
     vbn, vbc = numbers(folder() / "bias.txt", 2)[0]
     measure.check_bias(vbn, vbc)
+
+    phase, margin = numbers(folder() / "loop.txt", 2)[0]
+    if not abs(phase) <= LOOP_PHASE_AT_DC:
+        raise measure.MeasurementError(f"the loop phase at 1 Hz is {phase:.1f} deg, not within "
+                                       f"{LOOP_PHASE_AT_DC} deg of zero: the loop has the wrong sign")
+    if not margin < LOOP_MARGIN_CEILING:
+        raise measure.MeasurementError(f"a phase margin of {margin:.1f} deg is not below {LOOP_MARGIN_CEILING} "
+                                       f"deg: the loop has the wrong sign")
     return {}
 
 

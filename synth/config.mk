@@ -13,7 +13,13 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+
+# The retiming latches' hold comes from the register's clock tree, built of delay buffers, so the
+# outputs launch well after the latches' slaves have closed. The repair steps are off so that a
+# shortfall shows in the hold slack rather than as delay gates on the outputs.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkdlybuf4s50_1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # floorplan
 export DIE_AREA      = 0 0 60 60

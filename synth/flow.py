@@ -15,14 +15,25 @@ PORTS = (["clk", "rst_n"] + [f"d[{i}]" for i in range(7, -1, -1)]
 SUPPLIES = {"VDD": "dvdd", "VSS": "vss"}
 SYNTH_DIR = os.path.dirname(os.path.abspath(__file__))
 
+# A slack of a whole clock period or more belongs to a path that no constraint reached.
+SLACK_CEILING_NS = 100.0
+
+# OpenSTA warns as "[WARNING STA-0366] port 'dout' not found." and drops the object when an SDC
+# command matches nothing, so we fail on every STA warning rather than on a list of message numbers.
+STA_WARNING = re.compile(r"\[WARNING STA-\d+\]")
+
 
 class FlowError(Exception):
     pass
 
 
+def stage_folder(home, kind):
+    return os.path.join(home, kind, "sky130hd", DESIGN, "base")
+
+
 def run_flow(work, env):
     home = os.path.join(work, "flow")
-    results = os.path.join(home, "results", "sky130hd", DESIGN, "base")
+    results = stage_folder(home, "results")
     log = os.path.join(work, "flow.log")
 
     # The flow keeps its own timestamps, so a stale run is cleared to force a fresh one.
@@ -43,7 +54,7 @@ def run_flow(work, env):
 # figures
 
 def metric(home, stage, key):
-    path = os.path.join(home, "logs", "sky130hd", DESIGN, "base", f"{stage}.json")
+    path = os.path.join(stage_folder(home, "logs"), f"{stage}.json")
     try:
         with open(path) as handle:
             value = json.load(handle)[key]
@@ -54,13 +65,77 @@ def metric(home, stage, key):
     return value
 
 
+def count(home, stage, key):
+    value = metric(home, stage, key)
+    if value != int(value) or value < 0:
+        raise FlowError(f"{key} of {value} is not a count")
+    return int(value)
+
+
+def slack(home, key):
+    value = metric(home, "6_report", key)
+    if not value < SLACK_CEILING_NS:
+        raise FlowError(f"{key} of {value:g} ns is not below {SLACK_CEILING_NS:g} ns, so a path is unconstrained")
+    return value
+
+
+def clocks(path):
+    """Names of the clocks that write_sdc put in an SDC."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise FlowError(f"cannot read {path}: {error.strerror}")
+    if f"current_design {DESIGN}" not in lines:
+        raise FlowError(f"{path} is not an SDC of {DESIGN} from write_sdc")
+    names = []
+    for line in lines:
+        if re.match(r"create_(generated_)?clock\b", line):
+            found = re.search(r"-name\s+(\S+)", line)
+            if not found:
+                raise FlowError(f"{path}: '{line}' names no clock")
+            names.append(found.group(1))
+    return names
+
+
+def constraint_warnings(logs):
+    """STA warnings in the stage logs, after checking that the synthesis stage read the SDC."""
+    first = os.path.join(logs, "1_synth.log")
+    try:
+        with open(first) as handle:
+            read = any(line.startswith("read_sdc ") for line in handle)
+    except OSError as error:
+        raise FlowError(f"cannot read {first}: {error.strerror}")
+    if not read:
+        raise FlowError(f"{first} shows no read_sdc")
+
+    found = []
+    for name in sorted(os.listdir(logs)):
+        if name.endswith(".log"):
+            with open(os.path.join(logs, name), errors="replace") as handle:
+                found += [f"{name}: {line.strip()}" for line in handle if STA_WARNING.search(line)]
+    return found
+
+
 def figures(home):
-    setup = metric(home, "6_report", "finish__timing__setup__ws")
-    hold = metric(home, "6_report", "finish__timing__hold__ws")
-    violations = metric(home, "5_2_route", "detailedroute__route__drc_errors")
-    if violations != int(violations) or violations < 0:
-        raise FlowError(f"route violation count {violations} is not a count")
-    return setup, hold, int(violations)
+    # 6_final.sdc is write_sdc's copy of the constraints as the final stage held them
+    names = clocks(os.path.join(stage_folder(home, "results"), "6_final.sdc"))
+    if len(names) != 1:
+        raise FlowError(f"the final SDC holds {len(names)} clocks ({' '.join(names) or 'none'}), not one")
+
+    # The user's SDC is only read by OpenSTA in 1_synth; later stages load write_sdc's output.
+    warnings = constraint_warnings(stage_folder(home, "logs"))
+    if warnings:
+        raise FlowError("constraints did not apply:\n" + "\n".join(warnings))
+
+    setup = slack(home, "finish__timing__setup__ws")
+    hold = slack(home, "finish__timing__hold__ws")
+
+    # The antenna count is the final check_antennas after detailed routing, which writes the key
+    # twice when antenna repair ran, and json keeps the last.
+    violations = (count(home, "5_2_route", "detailedroute__route__drc_errors")
+                  + count(home, "5_2_route", "detailedroute__antenna__violating__nets"))
+    return setup, hold, violations
 
 
 # netlist

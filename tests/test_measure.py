@@ -352,3 +352,90 @@ def test_average_window():
 def test_average_outside():
     with pytest.raises(MeasurementError, match="outside the simulated run"):
         measure.average([0, 1, 2], [1, 1, 1], 0.5, 3)
+
+
+# latch hold margin
+
+HOLD_STEP = 5e-12
+AVDD = 1.62
+
+
+def edges(time, starts, levels, width):
+    """levels[k] from starts[k] on, each reached over an edge of the given width"""
+    starts, levels = np.asarray(starts, float), np.asarray(levels, float)
+    before = np.concatenate([levels[:1], levels[:-1]])
+    corners = np.ravel(np.column_stack([starts, starts + width]))
+    return np.interp(time, corners, np.ravel(np.column_stack([before, levels])))
+
+
+def latch_clocks(time, ckb_late=20e-12):
+    """ck rising at 50 ns and 150 ns and falling at 100 ns, over 100 ps edges; ckb lags ck by ckb_late"""
+    starts, levels = [0.0, 50e-9, 100e-9, 150e-9], [0.0, AVDD, 0.0, AVDD]
+    ck = edges(time, starts, levels, 100e-12)
+    ckb = edges(time, np.array(starts) + ckb_late, AVDD - np.array(levels), 100e-12)
+    return ck, ckb
+
+
+def latch_input(time, changes, start_high=False):
+    levels = [DVDD * start_high] + [DVDD * ((index + 1 + start_high) % 2) for index in range(len(changes))]
+    return edges(time, [0.0, *changes], levels, 200e-12)
+
+
+def hold_time():
+    return np.arange(round(200e-9 / HOLD_STEP)) * HOLD_STEP
+
+
+def test_hold_margin_from_the_later_clock():
+    time = hold_time()
+    ck, ckb = latch_clocks(time)
+    inputs = [latch_input(time, [50.9e-9]), latch_input(time, [150.7e-9], start_high=True)]
+    # ckb crosses mid-rail at 150.07 ns, after ck at 150.05 ns; the input leaves its rail 20 ps into its edge
+    margin = measure.hold_margin(time, ck, ckb, inputs, AVDD, DVDD)
+    assert margin == pytest.approx(150.72e-9 - 150.07e-9, abs=2e-12)
+    assert measure.hold_margin(time, ck, ckb, inputs[::-1], AVDD, DVDD) == pytest.approx(margin, abs=1e-15)
+
+
+def test_hold_margin_ck_later_than_ckb():
+    time = hold_time()
+    ck, ckb = latch_clocks(time, ckb_late=-30e-12)
+    margin = measure.hold_margin(time, ck, ckb, [latch_input(time, [50.5e-9])], AVDD, DVDD)
+    assert margin == pytest.approx(50.52e-9 - 50.05e-9, abs=2e-12)
+
+
+def test_input_changing_while_the_slave_is_open_is_negative():
+    time = hold_time()
+    ck, ckb = latch_clocks(time)
+    # a change at 140 ns reaches the slave when the master opens at 150 ns
+    margin = measure.hold_margin(time, ck, ckb, [latch_input(time, [50.9e-9, 140e-9])], AVDD, DVDD)
+    assert margin == pytest.approx(140.02e-9 - 150.07e-9, abs=2e-12)
+
+
+def test_input_racing_the_closing_slave_is_negative():
+    time = hold_time()
+    ck, ckb = latch_clocks(time)
+    margin = measure.hold_margin(time, ck, ckb, [latch_input(time, [49.9e-9])], AVDD, DVDD)
+    assert margin == pytest.approx(49.92e-9 - 50.07e-9, abs=2e-12)
+
+
+def test_a_glitch_counts_as_a_change():
+    time = hold_time()
+    ck, ckb = latch_clocks(time)
+    # a pulse to 30% of dvdd, 0.3 ns after the close, and a clean change later
+    glitch = edges(time, [0.0, 50.3e-9, 50.6e-9], [0.0, 0.3 * DVDD, 0.0], 100e-12)
+    inputs = [latch_input(time, [51e-9]), glitch]
+    assert measure.hold_margin(time, ck, ckb, inputs, AVDD, DVDD) == pytest.approx(
+        50.3e-9 + 100e-12 / 3 - 50.07e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("case, message", [("still inputs", "no latch input changed"),
+                                           ("no clock", "no rising edge")])
+def test_hold_margin_cannot_be_measured(case, message):
+    time = hold_time()
+    ck, ckb = latch_clocks(time)
+    inputs = [latch_input(time, [50.9e-9])]
+    if case == "still inputs":
+        inputs = [np.zeros_like(time)]
+    else:
+        ck = np.zeros_like(time)
+    with pytest.raises(MeasurementError, match=message):
+        measure.hold_margin(time, ck, ckb, inputs, AVDD, DVDD)

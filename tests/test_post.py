@@ -49,14 +49,44 @@ def unit_file(folder, currents, vbn=0.78, vbc=1.18):
 
 # function bench
 
-@pytest.mark.parametrize("early, late", [(0.4, -0.25), (0.25, -0.4)])
-def test_function(tmp_path, early, late):
+LATCH_INPUTS = [f"latch_b{bit}" for bit in range(4)] + [f"latch_t{bit}" for bit in range(15)]
+FUNCTION_COLUMNS = ("time", "vdiff", "clk", *BITS, "vbn", "vbc", "ck", "ckb", *LATCH_INPUTS)
+
+
+def with_latches(table, toggling, delay):
+    """Latch clocks that follow clk, and latch input `toggling` rising and falling delay after each rising clk edge"""
+    time, clock = table["time"], table["clk"]
+    table["ck"], table["ckb"] = clock, 1.8 - clock
+    for name in LATCH_INPUTS:
+        table[name] = np.zeros(time.shape)
+    level, starts, levels = 0.0, [0.0], [0.0]
+    for index in np.nonzero((clock[1:] > 1e-6) & (clock[:-1] <= 1e-6))[0]:
+        level = 1.8 - level
+        starts.append(time[index] + delay)
+        levels.append(level)
+    corners = np.ravel(np.column_stack([starts, np.array(starts) + 1e-9]))
+    table[toggling] = np.interp(time, corners, np.ravel(np.column_stack([[0.0, *levels[:-1]], levels])))
+    return table
+
+
+@pytest.mark.parametrize("early, late, toggling", [(0.4, -0.25, "latch_b0"), (0.25, -0.4, "latch_t14")])
+def test_function(tmp_path, early, late, toggling):
     pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
     errors = np.zeros(len(pins))
     errors[stimulus.PREROLL + 3], errors[-1] = early, late
     assert pins[stimulus.PREROLL + 3] == 16 and 0 < pins[-1] < 255
-    write_table(tmp_path / "function.txt", bench(pins, ZERO + LSB * (pins + errors), step=2e-9))
-    assert figures(post("function", tmp_path)) == {"max_error_lsb": pytest.approx(0.4, abs=1e-6)}
+    # clk rises over 1 ns and crosses mid-rail 0.5 ns in; the input leaves its rail 0.1 ns into its 1 ns edge
+    table = with_latches(bench(pins, ZERO + LSB * (pins + errors), step=0.5e-9), toggling, 3e-9)
+    write_table(tmp_path / "function.txt", table, FUNCTION_COLUMNS)
+    assert figures(post("function", tmp_path)) == {"max_error_lsb": pytest.approx(0.4, abs=1e-6),
+                                                   "hold_margin_ns": pytest.approx(2.6, abs=1e-3)}
+
+
+def test_function_without_latch_clocks(tmp_path):
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    table = with_latches(bench(pins, step=0.5e-9), "latch_b0", 3e-9)
+    write_table(tmp_path / "function.txt", table, tuple(name for name in FUNCTION_COLUMNS if name != "ckb"))
+    failed(post("function", tmp_path), "no column ckb")
 
 
 # ramp bench
@@ -185,6 +215,7 @@ def test_unit_false_current(tmp_path):
 @pytest.mark.parametrize("text, message", [("0.78 1.18\n", None), ("1.64 0.90\n", "VBN 1.640 V"),
                                            ("0.78\n", "is not 2 numbers"), (None, "cannot read")])
 def test_loop_bias(tmp_path, text, message):
+    (tmp_path / "loop.txt").write_text("-0.07 85.8\n")
     if text is not None:
         (tmp_path / "bias.txt").write_text(text)
     result = post("loop", tmp_path)
@@ -237,3 +268,58 @@ def test_unit_garbled(tmp_path):
 def test_unknown_bench(tmp_path):
     result = post("noise", tmp_path)
     assert result.returncode == 2 and "usage" in result.stderr
+
+
+# power and loop sign checks
+
+def power_file(folder, analog, logic):
+    pins = pin_codes(stimulus.vectors(stimulus.power_codes()))
+    table = bench(pins, step=2e-9)
+    table["avdd_power"] = np.full(table["time"].shape, analog)
+    table["dvdd_power"] = np.full(table["time"].shape, logic)
+    write_table(folder / "power.txt", table, ("time", "vdiff", "clk", *BITS, "vbn", "vbc", "avdd_power",
+                                              "dvdd_power"))
+
+
+# the floor is 127.5 uA from avdd, 0.2295 mW at 1.8 V and 0.3825 mW at 3 V
+@pytest.mark.parametrize("analog, logic, changes, message", [
+    (0.3e-3, 12e-6, {}, None),
+    (0.3e-3, 0.0, {}, None),
+    (-0.4e-3, 12e-6, {}, "analog power -0.4 mW is not above the 0.2295 mW"),
+    (0.2e-3, 12e-6, {}, "analog power 0.2 mW"),
+    (0.3e-3, 12e-6, {"SIGNOFF_VDD": "3.0"}, "not above the 0.3825 mW"),
+    (0.3e-3, 12e-6, {"SIGNOFF_VDD": None}, "SIGNOFF_VDD"),
+    (0.3e-3, -12e-6, {}, "logic power -12 uW is negative"),
+])
+def test_power_sign(tmp_path, analog, logic, changes, message):
+    power_file(tmp_path, analog, logic)
+    result = post("power", tmp_path, **changes)
+    if message is None:
+        assert figures(result) == {"analog_mw": pytest.approx(analog * 1e3, rel=1e-6),
+                                   "logic_uw": pytest.approx(logic * 1e6, rel=1e-6, abs=1e-9)}
+    else:
+        failed(result, message)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("-0.07 85.8\n", None),
+    ("44 85\n", None),
+    ("-44 179\n", None),
+    ("179.9 265.4\n", "loop phase at 1 Hz is 179.9 deg"),
+    ("-179.9 85\n", "loop phase at 1 Hz is -179.9 deg"),
+    ("46 85\n", "loop phase at 1 Hz is 46.0 deg"),
+    ("-0.07 265.4\n", "phase margin of 265.4 deg is not below 180"),
+    ("-0.07 180\n", "phase margin of 180.0 deg"),
+    ("-0.07\n", "is not 2 numbers"),
+    ("nan 85\n", "loop phase at 1 Hz is nan deg"),
+    (None, "cannot read"),
+])
+def test_loop_sign(tmp_path, text, message):
+    (tmp_path / "bias.txt").write_text("0.78 1.18\n")
+    if text is not None:
+        (tmp_path / "loop.txt").write_text(text)
+    result = post("loop", tmp_path)
+    if message is None:
+        assert figures(result) == {}
+    else:
+        failed(result, message)
