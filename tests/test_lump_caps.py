@@ -47,9 +47,18 @@ def test_small_coupling_goes_to_ground_at_both_ends(tmp_path):
     assert output.read_text().rstrip().endswith(".ends cell")
 
 
+def test_devices_get_no_series_resistance(tmp_path):
+    result, output = lump(tmp_path, NETLIST.replace("C3", "X1 b a vss vss sky130_fd_pr__nfet_01v8 w=2 l=1\nC3"))
+    assert result.returncode == 0, result.stderr
+    devices = [line.split() for line in output.read_text().splitlines() if line.startswith("X")]
+    assert [words[0] for words in devices] == ["X0", "X1"]
+    assert all(words[-2:] == ["nrd=0", "nrs=0"] for words in devices)
+
+
 @pytest.mark.parametrize("text, message", [
     (NETLIST.replace("5e-17", "5e-17x"), "is not a capacitance"),
     (NETLIST.replace(".ends cell\n", ""), "no .ends"),
+    (NETLIST.replace("l=1", "l=1 nrd=0.1"), "already sets its series resistance"),
 ])
 def test_bad_netlist(tmp_path, text, message):
     result, output = lump(tmp_path, text)
