@@ -26,7 +26,7 @@ ivbc 0 vbc {4*unit}
 xmvbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .nodeset v(vbn)=0.85 v(vbc)=1.15
 
-* switch gates for {code}, on at avdd
+* switch gates at code 0, on at avdd
 vavdd avdd 0 {vdd}
 .include code_gates.spice
 
@@ -35,21 +35,28 @@ xarray outp outn vbn vbc 0 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on1
 
 .control
 set num_threads=1
+* Codes 1 and 255 switch gate sources on by alter, at avdd as code_gates.spice does, because
+* alterparam and reset would load and expand the whole circuit again for each code. The plots are
+* destroyed before each op, so that a failed solve leaves no old point to be read.
 * code, array current into outn, VBN and VBC at each operating point
 op
 let current = i(vsense)
 let vbn = v(vbn)
 let vbc = v(vbc)
 echo 0 $&current $&vbn $&vbc > unit.txt
-alterparam code=1
-reset
+
+destroy all
+alter von0 dc = @vavdd[dc]
 op
 let current = i(vsense)
 let vbn = v(vbn)
 let vbc = v(vbc)
 echo 1 $&current $&vbn $&vbc >> unit.txt
-alterparam code=255
-reset
+
+destroy all
+foreach gate 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  alter von$gate dc = @vavdd[dc]
+end
 op
 let current = i(vsense)
 let vbn = v(vbn)

@@ -1,4 +1,5 @@
 * sadtrim bench switch gates for {code}, static levels from avdd through 1 kOhm
+* The unit decks switch von0 to von18 by name with alter, so keep their names.
 .param u=floor(code/16)
 von0 gon0 0 {(code-2*floor(code/2))*vdd}
 von1 gon1 0 {(floor(code/2)-2*floor(code/4))*vdd}

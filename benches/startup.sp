@@ -45,7 +45,7 @@ cloadn outn 0 1p
 set num_threads=1
 save v(outp) v(outn) v(avdd) v(xdut.vbn) v(xdut.vbc)
 op
-tran 10n 32u
+tran 10n 32u 0 100n
 let vdiff = v(outp) - v(outn)
 let avdd = v(avdd)
 let vbn = v(xdut.vbn)

@@ -3,7 +3,7 @@
 
 .include reference_chain.spice
 
-* switch gates for {code}: binary cells 0 to 3, unary cells 4 to 18
+* switch gates at code 0: binary cells 0 to 3, unary cells 4 to 18
 .param code=0
 .include code_gates.spice
 
@@ -13,21 +13,28 @@ xload avdd 0 outp outn sadtrim_load
 
 .control
 set num_threads=1
+* Codes 1 and 255 switch gate sources on by alter, at avdd as code_gates.spice does, because
+* alterparam and reset would load and expand the whole circuit again for each code. The plots are
+* destroyed before each op, so that a failed solve leaves no old point to be read.
 * code, array current into outn, VBN and VBC at each operating point
 op
 let current = i(vsense)
 let vbn = v(vbn)
 let vbc = v(vbc)
 echo 0 $&current $&vbn $&vbc > unit.txt
-alterparam code=1
-reset
+
+destroy all
+alter von0 dc = @vavdd[dc]
 op
 let current = i(vsense)
 let vbn = v(vbn)
 let vbc = v(vbc)
 echo 1 $&current $&vbn $&vbc >> unit.txt
-alterparam code=255
-reset
+
+destroy all
+foreach gate 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  alter von$gate dc = @vavdd[dc]
+end
 op
 let current = i(vsense)
 let vbn = v(vbn)

@@ -13,6 +13,7 @@ from pathlib import Path
 from . import measure, trim
 
 PERIOD = 100e-9
+MAX_STEP = 10e-9
 SUPPLIES = (1.62, 1.8, 1.98)
 TEMPERATURES = (-20, 85)
 TRIM_SUPPLY = 1.8
@@ -24,6 +25,10 @@ DECK = """* sadtrim trim bench: code {code}, {supply} V, {temperature} C
 .include "{netlist}"
 .include "{root}/spice/sadtrim.spice"
 .param supply={supply} period={period}
+* Under the default trtol of 7, the master of one latch holding code 0 flipped within one step at the
+* rising clk edge at ff, 27 C and 1.98 V, and the bench read 16 units at code 0. trtol=3 keeps it, and
+* reads code 0 within 0.01 nA of a run with a 0.02 ns step limit.
+.option trtol=3
 
 vavdd avdd 0 {{supply}}
 vdvdd dvdd 0 {{supply}}
@@ -48,7 +53,7 @@ xdut avdd dvdd 0 vref clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 
 set num_threads=1
 save i(vammeter) v(xdut.vbn) v(xdut.vbc)
 op
-tran 2n {stop}
+tran 2n {stop} 0 {max_step}
 meas tran zero find i(vammeter) at={zero_at}
 meas tran full find i(vammeter) at={full_at}
 meas tran vbn find v(xdut.vbn) at={full_at}
@@ -69,7 +74,7 @@ def deck(code, supply, temperature, header, netlist, root):
     buffers = "\n".join(f"xdbuf{bit} codesrc 0 0 bufvdd bufvdd d{bit} sky130_fd_sc_hd__buf_2" for bit in range(8))
     # code 0 shows after the falling edge at 2 periods, code 255 after the one at 3
     return DECK.format(code=code, supply=supply, temperature=temperature, header=header, netlist=netlist, root=root,
-                       period=PERIOD, trim_pins=pins, code_buffers=buffers, stop=4 * PERIOD,
+                       period=PERIOD, trim_pins=pins, code_buffers=buffers, stop=4 * PERIOD, max_step=MAX_STEP,
                        zero_at=2.95 * PERIOD, full_at=3.95 * PERIOD)
 
 
