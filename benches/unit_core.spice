@@ -11,6 +11,9 @@
 vsense outn outnarray 0
 xload avdd 0 outp outn sadtrim_load
 
+* The first Newton attempt from the starting values never converges here, so go straight to gmin stepping.
+.option noopiter
+
 .control
 set num_threads=1
 * Codes 1 and 255 switch gate sources on by alter, at avdd as code_gates.spice does, because
