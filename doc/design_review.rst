@@ -101,3 +101,18 @@ The plan was reviewed before design work. This table keeps each finding with the
      - minor
      - power deck and plot fixed; a copy of the follower, its drain following iref, loads the OTA side of the loop break; the trim measures the neighbouring code towards the target when the verified error exceeds half a step and keeps the closer
      - bench power; bench loop (84.6 deg worst); sadtrim.trim and test_trim; make run writes doc/function_tt.png
+   * - RV8 supplies never run apart, hold rests on delay gates
+     - avdd 1.62 V with dvdd 1.98 V speeds the logic by about a third while the latch clock stays, so the 0.5 ns hold from 14 delay gates timed on dvdd alone was expected to fall to 0.2 to 0.3 ns
+     - serious
+     - the register's clock tree is built of delay buffers, whose insertion delay holds the outputs; the flow's repair steps are off, so no delay gate is added and a shortfall shows in the hold slack; the SDC asks 0.8 ns, the slaves' closing on avdd at 1.62 V plus 0.5 ns
+     - the function bench measures the hold margin from its waveforms (sadtrim.measure.hold_margin and its tests); the project's rows latch_hold at every corner, latch_hold_split_fast_logic (ss_cold, dvdd 1.98 V), latch_hold_split_slow_logic (ff_hot, dvdd 1.62 V), function_split_fast_logic and function_split_slow_logic, and the hold_slack row, in the CI run of commit a160586; the model bench at both split pairings outside CI (doc/failures.md)
+   * - RV17 smaller repairs
+     - a negative analog power and a loop of inverted sign pass their rows; the flow passes a constraint that failed to apply, counts no antenna violation and sets no driving cell; latches hold random states after power-up; block benches drive switch gates from ideal sources; twelve of sixteen deliberate code changes pass pytest; the layout script fits only 16 x 16 sites
+     - minor
+     - done: the power post fails unless analog power exceeds full scale times avdd and logic power is at least zero, the loop post fails unless the phase at 1 Hz lies within 45 deg of zero and the margin below 180 deg, and the flow fails unless its final SDC holds exactly one clock, no STA warning was logged, and both slacks are finite and under 100 ns; it adds the antenna violations to route_violations, and the SDC sets a buf_2 driving cell with 1 ns input edges. Not done here: the power-up state of the latches, the block benches' gate drive, the pytest gaps and the layout script's numbers, which stay open for later work
+     - test_post (test_power_sign, test_loop_sign) and test_flow (clock count, constraint warnings, slack range, antenna count, missing and garbled reports); benches power and loop and the flow in the CI run of commit a160586
+   * - F2 simulation budget could not close
+     - the six ramp runs alone take 120 of 150 CPU minutes, the new rows add 90 to 110, and delay gates cost more than their share of devices
+     - serious
+     - a profile of the function run (doc/failures.md) found the extraction's default drain and source resistance and the logic's slow edges as the largest costs; the hold is met by the clock tree, the extraction is simulated with nrd = nrs = 0, the model fault reruns two model runs, the unit decks load once, and the step, start-up, trim and function decks have explicit step limits
+     - the CI run of commit a160586 took 221 CPU minutes against 263 before, short of 200 (README, simulation time)

@@ -44,7 +44,7 @@ The register takes d[7:0] on the rising clk edge. The decoder turns the upper ni
 
 A set bit steers its cell into outn, so the current into outn is code x I_unit, and the rest of the 255 units flow into outp. The differential output v(outp) - v(outn) rises with the code, from about -0.51 V at code 0 to about +0.51 V at code 255 with nominal loads. We take one LSB as the step of the straight line through codes 0 and 255.
 
-The logic's outputs are held for at least 0.5 ns after the rising edge (a hold constraint in its SDC). Each latch opens its master on that edge, and a bit that changed sooner could pass its closing slave.
+Each latch opens its master and closes its slave on the rising edge, so a bit that changed before the slave had closed could pass straight through. The register's clock therefore reaches its flops through a tree of delay buffers, 0.7 to 1.9 ns after the pin over the logic's timing corners, and the logic's outputs start to move at least 0.5 ns after the slaves have closed. The function bench measures that margin at every corner and at both split supply pairings.
 
 ### Reset
 
@@ -56,7 +56,7 @@ The trim code sets the mirror ratio to (62 + trim) / 77.5 of nominal, in steps o
 
 ### Supplies
 
-avdd feeds the reference, the bias, the latches and the loads, and dvdd only the logic. Both may lie anywhere from 1.62 to 1.98 V. The macro has one ground, vss.
+avdd feeds the reference, the bias, the latches and the loads, and dvdd only the logic. Each may lie anywhere from 1.62 to 1.98 V, independently of the other. The sign-off runs the code sequence with the supplies apart in both directions (avdd 1.62 V with dvdd 1.98 V at ss_cold, and avdd 1.98 V with dvdd 1.62 V at ff_hot). The macro has one ground, vss.
 
 ## Error model
 
@@ -73,7 +73,7 @@ For SFDR we draw 100 instances from the fitted die, each cell of n units moved b
 
 ## Logic
 
-The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock OpenROAD flow on sky130_fd_sc_hd by synth/flow.py, timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. The routed netlist, written by write_cdl, is what every whole-circuit run simulates at transistor level. Its ports are not buffered, and the hold repair adds delay gates on the outputs to meet the 0.5 ns hold that the latches need. A self-checking testbench in Icarus Verilog (tb/sadtrim_logic_tb.sv) drives every code, a reset in mid-run and 2000 seeded random codes against its own reference model, and a second testbench checks that no output is unknown after reset while d is still unknown.
+The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock OpenROAD flow on sky130_fd_sc_hd by synth/flow.py, timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. The routed netlist, written by write_cdl, is what every whole-circuit run simulates at transistor level. Its ports are not buffered. The clock tree is built of clkdlybuf4s50_1 delay buffers, whose insertion delay meets the hold that the latches need (0.8 ns after the clk pin in the SDC: the slaves' closing at the slowest avdd plus 0.5 ns). The flow's repair steps are off, so no delay gate is added to the outputs and a shortfall would show in the hold slack. A self-checking testbench in Icarus Verilog (tb/sadtrim_logic_tb.sv) drives every code, a reset in mid-run and 2000 seeded random codes against its own reference model, and a second testbench checks that no output is unknown after reset while d is still unknown.
 
 ## Characteristics
 

@@ -55,3 +55,60 @@ To save time we first gave the model bench the ramp's reltol of 2e-3 and 10 ns s
 
 ## Routed logic pushed CI past its aim
 With the logic placed and routed, its 3 clock-tree buffers and the delay gates of the hold repair enter every whole-circuit run. Hand reruns of the function deck at tt took 445 s with a 1 ns hold (28 delay gates) and 356 s with 0.5 ns (14 gates). Between the CI runs of commits e9fd98f (synthesised netlist) and e5419a2 (routed, 0.5 ns), the longest function run went from 5.0 to 6.9 minutes and the six ramp runs from 89.5 to 113 CPU minutes. With the model bench and its planted fault, the CI run of commit e5419a2 took 44 min 52 s and 263 CPU minutes against an aim of 30 minutes. Not fixed: the 0.5 ns hold keeps 0.4 ns of margin at the latches, and the model fault must rerun its row at every corner and seed.
+
+## Latch hold rested on delay gates at one supply
+The 0.5 ns hold that the retiming latches need was met by 14 delay gates that the flow's hold repair put on the logic outputs, timed on dvdd alone. The latches' slaves close on avdd, and with avdd at 1.62 V and dvdd at 1.98 V the logic runs about a third faster while the latch clock does not, so the margin was expected to shrink to 0.2 to 0.3 ns. It had never been measured there. Fix: the register's clock tree is built of clkdlybuf4s50_1 cells (CTS_BUF_LIST in synth/config.mk), so the clock reaches the flops 0.70 ns (fast Liberty corner) to 1.92 ns (slow) after the pin, and the outputs launch well after the slaves close. The setup side gives this up easily, since the latches capture 50 ns later. The flow's repair steps are off, so a shortfall can no longer be patched with delay gates and shows in the hold slack row instead. The SDC now asks the outputs to hold 0.8 ns after the clk pin, because the slaves close up to 0.27 ns after it (ss_cold, avdd 1.62 V) and the margin must be 0.5 ns beyond that. The flow's hold slack is 0.115 ns against that requirement.
+
+The function bench now measures the margin from its own waveforms, from the later of ck rising and ckb falling through mid-rail to the first departure of any latch input from its rail by a tenth of dvdd (sadtrim.measure.hold_margin), and the project's rows latch_hold, latch_hold_split_fast_logic and latch_hold_split_slow_logic hold it to 0.5 ns. These runs of `signoff sim signoff/sadtrim.toml function --corner C --at dvdd=V` were made on the netlist of commit dbfdea6, before the two bench changes below:
+
+| Corner | avdd | dvdd | Slaves close after the pin | First input move after the pin | Margin |
+|---|---|---|---|---|---|
+| tt | 1.8 V | 1.8 V | 0.16 ns | 0.98 ns | 0.82 ns |
+| ss_cold | 1.62 V | 1.62 V | 0.27 ns | 1.62 ns | 1.35 ns |
+| ss_cold | 1.62 V | 1.98 V | 0.19 ns | 0.92 ns | 0.73 ns |
+| ff_hot | 1.98 V | 1.98 V | 0.12 ns | 0.73 ns | 0.60 ns |
+| ff_hot | 1.98 V | 1.62 V | 0.16 ns | 1.06 ns | 0.89 ns |
+
+The least margin is at ff_hot with equal supplies, where both sides are fast, and not at a split pairing. A rerun of the first 0.85 us at ff_hot and 1.98 V with a 0.05 ns step limit read 0.601 ns, against 0.600 ns from the bench's own steps over the same stretch.
+
+The model bench at the two split pairings (`signoff sim signoff/sadtrim.toml model --corner ss_cold --at dvdd=1.98` and `--corner ff_hot --at dvdd=1.62`, both seeds, commit 45dfaf2) met its rows: at ss_cold with dvdd at 1.98 V, model_inl 0.0048 to 0.0075 LSB and sfdr 66.1 to 67.3 dB, with switch delays spread over 261 to 275 ps; at ff_hot with dvdd at 1.62 V, model_inl 0.0056 to 0.0063 LSB and sfdr 67.2 to 67.3 dB, spread 125 to 132 ps.
+
+## Extracted array ran slower than its schematic
+In the profile of the function run below, the same run with the array's schematic in place of its extraction took 24% less analysis time, with the same 705 devices and nearly the same time points and Newton iterations, but 1,410 fewer equations. Magic writes no nrd or nrs, and the kit's nfet_01v8 then defaults both to 0.14/W squares, which puts a resistor and an inner node on the drain and on the source of every device. That is about 10 ohm against a unit's megohms and 2 ohm against a switch's kilohms, while xschem writes nrd = nrs = 0 on every device of the schematics. Fix: scripts/lump_caps.py now also writes nrd=0 nrs=0 on the devices of the simulated extraction, which took 13% off the 15-period function run (86.0 s against 98.5 s, run side by side). Against the netlist before it, the settled samples of that run moved by up to 0.059 LSB, all of it a gain change of 0.02% (the largest error from the endpoint line stayed at 0.0074 LSB), sigma/mean of the unit at ss_cold and trim 0 went from 0.39414% to 0.39419%, and settling at ss_cold and 85 C stayed at 37.168 ns (the step deck with its 0.5 ns limit).
+
+## A latch flipped in the trim bench at ff
+With the new clock tree, the trim bench at ff_hot read full scale 6.2% low at 1.98 V (trim code 5, 27 C). At code 0 the ammeter read 8.0 uA, 16 units, because the master of latch 14 jumped from one state to the other within a single 0.15 ns step just before the rising clk edge at 250 ns, with its clock, input and neighbours all still. The same deck with a 0.02 ns step limit, or with trtol = 1 or 3, kept the latch (code 0 read 0.38 nA), while trapezoidal steps at the default trtol flipped every latch. It is the solver landing in the latch's other state, as in the model bench before, and the default solver in place of KLU and the array netlist without the change above flipped it too. Fix: the trim decks set trtol = 3, which costs about 40% more time points in those short decks and gave the same figures as before at tt (0.2607%) and ss_cold (0.2248%), and 0.079% at ff_hot (`signoff sim signoff/sadtrim.toml trim` on the tree of commit a160586). The other whole-circuit benches keep the default trtol, to keep the sign-off within its CPU time. A flip there shows as one cell of error in the settled samples of the function and ramp benches, while the step, power and start-up benches would not show it as plainly.
+
+## Sign-off did not fit a two-core machine
+The CI run of commit e5419a2 took 263 CPU minutes, and a two-core machine has at most 240 in the 120 minutes that CI may take. We profiled the function run at tt to see where the time goes. Each variant below is the deck that `signoff sim signoff/sadtrim.toml function --corner tt` wrote, cut to 15 periods (1.55 us) with `rusage all` added, and rerun by hand under signoff's start-up file (SPICE_USERINIT_DIR at its spice folder). Time points, iterations and equations are exact, but the analysis time moves by up to a third with the load on the machine, so only runs made side by side are compared (each group below ran together).
+
+| Variant | Analysis | Time points (rejected) | Newton iterations | Equations |
+|---|---|---|---|---|
+| routed logic of commit e5419a2, extracted array | 129.0 s | 3,622 (789) | 14,276 | 9,350 |
+| the 14 delay gates replaced by wires | 109.2 s | 3,187 (637) | 12,445 | 8,748 |
+| the 3 clkbuf_8 of the clock tree replaced by wires | 112.6 s | 3,219 (672) | 12,582 | 9,047 |
+| the array's schematic in place of its extraction | 98.5 s | 3,597 (776) | 14,170 | 7,940 |
+| routed logic of commit e5419a2, extracted array | 98.5 s | 3,622 (789) | 14,276 | 9,350 |
+| clock tree of delay buffers, no delay gates | 91.8 s | 4,055 (952) | 15,750 | 8,560 |
+| extraction with nrd = nrs = 0 | 86.0 s | 3,654 (809) | 14,280 | 7,940 |
+| both | 82.8 s | 4,070 (968) | 15,805 | 7,150 |
+
+Four points follow. The time is device evaluation, three quarters of it, at about four Newton iterations a time point with a fifth of the points rejected. The cost of a block is its devices times the time points that its edges add: the array holds 705 devices, the latch bank 502, the logic 520 before and 372 after, the reference, trim and bias 180, and the bench's kit buffers 60. The delay gates and the clock tree each added about 12% of the time points, about 28 a clock period each, because their slow edges keep the step short after the rising edge. The clock tree of delay buffers that now makes the hold adds about as many time points as the delay gates and the old tree together (26 more a period after the rising edge and 12 more after the falling edge, against the netlist without delay gates), since it spreads the logic's activity over 1.5 ns instead of 0.7 ns, but the 148 devices that it removes pay for that. And the extraction's default drain and source resistance cost more than the whole logic (above).
+
+What each step of the repair saved, against the CI run of commit e5419a2:
+
+| Step | Measured on | Saving |
+|---|---|---|
+| clock tree of delay buffers in place of delay gates | function at tt, 15 periods, side by side | 7% of every whole-circuit run |
+| nrd = nrs = 0 on the simulated extraction | the same | 10% more |
+| function deck with a 10 ns step limit | the same, side by side with its 2 ns | 13% of each function run, settled samples within 0.0006 LSB and hold margin within 1 ps at tt |
+| model fault aimed at the project's row sfdr_typical | run count | 2 model runs in place of 6, since a mismatch row takes two samples or more |
+| unit decks by alter on one load | 30 samples each, identical figures | about a fifth of each unit run (6.0 s to 4.9 s at tt), less than the two thirds hoped for, since each reset cost about 0.5 s and each operating point still takes about 1 s of gmin stepping |
+| step deck with a 0.5 ns step limit in place of 0.25 ns | step at tt and ss_cold | a third of each step run, settling within 0.08 ns (1 ns read 0.4 ns short and was not kept) |
+| start-up deck with a 100 ns step limit in place of 10 ns | startup at tt and ss_cold | a quarter of each run, within 0.09 us |
+| trim decks with a 10 ns step limit, then trtol = 3 | trim at every corner | the step limit saved a fifth, and trtol = 3 (above) costs more than that back |
+| CI takes no more simulation jobs than cores | | the other configuration runs on two jobs beside six |
+
+Two things were tried and not kept: a 10 ns step limit in the power deck saved nothing, and the ramp's reltol = 2e-3 in the function deck took a quarter off but moved the hold margin by 12 ps, more than a tenth of its 0.1 ns margin at ff_hot. The split-supply rows add two function runs. The CI run of commit a160586 took 221 CPU minutes (216 user and 5.5 system) and 43 min 5 s on 8 cores, with six simulation jobs, against 263 before (README, simulation time).
+
+That misses 200 CPU minutes by 21. In that run the ramp took 86 CPU minutes (113 before), the model 30 (25.5), function 22.6 for five runs, the unit benches 29.7 (36.1), start-up 11.1, step 8.9, trim 8.7 and power 4.8, read from the run folders' file times. Two more changes were made after it and are not yet measured by a whole CI run: the unit decks skip the direct Newton attempt (`.option noopiter`, 0.4 s of a 4.0 s run, with identical sigma/mean at tt for 30 samples), and CI runs the main configuration on half the cores of a large machine, because the same function deck took 98.5 s beside three other runs and 129 s beside eight. What is left for the next step is the ramp, whose six runs are two fifths of the whole, and the unit benches, where each sample still solves three operating points from scratch.
