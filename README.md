@@ -9,6 +9,27 @@ sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY
  clk ---------------------------------------------------------------^ falling edge                           [2 x 4 kOhm to avdd]
 ```
 
+## Results
+
+From `.ci/run` on a clean clone of commit a160586 (2026-12-23, CI=true, empty HOME): both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 43 min 5 s and 221 CPU minutes on 8 cores. The transistor rows simulate the extracted array. doc/datasheet.md has the rest.
+
+| Row | Limit | Worst | Margin | Source |
+|---|---|---|---|---|
+| function_typical | 0.25 LSB | 0.0072 LSB (tt) | 97% | transistors |
+| function_corners | 0.5 LSB | 0.0088 LSB (ss_cold) | 98% | transistors |
+| latch_hold (project row) | at least 0.5 ns | 0.60 ns (ff_hot) | 20% | transistors |
+| latch_hold at avdd 1.62 V, dvdd 1.98 V | at least 0.5 ns | 0.73 ns (ss_cold) | 47% | transistors |
+| latch_hold at avdd 1.98 V, dvdd 1.62 V | at least 0.5 ns | 0.89 ns (ff_hot) | 79% | transistors |
+| dnl | 0.7 LSB | 0.052 LSB (ss_cold) | 93% | transistors |
+| inl | 0.8 LSB | 0.083 LSB (ss_cold) | 90% | transistors |
+| unit_sigma | 1% | 0.39% (ss_cold, trim 0) | 61% | transistors |
+| full_scale_trimmed | 2% | 0.26% (tt) | 87% | transistors |
+| settling | 50 ns | 37.2 ns (ss_cold, 85 C) | 26% | transistors |
+| power_analog | 0.8 mW | 0.407 mW (tt) | 49% | transistors |
+| sfdr | at least 50 dB | 66.5 dB (ss_cold) | 33% | model |
+| model_inl | 0.25 LSB | 0.0075 LSB (ss_cold) | 97% | model against transistors |
+| hold_slack (0.8 ns hold) | at least 0 ns | 0.115 ns | | routed logic |
+
 ## Ports
 
 | Port | Direction | Description |
@@ -43,6 +64,9 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make mismatch` runs the ramp at tt with ten seeds. Both write doc/crossings.md. Every crossing met every row, and over the ten seeds the worst DNL was 0.057 LSB (seed 5) and the worst INL 0.080 LSB (seed 6), on the extracted array. Both records were made on commit fbb0277, with the synthesised logic netlist that the routed one has since replaced, and were not rerun.
 
 ### Simulation time
+
+The CI run of commit a160586 took 221 CPU minutes against 263 before and against the 200 that a two-core machine needs, so the budget is not met yet. doc/failures.md has the profile, each step and its saving, and what is left. Two further changes (the unit decks' noopiter and fewer jobs on a large machine) came after that run and have not been measured by a whole CI run. The older record below is from commit e5419a2.
+
 
 The whole `.ci/run` of commit e5419a2 took 44 min 52 s on 8 cores and 263 min of user CPU time (6 min of system time), under `/usr/bin/time -v`. That misses the 30 minutes that CI aims at. The main configuration's spec check took 1,828 s and its three planted faults 787 s, most of it the six model runs of the crossed-bits fault. The array's configuration ran beside it on two cores.
 
