@@ -11,7 +11,7 @@
 vsense outn outnarray 0
 xload avdd 0 outp outn sadtrim_load
 
-* The first Newton attempt from the starting values never converges here, so go straight to gmin stepping.
+* The first Newton attempt from the starting values failed in every run we read, so go straight to gmin stepping.
 .option noopiter
 
 .control

@@ -65,9 +65,9 @@ def waveform_points(path):
 
 
 def function():
-    path = folder() / "function.txt"
-    points = waveform_points(path)
-    table = measure.read_table(path)
+    table, found = samples(folder() / "function.txt")
+    points = [(code, value) for _, code, value in found]
+    endpoint_line(points)
     margin = measure.hold_margin(measure.column(table, "time"), measure.column(table, "ck"),
                                  measure.column(table, "ckb"), [measure.column(table, name) for name in LATCH_INPUTS],
                                  level("vdd"), level("dvdd"))
