@@ -14,6 +14,10 @@ xload avdd 0 outp outn sadtrim_load
 * The first Newton attempt from the starting values failed in every run we read, so go straight to gmin stepping.
 .option noopiter
 
+* Gmin stepping by the default factor of 10 failed one step in six here, each after the default 50 iterations.
+* Steps by a factor of 3 that stop at 10 iterations seldom fail, and reach the same points in a third of the iterations.
+.option itl2=10 gminfactor=3
+
 .control
 set num_threads=1
 * Codes 1 and 255 switch gate sources on by alter, at avdd as code_gates.spice does, because

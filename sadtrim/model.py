@@ -8,6 +8,11 @@ avdd. The on cells sink from outn and the off cells from outp, so with w_k = R c
 and the differential output is vdiff = D_on - D_off. The leak term a holds what reaches a load with
 every cell away from it. Lambda comes from a block run, the weights from fitting this equation to the
 settled outputs of a whole-circuit run at codes that isolate each cell.
+
+Each cell's current also reaches the load late after it is switched: the switch delay and the load's
+own settling hold back charge in proportion to the step. A cell that turns on late by t leaves
+w_k t out of the period's mean, one that turns off late keeps it, and the delays are fitted to the
+charge that the whole-circuit run's output lacks after each code change.
 """
 
 from dataclasses import dataclass, replace
@@ -29,6 +34,13 @@ TONE_CYCLES = 2003
 RECORD = 4096
 INSTANCES = 100
 MET_BY = 90
+
+# The transistor record: 63 cycles in 128 periods at 0.49 of the sample rate. The phase gives the
+# ideal codes their best SFDR among 400 phases of one code step, 61.9 dB, where the median phase
+# gives 59.5 dB, because in so short a record the rounding error gathers into a few bins.
+SHORT_CYCLES = 63
+SHORT_RECORD = 128
+SHORT_PHASE = 0.0136
 
 
 class ModelError(ValueError):
@@ -132,12 +144,12 @@ def check_codes(model):
     return list(FIXED_CHECK_CODES) + worst_codes(model, set(FIT_CODES) | set(FIXED_CHECK_CODES))
 
 
-def agreement_lsb(model, measured):
-    """Largest |INL difference| between model and transistors over the check codes.
+def agreement_lsb(model, measured, codes=None):
+    """Largest |INL difference| between model and transistors over the check codes, or over codes.
 
-    measured maps code to settled vdiff and must hold codes 0, 255 and every check code.
+    measured maps code to settled vdiff and must hold codes 0, 255 and every code compared.
     """
-    codes = check_codes(model)
+    codes = check_codes(model) if codes is None else list(codes)
     missing = sorted(set(codes + [0, FULL_CODE]) - set(measured))
     if missing:
         raise ModelError(f"the comparison has no transistor output at codes {missing}")
@@ -145,10 +157,14 @@ def agreement_lsb(model, measured):
     return float(np.max(np.abs(model_inl(model, codes) - seen)))
 
 
-def sine_codes(cycles=TONE_CYCLES, length=RECORD):
+def sine_codes(cycles=TONE_CYCLES, length=RECORD, phase=0.0):
     """Full-scale sine of cycles periods in length samples, as codes."""
-    phase = 2 * np.pi * cycles * np.arange(length) / length
-    return np.round(FULL_CODE / 2 + FULL_CODE / 2 * np.sin(phase)).astype(int)
+    angle = 2 * np.pi * cycles * np.arange(length) / length + phase
+    return np.round(FULL_CODE / 2 + FULL_CODE / 2 * np.sin(angle)).astype(int)
+
+
+def short_codes():
+    return sine_codes(SHORT_CYCLES, SHORT_RECORD, SHORT_PHASE)
 
 
 def record(model, codes, noise_rms=0.0, random=None, period=PERIOD):
@@ -170,16 +186,46 @@ def record(model, codes, noise_rms=0.0, random=None, period=PERIOD):
     return values
 
 
-def sfdr_db(values, tone_bin=TONE_CYCLES):
-    """Fundamental over the largest other bin of a coherent record, DC left out."""
+def spectrum(values, tone_bin):
     spectrum = np.abs(np.fft.rfft(np.asarray(values, float)))
     if not 0 < tone_bin < spectrum.size:
         raise ModelError(f"the tone bin {tone_bin} lies outside the spectrum")
-    tone = spectrum[tone_bin]
-    spurs = np.delete(spectrum, [0, tone_bin])
-    if not tone > 0:
+    if not spectrum[tone_bin] > 0:
         raise ModelError("the record holds no tone")
-    return float(20 * np.log10(tone / spurs.max()))
+    return spectrum
+
+
+def sfdr_db(values, tone_bin=TONE_CYCLES):
+    """Fundamental over the largest other bin of a coherent record, DC left out."""
+    bins = spectrum(values, tone_bin)
+    return float(20 * np.log10(bins[tone_bin] / np.delete(bins, [0, tone_bin]).max()))
+
+
+def spur_dbc(values, codes, tone_bin=TONE_CYCLES):
+    """Largest bin of what the record adds to a straight line through its codes, against its tone.
+
+    The line takes the record's gain and offset, so only what is not a scaled code shows. The tone
+    bin is left out too, because a delay that is the same for every code only turns the tone.
+    """
+    values, codes = np.asarray(values, float), np.asarray(codes, float)
+    if values.shape != codes.shape:
+        raise ModelError("the record and its codes differ in length")
+    basis = np.column_stack([codes, np.ones_like(codes)])
+    line = basis @ np.linalg.lstsq(basis, values, rcond=None)[0]
+    tone = spectrum(values, tone_bin)[tone_bin]
+    error = np.delete(np.abs(np.fft.rfft(values - line)), [0, tone_bin])
+    return float(20 * np.log10(error.max() / tone))
+
+
+def nominal(die):
+    """The die with every cell at its nominal share of the fitted mean unit, side by side.
+
+    Its leaks, output conductance and delays stay as fitted, so that a mismatch draw on it is a die of
+    the corner rather than a neighbour of the fitted one.
+    """
+    on_unit = die.on_weights.sum() / FULL_CODE
+    off_unit = die.off_weights.sum() / FULL_CODE
+    return replace(die, on_weights=UNITS * on_unit, off_weights=UNITS * off_unit)
 
 
 def instance(model, unit_sigma, random):
@@ -195,11 +241,55 @@ def level_met_by(figures, met_by=MET_BY):
     return float(figures[figures.size - met_by])
 
 
-def sfdr_met_by(model, unit_sigma, noise_rms, seed, instances=INSTANCES, met_by=MET_BY):
-    """SFDR that met_by of the instances reach, each drawn with its own fixed seed."""
+def sfdr_met_by(die, unit_sigma, noise_rms, seed, instances=INSTANCES, met_by=MET_BY):
+    """SFDR that met_by of the instances reach, each a draw on the nominal die with its own fixed seed."""
     codes = sine_codes()
+    centre = nominal(die)
     figures = []
     for index in range(instances):
         random = np.random.default_rng([seed, index])
-        figures.append(sfdr_db(record(instance(model, unit_sigma, random), codes, noise_rms, random)))
+        figures.append(sfdr_db(record(instance(centre, unit_sigma, random), codes, noise_rms, random)))
     return level_met_by(figures, met_by), figures
+
+
+# block and record arithmetic of the model bench
+
+def output_conductance(near_current, near_drop, far_current, far_drop):
+    """lambda from the current I = I0 (1 - lambda D) at two load drops D."""
+    if not (near_current > 0 and far_current > 0 and far_drop > near_drop >= 0):
+        raise ModelError(f"currents {near_current:.4g} and {far_current:.4g} A at drops {near_drop:.3f} and "
+                         f"{far_drop:.3f} V do not give an output conductance")
+    return (near_current - far_current) / (near_current * far_drop - far_current * near_drop)
+
+
+def unit_sigma(currents):
+    """sigma / mean of the unit currents of one block run."""
+    currents = np.asarray(currents, float)
+    if currents.size < 2 or not np.all(np.isfinite(currents)) or not np.all(currents > 0):
+        raise ModelError("the unit sigma needs two or more finite, positive unit currents")
+    return float(currents.std(ddof=1) / currents.mean())
+
+
+def transfer_delays(die, transitions):
+    """Each cell's delay and the on/off difference, from the charge missing after each code change.
+
+    transitions holds (code before, code after, charge) with charge the integral over the period of
+    the output less its settled value, in V s. A cell that turns on is late by its delay plus the
+    difference and one that turns off by its delay less it; the least-squares fit must determine
+    every unknown.
+    """
+    swing = die.on_weights + die.off_weights
+    rows, charges = [], []
+    for before, after, charge in transitions:
+        change = cells_on(after).astype(int) - cells_on(before).astype(int)
+        if change.any():
+            rows.append(np.append(-change * swing, -np.abs(change) @ swing))
+            charges.append(charge)
+    rows, charges = np.array(rows), np.array(charges, float)
+    if rows.shape[0] <= CELLS + 1 or np.linalg.matrix_rank(rows) < CELLS + 1:
+        raise ModelError("the code changes do not determine every cell's delay")
+    if not np.all(np.isfinite(charges)):
+        raise ModelError("a missing charge is not finite")
+    solution = np.linalg.lstsq(rows, charges, rcond=None)[0]
+    delays, difference = solution[:CELLS], solution[CELLS]
+    return delays + difference, delays - difference

@@ -16,7 +16,8 @@ PERIOD = model.PERIOD
 PREROLL = 2
 FIT_SEQUENCE = list(model.FIT_CODES) + [0]
 CHECK_LENGTH = 2 + len(model.FIXED_CHECK_CODES) + model.WORST_COUNT
-SLOTS = PREROLL + max(len(FIT_SEQUENCE), CHECK_LENGTH)
+# one more slot than the longest part, so that its last code holds for a whole period
+SLOTS = PREROLL + max(len(FIT_SEQUENCE), CHECK_LENGTH, model.SHORT_RECORD) + 1
 UNIT_SAMPLES = 30
 SHIFT = 0.1
 HELD_DROP = 0.26
@@ -41,9 +42,14 @@ class Environment:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.dvdd = float(os.environ["SIGNOFF_DVDD"])
             self.trim = float(os.environ["SIGNOFF_TRIM"])
-            self.seed = int(os.environ["SIGNOFF_SEED"])
+            # a run without mismatch has no seed; its instances are then drawn from seed 0
+            self.seed = int(os.environ["SIGNOFF_SEED"] or 0)
+            # rows that hold the model to a transistor spectrum ask for the record by its length
+            self.tone = float(os.environ.get("SIGNOFF_TONE_SAMPLES", "0"))
         except (KeyError, OSError, ValueError) as error:
             raise BenchError(f"the sign-off environment is incomplete: {error}") from None
+        if self.tone not in (0, model.SHORT_RECORD):
+            raise BenchError(f"the bench has a transistor record of {model.SHORT_RECORD} samples, not {self.tone:g}")
         self.root = Path.cwd()
 
     def head(self, mismatch=True, klu=True):
@@ -140,12 +146,10 @@ def array_block(env):
         measure.check_bias(values["vbn0"], values["vbc0"])
     except measure.MeasurementError as error:
         raise BenchError(f"array block: {error}") from None
-    near, far = values["near"], values["far"]
-    near_drop, far_drop = values["near_drop"], values["far_drop"]
-    if not (near > 0 and far > 0 and far_drop > near_drop):
-        raise BenchError(f"array block: currents {near:.4g} and {far:.4g} A at drops {near_drop:.3f} and "
-                         f"{far_drop:.3f} V do not give an output conductance")
-    conductance = (near - far) / (near * far_drop - far * near_drop)
+    try:
+        conductance = model.output_conductance(values["near"], values["near_drop"], values["far"], values["far_drop"])
+    except model.ModelError as error:
+        raise BenchError(f"array block: {error}") from None
     return conductance, values["onoise_total"]
 
 
@@ -177,10 +181,10 @@ def unit_block(env):
         measure.check_bias(values["v(vbn)"], values["v(vbc)"])
     except measure.MeasurementError as error:
         raise BenchError(f"unit block: {error}") from None
-    samples = np.array([values[name] for name in currents])
-    if not np.all(samples > 0):
-        raise BenchError("unit block: a unit source carries no current")
-    return float(samples.std(ddof=1) / samples.mean())
+    try:
+        return model.unit_sigma([values[name] for name in currents])
+    except model.ModelError as error:
+        raise BenchError(f"unit block: {error}") from None
 
 
 # whole circuit
@@ -208,8 +212,8 @@ def bit_source(bit, dvdd):
     return f"vs{bit} s{bit} 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def slot_values(sequence):
-    codes = [0] * PREROLL + list(sequence)
+def slot_values(sequence, preroll=(0,) * PREROLL):
+    codes = list(preroll) + list(sequence)
     return codes + [codes[-1]] * (SLOTS - len(codes))
 
 
@@ -247,11 +251,16 @@ class Session:
         self.log.close()
 
 
-def part(session, name, sequence):
-    """One part of the whole-circuit run: slots set, reset, transient, table written."""
-    stop = (PREROLL + len(sequence)) * PERIOD + 98e-9
-    commands = [f"alterparam c{slot}={code}" for slot, code in enumerate(slot_values(sequence))]
-    commands += ["reset", "set num_threads=1", "save " + " ".join(SAVED), f"tran 2n {stop:.4e}",
+def part(session, name, sequence, preroll=(0,) * PREROLL):
+    """One part of the whole-circuit run: slots set, reset, transient, table written.
+
+    The run goes on to the end of the last code's period, so that every period can be averaged. A
+    10 ns step limit in place of the 2 ns of tstep takes an eighth off a trapezoidal run, and the period
+    means of a 128-sample tone stayed within 0.0084 LSB of a run at 1 ns and reltol 1e-4.
+    """
+    stop = (PREROLL + len(sequence) + 1) * PERIOD + 5e-9
+    commands = [f"alterparam c{slot}={code}" for slot, code in enumerate(slot_values(sequence, preroll))]
+    commands += ["reset", "set num_threads=1", "save " + " ".join(SAVED), f"tran 2n {stop:.4e} 0 10n",
                  "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(SAVED)]
     session.run(commands, f"@@{name}")
     return settled(session.env, name, sequence)
@@ -281,6 +290,23 @@ def settled(env, name, sequence):
     return table, edges, vdiff, on_drop, off_drop
 
 
+def period_means(table, edges):
+    """Mean differential output over each period from its falling clk edge."""
+    time = measure.column(table, "time")
+    output = measure.column(table, "v(outp)") - measure.column(table, "v(outn)")
+    try:
+        return np.array([measure.average(time, output, edge, edge + PERIOD) for edge in edges])
+    except measure.MeasurementError as error:
+        raise BenchError(f"period means: {error}") from None
+
+
+def transitions(sequence, preroll, table, edges, vdiff):
+    """(code before, code after, charge) of every period: its output less its settled value, integrated."""
+    before = [preroll[-1]] + list(sequence[:-1])
+    charges = (period_means(table, edges) - vdiff) * PERIOD
+    return list(zip(before, sequence, charges))
+
+
 def switch_delays(table, edges):
     """Mean delay from each falling clk edge to the crossing of on and onb, per latch turning on and off.
 
@@ -303,21 +329,45 @@ def switch_delays(table, edges):
             np.array([np.mean(delays) for delays in found[False]]))
 
 
+class Die:
+    """What the whole-circuit run gives: the fitted model, the check outputs and the transistor record."""
+
+    def __init__(self, model, measured, crossings, tone=None):
+        self.model = model
+        self.measured = measured
+        self.crossings = crossings
+        self.tone = tone
+
+
 def whole_circuit(env, conductance):
-    """The die's model, fitted in the first part, and its agreement with the second."""
+    """The die's model from the first part, its agreement from the second, and the tone if asked for.
+
+    The cells' weights come from the fit part, their delays from the charge of every code change in
+    both parts. The tone's preroll is the tone's own end, so that its first period follows its last
+    sample as in a tone that repeats.
+    """
     includes = env.includes("benches/macro_bench.spice")
     slots = " ".join(f"c{slot}={code}" for slot, code in enumerate(slot_values(FIT_SEQUENCE)))
     sources = "\n".join(bit_source(bit, env.dvdd) for bit in range(8))
     text = WHOLE.format(header=env.head(), includes=includes, period=PERIOD, slots=slots, sources=sources)
+    zeros = (0,) * PREROLL
     session = Session(env, "whole", text)
     try:
         table, edges, vdiff, on_drop, off_drop = part(session, "fit", FIT_SEQUENCE)
         die = model.fit(FIT_SEQUENCE, on_drop, off_drop, conductance)
-        delay_on, delay_off = switch_delays(table, edges)
-        die = replace(die, delay_on=delay_on, delay_off=delay_off)
+        crossings = switch_delays(table, edges)
+        changes = transitions(FIT_SEQUENCE, zeros, table, edges, vdiff)
         fitted = dict(zip(FIT_SEQUENCE, vdiff))
         sequence = [0, model.FULL_CODE] + model.check_codes(die)
-        _, _, seen, _, _ = part(session, "check", sequence)
+        table, edges, seen, _, _ = part(session, "check", sequence)
+        changes += transitions(sequence, zeros, table, edges, seen)
+        delay_on, delay_off = model.transfer_delays(die, changes)
+        die = replace(die, delay_on=delay_on, delay_off=delay_off)
+        tone = None
+        if env.tone:
+            codes = list(model.short_codes())
+            table, edges, settled_tone, _, _ = part(session, "tone", codes, codes[-PREROLL:])
+            tone = (np.array(codes), period_means(table, edges), settled_tone)
     finally:
         session.close()
     measured = dict(zip(sequence, seen))
@@ -329,23 +379,41 @@ def whole_circuit(env, conductance):
     moved = max(abs(measured[code] - fitted[code]) for code in (0, model.FULL_CODE)) / lsb
     if moved > SAME_DIE_LSB:
         raise BenchError(f"codes 0 and 255 moved by {moved:.3f} LSB across the reset: not the same die")
-    return die, measured, lsb, moved
+    return Die(die, measured, crossings, tone), lsb, moved
 
 
-def log_cells(die, lsb):
+def log_cells(die, crossings, lsb):
     units = (die.on_weights + die.off_weights) / lsb
     for cell in range(model.CELLS):
-        print(f"* cell {cell}: {units[cell]:.4f} LSB ({model.UNITS[cell]} units), switches on "
-              f"{die.delay_on[cell] * 1e12:.0f} ps and off {die.delay_off[cell] * 1e12:.0f} ps after the clk edge")
+        print(f"* cell {cell}: {units[cell]:.4f} LSB ({model.UNITS[cell]} units), gates cross "
+              f"{crossings[0][cell] * 1e12:.0f} ps (on) and {crossings[1][cell] * 1e12:.0f} ps (off) after the clk "
+              f"edge, current late by {die.delay_on[cell] * 1e9:.3f} ns (on) and {die.delay_off[cell] * 1e9:.3f} ns (off)")
 
 
-def keep(env, die, measured, lsb, sigma, noise, figures):
-    """The fitted model and the comparison, for the datasheet's plots."""
+def tone_figures(die, tone):
+    """SFDR of the transistors' period means, of the same codes ideal and of the model on those codes."""
+    codes, means, settled_tone = tone
+    bin_ = model.SHORT_CYCLES
+    transistors = model.sfdr_db(means, bin_)
+    modelled = model.sfdr_db(model.record(die, codes), bin_)
+    return {"tone_transistor_sfdr_db": transistors, "tone_settled_sfdr_db": model.sfdr_db(settled_tone, bin_),
+            "tone_floor_sfdr_db": model.sfdr_db(codes, bin_), "tone_model_sfdr_db": modelled,
+            "tone_model_error_db": abs(modelled - transistors)}
+
+
+def keep(env, run, lsb, sigma, noise, figures):
+    """The fitted model, the comparison and the transistor record, for the datasheet's plots."""
+    die = run.model
     record = {"seed": env.seed, "lsb_v": lsb, "unit_sigma": sigma, "noise_v": noise, "conductance": die.conductance,
               "on_weights": die.on_weights.tolist(), "off_weights": die.off_weights.tolist(),
               "on_leak": die.on_leak, "off_leak": die.off_leak,
               "delay_on": die.delay_on.tolist(), "delay_off": die.delay_off.tolist(),
-              "measured": {str(code): value for code, value in measured.items()}, "sfdr_db": figures}
+              "crossing_on": run.crossings[0].tolist(), "crossing_off": run.crossings[1].tolist(),
+              "measured": {str(code): value for code, value in run.measured.items()}, "sfdr_db": figures}
+    if run.tone is not None:
+        codes, means, settled_tone = run.tone
+        record["tone"] = {"codes": codes.tolist(), "period_means": means.tolist(), "settled": settled_tone.tolist(),
+                          "model": model.record(die, codes).tolist(), "cycles": model.SHORT_CYCLES}
     (env.folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -354,22 +422,38 @@ def main():
         env = Environment()
         conductance, noise = array_block(env)
         sigma = unit_block(env)
-        die, measured, lsb, moved = whole_circuit(env, conductance)
-        log_cells(die, lsb)
-        agreement = model.agreement_lsb(die, measured)
+        run, lsb, moved = whole_circuit(env, conductance)
+        die = run.model
+        log_cells(die, run.crossings, lsb)
+        compared = sorted(code for code in run.measured if code not in (0, model.FULL_CODE))
+        agreement = model.agreement_lsb(die, run.measured, compared)
+        ideal_agreement = model.agreement_lsb(model.nominal(die), run.measured, compared)
+        if not ideal_agreement > 0:
+            raise BenchError("the transistors agree exactly with ideal cells, so the agreement has no scale")
         sfdr, figures = model.sfdr_met_by(die, sigma, noise, env.seed)
-        keep(env, die, measured, lsb, sigma, noise, figures)
+        codes = model.sine_codes()
+        own = model.record(die, codes)
+        spectra = {"die_sfdr_db": model.sfdr_db(own), "floor_sfdr_db": model.sfdr_db(codes),
+                   "effects_spur_dbc": model.spur_dbc(own, codes)}
+        tone = tone_figures(die, run.tone) if run.tone is not None else {}
+        keep(env, run, lsb, sigma, noise, figures)
     except (BenchError, model.ModelError) as error:
         print(f"Error: {error}")
         return 1
     print(f"* same die across the reset: codes 0 and 255 within {moved:.4f} LSB")
-    print(f"* compared at codes {sorted(code for code in measured if code not in (0, model.FULL_CODE))}")
+    print(f"* compared at codes {compared}")
     print(f"inl_agreement_lsb = {agreement:.4g}")
+    print(f"ideal_agreement_lsb = {ideal_agreement:.4g}")
+    print(f"agreement_ratio = {agreement / ideal_agreement:.4g}")
     print(f"sfdr_db = {sfdr:.4g}")
+    for name, value in spectra.items():
+        print(f"{name} = {value:.4g}")
+    for name, value in tone.items():
+        print(f"{name} = {value:.4g}")
     print(f"unit_sigma_pct = {100 * sigma:.4g}")
     print(f"conductance_ppm_per_v = {1e6 * conductance:.4g}")
     print(f"noise_lsb = {noise / lsb:.4g}")
-    skew = np.concatenate([die.delay_on, die.delay_off])
+    skew = np.concatenate(run.crossings)
     print(f"skew_ps = {(skew.max() - skew.min()) * 1e12:.4g}")
     return 0
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates the datasheet's curves (doc/transfer.png, doc/settling.png, doc/spectrum.png) from a sign-off run.
+"""Generates the datasheet's curves (doc/transfer.png, doc/settling.png, doc/spectrum.png, doc/tone.png) from a sign-off run.
 
 Usage: scripts/datasheet_plots.py SPEC_FOLDER OUT_FOLDER LABEL, where SPEC_FOLDER is the spec folder of a
 `signoff run` of signoff/sadtrim.toml and LABEL names that run in the plot titles.
@@ -77,7 +77,9 @@ def spectrum(spec, pyplot, label):
                       record["off_leak"], record["conductance"], np.array(record["delay_on"]),
                       np.array(record["delay_off"]))
     random = np.random.default_rng([record["seed"], 0])
-    values = model.record(model.instance(die, record["unit_sigma"], random), model.sine_codes(), record["noise_v"], random)
+    centre = model.nominal(die)
+    values = model.record(model.instance(centre, record["unit_sigma"], random), model.sine_codes(), record["noise_v"],
+                          random)
     power = np.abs(np.fft.rfft(values)) ** 2
     power_db = 10 * np.log10(power / power[model.TONE_CYCLES] + 1e-30)
     frequency = np.arange(power.size) / model.RECORD * 10
@@ -102,6 +104,34 @@ def spectrum(spec, pyplot, label):
     return figure
 
 
+TONE_CORNERS = ("tt", "ss_cold")
+
+
+def tone(spec, pyplot, label):
+    """The 128-sample tone on transistors and in the model of the same die, at tt and ss_cold."""
+    figure, axes = pyplot.subplots(1, len(TONE_CORNERS), figsize=(8, 3.2), sharey=True)
+    for axis, corner in zip(axes, TONE_CORNERS):
+        path = spec / "model" / f"{corner}_tone_samples_{model.SHORT_RECORD}" / "model.json"
+        record = json.loads(path.read_text())["tone"]
+        cycles = record["cycles"]
+        for name, key, style in (("transistors", "period_means", "o"), ("model", "model", "x"),
+                                 ("ideal codes", "codes", "_")):
+            values = np.array(record[key], float)
+            power = np.abs(np.fft.rfft(values)) ** 2
+            power_db = 10 * np.log10(power / power[cycles] + 1e-30)
+            frequency = np.arange(power.size) / len(values) * 10
+            axis.plot(frequency[1:], power_db[1:], style, markersize=4, fillstyle="none",
+                      label=f"{name}, SFDR {model.sfdr_db(values, cycles):.1f} dB")
+        axis.set_ylim(-100, 5)
+        axis.set_xlabel("frequency (MHz)")
+        axis.set_title(corner, fontsize=9)
+        axis.legend(fontsize=7, loc="upper left")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("dB below the tone")
+    figure.suptitle(f"Period means of a 128-sample tone at 4.92 MHz, nominal die ({label})", fontsize=10)
+    return figure
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: scripts/datasheet_plots.py SPEC_FOLDER OUT_FOLDER LABEL", file=sys.stderr)
@@ -113,7 +143,7 @@ def main(argv):
     from matplotlib import pyplot
 
     out.mkdir(parents=True, exist_ok=True)
-    for name, plot in (("transfer", transfer), ("settling", settling), ("spectrum", spectrum)):
+    for name, plot in (("transfer", transfer), ("settling", settling), ("spectrum", spectrum), ("tone", tone)):
         try:
             figure = plot(spec, pyplot, label)
         except (OSError, KeyError, ValueError, measure.MeasurementError, model.ModelError) as error:

@@ -162,7 +162,7 @@ benches/trim_spread.sp holds the reference chain, the trim mirror, the bias gene
 at DC, with the switch gates held by static sources. The array is the one that the configuration names (the
 extracted array). outn is held at avdd through an ammeter, as on the tester, and full scale is the ammeter
 current at code 255 less that at code 0. Every operating point starts from the nodesets of
-benches/unit_core.spice and must pass the bias window and the full-scale window of sadtrim/measure.py, so a
+benches/reference_chain.spice and must pass the bias window and the full-scale window of sadtrim/measure.py, so a
 false DC state fails the run instead of giving a full scale.
 
 `signoff sim` runs the deck with the kit's mismatch models (MC_MM_SWITCH=1, no process Monte Carlo) for

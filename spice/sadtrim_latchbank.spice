@@ -27,4 +27,25 @@ xl15 avdd vss vl ck ckb t11 on15 onb15 sadtrim_latch
 xl16 avdd vss vl ck ckb t12 on16 onb16 sadtrim_latch
 xl17 avdd vss vl ck ckb t13 on17 onb17 sadtrim_latch
 xl18 avdd vss vl ck ckb t14 on18 onb18 sadtrim_latch
+
+* dummy gates, topping each binary line up to a unary switch's W of 8
+* Drain and source sit on avdd, so the channel never inverts. A real switch hardly inverts either,
+* because its source (mid) follows one threshold below the high gate, and the two gate charges
+* over the VL to avdd swing agree within 6% at tt, ss_cold and ff_hot.
+xdummy0 avdd on0 avdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
++ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdummy0b avdd onb0 avdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
++ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdummy1 avdd on1 avdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
++ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdummy1b avdd onb1 avdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
++ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdummy2 avdd on2 avdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdummy2b avdd onb2 avdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdummy3 avdd on3 avdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xdummy3b avdd onb3 avdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 .ends sadtrim_latchbank

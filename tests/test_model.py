@@ -229,3 +229,123 @@ def test_switch_delays_need_both_directions():
         table[f"v(xdut.onb{cell})"] = (time <= 100.5e-9).astype(float)
     with pytest.raises(modelbench.BenchError, match="each direction"):
         modelbench.switch_delays(table, np.array([100e-9, 200e-9]))
+
+
+# block arithmetic
+
+def test_output_conductance_from_two_drops():
+    # 127.5 uA at 0.51 V, and what 25 ppm/V leaves of it at 0.61 V
+    lam = 25e-6
+    start = 127.5e-6 / (1 - lam * 0.51)
+    far = start * (1 - lam * 0.61)
+    assert model.output_conductance(127.5e-6, 0.51, far, 0.61) == pytest.approx(lam, rel=1e-6)
+
+
+def test_output_conductance_refuses_swapped_drops():
+    with pytest.raises(model.ModelError):
+        model.output_conductance(127.5e-6, 0.61, 127.4e-6, 0.51)
+    with pytest.raises(model.ModelError):
+        model.output_conductance(0.0, 0.51, 127.4e-6, 0.61)
+
+
+def test_unit_sigma_of_known_currents():
+    assert model.unit_sigma([1e-6, 2e-6, 3e-6]) == pytest.approx(0.5)
+    with pytest.raises(model.ModelError):
+        model.unit_sigma([1e-6, float("nan")])
+    with pytest.raises(model.ModelError):
+        model.unit_sigma([1e-6])
+
+
+# instances on the nominal die
+
+def test_nominal_die_keeps_its_mean_unit_and_delays():
+    rng = np.random.default_rng(7)
+    die = replace(ideal(0.05).scaled(1 + rng.normal(0, 0.02, model.CELLS)), on_leak=1e-4,
+                  delay_on=np.full(model.CELLS, 1e-9), delay_off=np.full(model.CELLS, 2e-9))
+    centre = model.nominal(die)
+    assert centre.on_weights.sum() == pytest.approx(die.on_weights.sum())
+    assert centre.on_weights / model.UNITS == pytest.approx(np.full(model.CELLS, die.on_weights.sum() / 255))
+    assert centre.on_leak == 1e-4 and centre.conductance == 0.05
+    assert centre.delay_off == pytest.approx(np.full(model.CELLS, 2e-9))
+
+
+def test_instance_cells_spread_by_the_unit_sigma_over_root_units():
+    rng = np.random.default_rng(11)
+    factors = np.array([model.instance(ideal(), 0.01, rng).on_weights / ideal().on_weights for _ in range(4000)])
+    spread = factors.std(axis=0)
+    assert spread[0] == pytest.approx(0.01, rel=0.06)
+    assert spread[3] == pytest.approx(0.01 / math.sqrt(8), rel=0.06)
+    assert spread[10] == pytest.approx(0.0025, rel=0.06)
+
+
+def test_ideal_cells_agree_worse_than_the_fitted_die():
+    truth = with_cell(with_cell(ideal(), 9, 1.02), 2, 0.97)
+    measured = dict(zip(range(256), truth.transfer(range(256))))
+    codes = [15, 31, 100, 151, 200]
+    assert model.agreement_lsb(truth, measured, codes) < 1e-9
+    assert model.agreement_lsb(model.nominal(truth), measured, codes) > 0.1
+
+
+# the spectrum of the effects
+
+def test_spur_of_the_effects_ignores_gain_and_offset():
+    codes = model.sine_codes()
+    index = np.arange(model.RECORD)
+    spur = 0.05 * np.cos(2 * np.pi * 5 * index / model.RECORD)
+    values = 2 * codes + 3 + spur
+    tone = np.abs(np.fft.rfft(values))[model.TONE_CYCLES]
+    expected = 20 * np.log10(0.05 * model.RECORD / 2 / tone)
+    assert model.spur_dbc(values, codes) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_of_the_effects_needs_matching_lengths():
+    with pytest.raises(model.ModelError):
+        model.spur_dbc(np.ones(10), np.ones(11))
+
+
+def test_short_record_floor():
+    assert model.sfdr_db(model.short_codes(), model.SHORT_CYCLES) == pytest.approx(61.9, abs=0.05)
+
+
+# delays from the missing charge
+
+def test_transfer_delays_recover_known_delays():
+    delays = np.linspace(5e-9, 7e-9, model.CELLS)
+    late = replace(ideal(), delay_on=delays + 0.3e-9, delay_off=delays - 0.3e-9)
+    codes = list(modelbench.FIT_SEQUENCE) + [0, 255] + list(model.FIXED_CHECK_CODES)
+    charges = (model.record(late, codes) - late.transfer(codes)) * model.PERIOD
+    changes = list(zip(np.roll(codes, 1), codes, charges))
+    delay_on, delay_off = model.transfer_delays(late, changes)
+    assert delay_on == pytest.approx(delays + 0.3e-9, rel=1e-6)
+    assert delay_off == pytest.approx(delays - 0.3e-9, rel=1e-6)
+
+
+def test_transfer_delays_need_every_cell_to_move():
+    codes = [0, 1, 0, 1, 0, 255, 0] * 4
+    charges = np.zeros(len(codes))
+    with pytest.raises(model.ModelError, match="every cell"):
+        model.transfer_delays(ideal(), list(zip(np.roll(codes, 1), codes, charges)))
+
+
+def test_period_means_and_the_missing_charge_of_a_settling_step():
+    # a 10 mV step at 100 ns that settles with 5 ns: 50 mV ns short of the settled value
+    time = np.linspace(0, 300e-9, 300001)
+    step = np.where(time > 100e-9, 10e-3 * (1 - np.exp(-(time - 100e-9) / 5e-9)), 0.0)
+    table = {"time": time, "v(outp)": step, "v(outn)": np.zeros_like(time)}
+    edges = np.array([100e-9])
+    (before, after, charge), = modelbench.transitions([1], [0], table, edges, np.array([10e-3]))
+    assert (before, after) == (0, 1)
+    assert charge == pytest.approx(-10e-3 * 5e-9, rel=1e-3)
+
+
+def test_a_record_length_the_bench_lacks_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_DVDD": "1.8", "SIGNOFF_TRIM": "16", "SIGNOFF_SEED": "",
+                        "SIGNOFF_TONE_SAMPLES": "64"}.items():
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(modelbench.BenchError, match="64"):
+        modelbench.Environment()
+    monkeypatch.setenv("SIGNOFF_TONE_SAMPLES", "128.0")
+    assert modelbench.Environment().tone == 128 and modelbench.Environment().seed == 0

@@ -64,12 +64,20 @@ Records too long for a transistor run, such as a 4096-sample spectrum, come from
 
 - Cell weights, fitted for each die by least squares to the settled outputs of a whole-circuit run at the codes that isolate each cell (0, 1, 2, 4, 8, 16k for k = 1 to 15, and 255).
 - lambda, the output conductance per volt of drop, from two operating points of the reference chain, array and loads at code 0 with the outp load drop moved by 0.1 V.
-- Switch timing. The delay from each falling clk edge to the crossing of each cell's switch gates is taken from the same whole-circuit run, for each cell and direction, and a late switch moves its weight's share of the period.
+- Switch timing. After a code change the output lacks charge in proportion to the step, because the switches act late and the loads settle (about 5 ns with the 1 pF bench load). Each cell's delay, and one difference between turning on and off, is fitted to the charge missing after every code change of the same whole-circuit run, and a late cell moves its weight's share of the period. At tt the unary cells come out near 5.8 ns and binary cell 0 near 7.5 ns.
 - Noise, integrated from 1 kHz to 5 MHz in a .noise run of the reference chain, array and loads at code 255 and added to each sample as white noise. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate.
 
-The model bench (sadtrim/modelbench.py) runs the whole circuit at its corner and mismatch seed in two parts joined by alterparam and reset, which keep the die. The first part steps through the isolating codes and fits the model. The second visits 35 codes that the fit did not use, 16k - 1 and 16k + 7 for every k and the model's four worst-INL codes among the rest, and the agreement row is the largest INL difference between model and transistors there. Codes 0 and 255 are visited in both parts, and the bench fails if they moved by more than 0.05 LSB, since that would mean another die.
+The model bench (sadtrim/modelbench.py) runs the whole circuit at its corner and mismatch seed in parts joined by alterparam and reset, which keep the die. The first part steps through the isolating codes and fits the weights. The second visits 35 codes that the fit did not use, 16k - 1 and 16k + 7 for every k and the model's four worst-INL codes among the rest, and the agreement row is the largest INL difference between model and transistors there. The same difference for a model of ideal cells (every cell at its nominal share of the fitted mean unit) is printed beside it, and a project row holds the model's under a third of that, so that a model which had learnt nothing from the fit would fail. Codes 0 and 255 are visited in both parts, and the bench fails if they moved by more than 0.05 LSB, since that would mean another die. The cell delays are fitted once both parts have run.
 
-For SFDR we draw 100 instances from the fitted die, each cell of n units moved by a fresh draw of sigma_unit / sqrt(n), where sigma_unit comes from 30 unit sources drawn in one block run. Each instance carries the die's own mismatch as well, so its cell spread is about 1.4 times that of a real part, which makes the figure pessimistic. The record is a full-scale tone of 2003 cycles in 4096 samples at 10 MS/s (4.89 MHz), each sample averaged over its period, and the row reports the SFDR that 90 of the 100 instances reach.
+For SFDR we draw 100 instances around the nominal die: the fitted leaks, output conductance and delays, with every cell at its nominal share of the fitted mean unit and moved by a fresh draw of sigma_unit / sqrt(n) for a cell of n units. sigma_unit comes from 30 unit sources drawn in one block run. The record is a full-scale tone of 2003 cycles in 4096 samples at 10 MS/s (4.89 MHz), and the row reports the SFDR that 90 of the 100 instances reach. The bench also prints the fitted die's own SFDR, the SFDR of the ideal codes of the record (67.4 dB, the floor that an ideal 8-bit converter would show on this tone) and the largest spur of the modelled effects alone, which is the model's record less the straight line through its codes, against the tone.
+
+Every SFDR here is that of the period means, the output averaged over each clock period. That is the sampled sequence a following stage sees after filtering, and it is not the spectrum at the pins: the zero-order hold at the pins takes a further sinc off the tone, about 3.7 dB at 0.49 of the sample rate, and adds images above Nyquist.
+
+### Transistor spectrum
+
+Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 63 cycles in 128 samples (4.92 MHz), preceded by its own last two samples, so that it plays as a tone that repeats. It prints the SFDR of the transistors' period means, of their settled samples, of the record's ideal codes, and of the model fitted on the same run for the same codes. A project row holds the model within 3 dB of the transistors, and another the transistors at 60 dB or more. The ideal codes of so short a record reach only 61.9 dB, at the phase that we chose for the best floor, so the 60 dB leaves 1.9 dB for the converter. In runs outside CI on the nominal die the transistors read 60.8 dB at tt, 60.6 dB at ss_cold and 61.0 dB at ff_hot, their settled samples 61.9 dB, and the model came within 0.02 to 0.11 dB of the transistors. The 1 dB between settled samples and period means is the settling term above, which lowers a near-Nyquist tone by about 11% and adds no spur.
+
+![The 128-sample tone on transistors and in the model of the same die](tone.png)
 
 ## Logic
 

@@ -112,3 +112,11 @@ What each step of the repair saved, against the CI run of commit e5419a2:
 Two things were tried and not kept: a 10 ns step limit in the power deck saved nothing, and the ramp's reltol = 2e-3 in the function deck took a quarter off but moved the hold margin by 12 ps, more than a tenth of its 0.1 ns margin at ff_hot. The split-supply rows add two function runs. The CI run of commit a160586 took 221 CPU minutes (216 user and 5.5 system) and 43 min 5 s on 8 cores, with six simulation jobs, against 263 before (README, simulation time).
 
 That misses 200 CPU minutes by 21. In that run the ramp took 86 CPU minutes (113 before), the model 30 (25.5), function 22.6 for five runs, the unit benches 29.7 (36.1), start-up 11.1, step 8.9, trim 8.7 and power 4.8, read from the run folders' file times. Two more changes were made after it and are not yet measured by a whole CI run: the unit decks skip the direct Newton attempt (`.option noopiter`, 0.4 s of a 4.0 s run, with identical sigma/mean at tt for 30 samples), and CI runs the main configuration on half the cores of a large machine, because the same function deck took 98.5 s beside three other runs and 129 s beside eight. What is left for the next step is the ramp, whose six runs are two fifths of the whole, and the unit benches, where each sample still solves three operating points from scratch.
+
+## The transistor spectrum read several dB under its ideal codes
+
+A near-Nyquist record on transistors first read 3.5 dB under the SFDR of its own codes (55.5 dB against 58.9 dB, a 128-sample tone at tt), while its settled samples matched the codes within 0.01 dB and the model put itself 0.2 dB under them. Two things made that gap. The record started after a preroll at code 0, so its first period carried a step of 140 LSB in place of the step from its last sample, and that one period's missing charge spread over every bin. The rest was real and linear: after each code change the output lacks charge in proportion to the step, because the 4 kOhm loads settle with the bench's 1 pF and the macro's own capacitance (about 5 ns) behind the switch delay (about 0.6 ns). A regression of the missing charge of every period on the cells that changed left 0.026 LSB rms, with the same delay on and off within 0.02 ns, and near Nyquist the term takes about 11% off the tone (1.1 dB) but adds no spur.
+
+The model's switch timing came from the crossing of the gates, 0.4 to 0.6 ns, and so missed nine tenths of that charge. The model bench now fits each cell's delay, and one difference between turning on and off, to the charge that the output lacks after every code change of its fit and check parts, and its transistor record starts after its own last two samples, as a tone that repeats does. The gate crossings are still measured, for the spread of the switch edges. In runs outside CI on the nominal die the model's SFDR for the 128-sample record then came within 0.02 to 0.11 dB of the transistors' at tt, ss_cold and ff_hot, and its period means within 0.045 LSB rms.
+
+The ideal codes of so short a record have an SFDR of only 59 to 62 dB, depending on the tone's phase, because the rounding error gathers into a few bins. We chose the phase with the best floor, 61.9 dB, so that the record can show the 60 dB that the transistors reach (60.6 to 61.0 dB over the corners). The 4096-sample record of the model has a floor of 67.4 dB.
