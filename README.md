@@ -11,24 +11,21 @@ sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY
 
 ## Results
 
-From `.ci/run` on a clean clone of commit a160586 (2026-12-23, CI=true, empty HOME): both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 43 min 5 s and 221 CPU minutes on 8 cores. The transistor rows simulate the extracted array. doc/datasheet.md has the rest.
+From `.ci/run` on a clean clone of commit 4cc9172 (2026-12-23, CI=true, empty HOME), whose figures are below: pytest gave 251 passed, and both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 81 min wall and 294 CPU minutes (user 17,219 s and system 393 s under /usr/bin/time -v) on 8 cores with four simulation jobs. The transistor rows simulate the extracted array. doc/datasheet.md has the rest; its table of every row is still that of commit e5419a2.
 
 | Row | Limit | Worst | Margin | Source |
 |---|---|---|---|---|
-| function_typical | 0.25 LSB | 0.0072 LSB (tt) | 97% | transistors |
-| function_corners | 0.5 LSB | 0.0088 LSB (ss_cold) | 98% | transistors |
-| latch_hold (project row) | at least 0.5 ns | 0.60 ns (ff_hot) | 20% | transistors |
-| latch_hold at avdd 1.62 V, dvdd 1.98 V | at least 0.5 ns | 0.73 ns (ss_cold) | 47% | transistors |
-| latch_hold at avdd 1.98 V, dvdd 1.62 V | at least 0.5 ns | 0.89 ns (ff_hot) | 79% | transistors |
-| dnl | 0.7 LSB | 0.052 LSB (ss_cold) | 93% | transistors |
-| inl | 0.8 LSB | 0.083 LSB (ss_cold) | 90% | transistors |
-| unit_sigma | 1% | 0.39% (ss_cold, trim 0) | 61% | transistors |
-| full_scale_trimmed | 2% | 0.26% (tt) | 87% | transistors |
-| settling | 50 ns | 37.2 ns (ss_cold, 85 C) | 26% | transistors |
-| power_analog | 0.8 mW | 0.407 mW (tt) | 49% | transistors |
-| sfdr | at least 50 dB | 66.5 dB (ss_cold) | 33% | model |
-| model_inl | 0.25 LSB | 0.0075 LSB (ss_cold) | 97% | model against transistors |
-| hold_slack (0.8 ns hold) | at least 0 ns | 0.115 ns | | routed logic |
+| sfdr (90 of 100 instances around the nominal die) | at least 50 dB | 66.57 dB (ss_cold) | 33% | model |
+| die_sfdr_typical (project row, the fitted die itself) | at least 50 dB | 66.74 dB (tt) | 33% | model |
+| model_inl | 0.25 LSB | 0.0074 LSB (ss_cold) | 97% | model against transistors |
+| model_agreement_against_ideal (project row) | at most 0.333 | 0.213 (ff_hot) | 36% | model against ideal cells |
+| switch_skew (project row) | at most 100 ps | 92.0 ps (ss_cold) | 8% | transistors |
+| tone_transistor_sfdr (project row, 128-sample tone) | at least 60 dB | 60.79 dB (ss_cold) | 1.3% | transistors |
+| tone_model_error (project row) | at most 3 dB | 0.084 dB (tt) | | model against transistors |
+
+In that run the rows model_agreement_against_ideal and switch_skew were judged at tt alone (0.154 and 48.7 ps), because a mismatch row without a corners key takes the typical corner. The worst figures above are from the same run's ss_cold and ff_hot model runs, read from their logs, and the rows have named all three corners since.
+
+The other rows were met in the same run, among them function_typical at 0.0072 LSB, function_corners 0.0088 LSB, latch_hold 0.599 ns (ff_hot), dnl 0.054 LSB, inl 0.099 LSB (ss_cold), unit_sigma 0.39%, full_scale_trimmed 0.26%, settling 37.2 ns (ss_cold, 85 C), power_analog 0.407 mW, startup 13.4 us and hold_slack 0.115 ns.
 
 ## Ports
 
@@ -45,13 +42,7 @@ From `.ci/run` on a clean clone of commit a160586 (2026-12-23, CI=true, empty HO
 
 Full scale is taken at the pins, as a tester can: outn is held at avdd through an ammeter, which then carries all the array current into outn, and full scale is that current at code 255 less that at code 0.
 
-## Results
-
-`.ci/run` on a clean clone of commit e5419a2, run on 2026-12-23 with shared/ beside it, CI=true and an empty HOME, exited 0. pytest gave 177 passed, and both configurations ended SIGNOFF PASS: signoff/sadtrim.toml with its 21 spec rows and 3 planted faults, and signoff/sadtrim_array.toml with DRC, LVS (705 devices, 43 ports), extraction, its row and its planted fault. signoff/pending holds no open item. The table of every row, with its worst figure, corner, margin and source, is in doc/datasheet.md. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends by scripts/lump_caps.py) inside a macro whose other blocks are schematics, so `signoff` reports them as met on the schematic.
-
-The least margins are settling (37.3 ns against 50 ns, ss_cold at 85 C) and the temperature stretch row (2.74% against 3%, which gates nothing). The error model agrees with the transistors within 0.0056 LSB of INL at the codes it did not fit, and the SFDR that 90 of 100 model instances reach is 67.2 dB against 50 dB.
-
-The planted faults are all caught. A latch that drives its switch gates the wrong way round fails function_typical, decoder bits b2 and b3 crossed at the latch inputs fail sfdr, a decoder comparison off by one fails logic_bench, and unit drain vias that ignore the row flip fail the array's LVS.
+## Layout, sweeps and simulation time
 
 ### Array layout
 
@@ -65,28 +56,9 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 
 ### Simulation time
 
-The CI run of commit a160586 took 221 CPU minutes against 263 before and against the 200 that a two-core machine needs, so the budget is not met yet. doc/failures.md has the profile, each step and its saving, and what is left. Two further changes (the unit decks' noopiter and fewer jobs on a large machine) came after that run and have not been measured by a whole CI run. The older record below is from commit e5419a2.
+The CI run of commit 4cc9172 took 294 CPU minutes, against 221 for commit a160586 and the 200 that a two-core machine needs, so the budget is missed by more than before. The two 128-sample tone runs account for about 30 of the rise, and the unit decks' new gmin steps and the model deck's 10 ns step limit should have saved about 12. The rest of the rise, with the ramp's six runs near 21 minutes each against 14, is not explained yet and was not investigated. doc/failures.md has the earlier profile and savings.
 
-
-The whole `.ci/run` of commit e5419a2 took 44 min 52 s on 8 cores and 263 min of user CPU time (6 min of system time), under `/usr/bin/time -v`. That misses the 30 minutes that CI aims at. The main configuration's spec check took 1,828 s and its three planted faults 787 s, most of it the six model runs of the crossed-bits fault. The array's configuration ran beside it on two cores.
-
-The run times below are from the same run, read from the run folders, with every core busy. The routed logic, with its clock tree and hold delay gates, made every whole-circuit run slower than the synthesised netlist before it (the ramp from 89.5 to 113 CPU minutes in all), and doc/failures.md records what we tried.
-
-| Bench | Runs | Longest run | All runs | minutes |
-|---|---|---|---|---|
-| ramp | 6 | 19.9 min (ss_cold) | 113.2 min | 50 |
-| model | 6 | 4.5 min (tt) | 25.5 min | 12 |
-| function | 3 | 6.9 min (ff_hot) | 20.4 min | 15 |
-| step | 6 | 2.2 min | 12.4 min | 5 |
-| startup | 7 | 2.1 min | 12.9 min | 4 |
-| trim | 3 | 3.1 min | 8.9 min | 10 |
-| power | 1 | 4.6 min | 4.6 min | 10 |
-| unit, unit_schematic | 360 | 0.1 min | 36.1 min | 1 |
-| loop | 6 | 0.1 min | 0.6 min | 1 |
-| flow | 1 | 0.9 min | 0.9 min | 3 |
-| logic | 1 | under 0.1 min | under 0.1 min | 1 |
-
-The ramp deck alone runs with reltol = 2e-3 and a 10 ns step limit. That takes a fifth off its time, and the settled samples of a 15-period run moved by 0.0045 LSB at most against the default tolerance. The model deck instead runs trapezoidal steps with trtol = 1, because the configuration's steps let latches flip between time steps in its code jumps (doc/failures.md).
+The ramp deck runs with reltol = 2e-3 and a 10 ns step limit, and the settled samples of a 15-period run moved by 0.0045 LSB at most against the default tolerance. The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
 
 Every bench also checks that the bias sits in its working window (VBN from 0.45 to 1.2 V, VBC 0.2 to 0.8 V above VBN, and the full scale within 0.7 to 1.35 times the nominal of its trim code) and fails with an error outside it, because a DC solve can land the reference chain in a second state with VBN near 1.64 V.
 

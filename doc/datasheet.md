@@ -75,7 +75,7 @@ Every SFDR here is that of the period means, the output averaged over each clock
 
 ### Transistor spectrum
 
-Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 63 cycles in 128 samples (4.92 MHz), preceded by its own last two samples, so that it plays as a tone that repeats. It prints the SFDR of the transistors' period means, of their settled samples, of the record's ideal codes, and of the model fitted on the same run for the same codes. A project row holds the model within 3 dB of the transistors, and another the transistors at 60 dB or more. The ideal codes of so short a record reach only 61.9 dB, at the phase that we chose for the best floor, so the 60 dB leaves 1.9 dB for the converter. In runs outside CI on the nominal die the transistors read 60.8 dB at tt, 60.6 dB at ss_cold and 61.0 dB at ff_hot, their settled samples 61.9 dB, and the model came within 0.02 to 0.11 dB of the transistors. The 1 dB between settled samples and period means is the settling term above, which lowers a near-Nyquist tone by about 11% and adds no spur.
+Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 63 cycles in 128 samples (4.92 MHz), preceded by its own last two samples, so that it plays as a tone that repeats. It prints the SFDR of the transistors' period means, of their settled samples, of the record's ideal codes, and of the model fitted on the same run for the same codes. A project row holds the model within 3 dB of the transistors, and another the transistors at 60 dB or more. The ideal codes of so short a record reach only 61.9 dB, at the phase that we chose for the best floor, so the 60 dB leaves 1.9 dB for the converter. In the CI run of commit 4cc9172 the transistors read 60.89 dB at tt and 60.79 dB at ss_cold, their settled samples 61.9 dB, and the model 60.81 and 60.80 dB, within 0.084 dB of the transistors. A run outside CI on the same commit read 61.02 dB at ff_hot, with the model 0.11 dB lower. The 1 dB between settled samples and period means is the settling term above, which lowers a near-Nyquist tone by about 11% and adds no spur.
 
 ![The 128-sample tone on transistors and in the model of the same die](tone.png)
 
@@ -85,7 +85,7 @@ The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock Open
 
 ## Characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit e5419a2, run on 2026-12-23, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends) inside a macro whose other blocks are schematics with junction areas, and the routed logic at transistor level. The model rows come from the error model, whose parameters come from those same transistor runs at the row's corner. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
+The rows that the model and switch-edge changes added are in the README, from the CI run of commit 4cc9172. Every figure below comes from `.ci/run` on a clean clone of commit e5419a2, run on 2026-12-23, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends) inside a macro whose other blocks are schematics with junction areas, and the routed logic at transistor level. The model rows come from the error model, whose parameters come from those same transistor runs at the row's corner. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The planted faults are all caught in that run. A latch that drives its switch ga
 
 ## Curves
 
-scripts/datasheet_plots.py generates the first three plots from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit e5419a2.
+scripts/datasheet_plots.py generates these plots and the tone plot above from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit 4cc9172.
 
 ![Ramp at tt: settled output, DNL and INL](transfer.png)
 
