@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -329,14 +329,14 @@ def switch_delays(table, edges):
             np.array([np.mean(delays) for delays in found[False]]))
 
 
-class Die:
+@dataclass
+class WholeRun:
     """What the whole-circuit run gives: the fitted model, the check outputs and the transistor record."""
 
-    def __init__(self, model, measured, crossings, tone=None):
-        self.model = model
-        self.measured = measured
-        self.crossings = crossings
-        self.tone = tone
+    model: model.Model
+    measured: dict
+    crossings: tuple
+    tone: tuple = None
 
 
 def whole_circuit(env, conductance):
@@ -379,7 +379,7 @@ def whole_circuit(env, conductance):
     moved = max(abs(measured[code] - fitted[code]) for code in (0, model.FULL_CODE)) / lsb
     if moved > SAME_DIE_LSB:
         raise BenchError(f"codes 0 and 255 moved by {moved:.3f} LSB across the reset: not the same die")
-    return Die(die, measured, crossings, tone), lsb, moved
+    return WholeRun(die, measured, crossings, tone), lsb, moved
 
 
 def log_cells(die, crossings, lsb):

@@ -115,7 +115,7 @@ That misses 200 CPU minutes by 21. In that run the ramp took 86 CPU minutes (113
 
 ## The transistor spectrum read several dB under its ideal codes
 
-A near-Nyquist record on transistors first read 3.5 dB under the SFDR of its own codes (55.5 dB against 58.9 dB, a 128-sample tone at tt), while its settled samples matched the codes within 0.01 dB and the model put itself 0.2 dB under them. Two things made that gap. The record started after a preroll at code 0, so its first period carried a step of 140 LSB in place of the step from its last sample, and that one period's missing charge spread over every bin. The rest was real and linear: after each code change the output lacks charge in proportion to the step, because the 4 kOhm loads settle with the bench's 1 pF and the macro's own capacitance (about 5 ns) behind the switch delay (about 0.6 ns). A regression of the missing charge of every period on the cells that changed left 0.026 LSB rms, with the same delay on and off within 0.02 ns, and near Nyquist the term takes about 11% off the tone (1.1 dB) but adds no spur.
+A near-Nyquist record on transistors first read 3.5 dB under the SFDR of its own codes (55.5 dB against 58.9 dB, a 128-sample tone at tt in a deck made from the power bench of commit 82bf134, run outside CI), while its settled samples matched the codes within 0.01 dB and the model put itself 0.2 dB under them. Two things made that gap. The record started after a preroll at code 0, so its first period carried a step of 140 LSB in place of the step from its last sample, and that one period's missing charge spread over every bin. The rest was real and linear: after each code change the output lacks charge in proportion to the step, because the 4 kOhm loads settle with the bench's 1 pF and the macro's own capacitance (about 5 ns) behind the switch delay (about 0.6 ns). A regression of the missing charge of every period on the cells that changed left 0.026 LSB rms, with the same delay on and off within 0.02 ns, and near Nyquist the term takes about 11% off the tone (1.1 dB) but adds no spur.
 
 The model's switch timing came from the crossing of the gates, 0.4 to 0.6 ns, and so missed nine tenths of that charge. The model bench now fits each cell's delay, and one difference between turning on and off, to the charge that the output lacks after every code change of its fit and check parts, and its transistor record starts after its own last two samples, as a tone that repeats does. The gate crossings are still measured, for the spread of the switch edges. In runs outside CI on the nominal die (with the 2 ns step limit of the time) the model's SFDR for the 128-sample record then came within 0.02 to 0.11 dB of the transistors' at tt, ss_cold and ff_hot, and its period means within 0.045 LSB rms. A comparison of step settings on the same record at tt found that the configuration's gear steps put the period means up to 0.28 LSB off a run with trapezoidal steps at 1 ns and reltol 1e-4, an error that grows with the code step, while trapezoidal steps under a 10 ns limit stayed within 0.0084 LSB at an eighth less time than under 2 ns. The model deck keeps trapezoidal steps and now takes the 10 ns limit.
 
