@@ -1,33 +1,41 @@
-sadtrim ramp: the 256-code ramp at 10 MS/s, untrimmed
+sadtrim ramp: settled output at every code 0 to 255 at 10 MS/s, untrimmed, one mismatch sample, array as configured
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 dvdd=1.8 vref=0.5 trim=16 period=100n
+.param vdd=1.8 dvdd=1.8 vref=0.5 trim=16
 .model codesource d_source(input_file="$ROOT/build/stimulus/ramp.vec")
-.include macro_bench.spice
-.include code_vectors.spice
 
-* Looser tolerance and a 10 ns step limit take a fifth off the run. The settled samples of a 15-period
-* run moved by 0.0045 LSB at most against the default tolerance at tt, ss_cold and ff_hot.
-.option reltol=2e-3
+* The register, decoder and latches are left out. Once settled they only hold each switch gate at avdd or
+* VL, which switch_gates.spice does from the pins, while their edges made a whole-circuit ramp take about
+* 18 times as long. The function bench runs the whole signal path at every corner.
+.include ../spice/sadtrim_array.spice
+xarray outp outn vbn vbc 0 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
++ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18 sadtrim_array
+.include reference_chain.spice
+xload avdd 0 outp outn sadtrim_load
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* codes on s7 to s0, then the gates
+.include code_vectors.spice
+.include switch_gates.spice
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdut.vbn) v(xdut.vbc)
+save v(outp) v(outn) v(vbn) v(vbc) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 op
 tran 2n 25.95u 0 10n
 let vdiff = v(outp) - v(outn)
-let clk = v(clk)
-let d0 = v(d0)
-let d1 = v(d1)
-let d2 = v(d2)
-let d3 = v(d3)
-let d4 = v(d4)
-let d5 = v(d5)
-let d6 = v(d6)
-let d7 = v(d7)
-let vbn = v(xdut.vbn)
-let vbc = v(xdut.vbc)
+let d0 = v(s0)
+let d1 = v(s1)
+let d2 = v(s2)
+let d3 = v(s3)
+let d4 = v(s4)
+let d5 = v(s5)
+let d6 = v(s6)
+let d7 = v(s7)
+let vbn = v(vbn)
+let vbc = v(vbc)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt vdiff clk d0 d1 d2 d3 d4 d5 d6 d7 vbn vbc
+wrdata ramp.txt vdiff d0 d1 d2 d3 d4 d5 d6 d7 vbn vbc
 .endc
 .end

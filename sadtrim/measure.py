@@ -95,6 +95,22 @@ def static_samples(time, output, clock, bits, threshold):
     return points
 
 
+def slot_samples(time, output, bits, threshold, period):
+    """(code, settled output) of each whole period of a bench whose output follows its pins without a clock.
+
+    The pins change at multiples of period; the code is read mid-period and the output SETTLED_AFTER its start.
+    """
+    time = np.asarray(time, float)
+    if time.size < 2 or not period > SETTLED_AFTER:
+        raise MeasurementError("the slot samples need a waveform and a period longer than the settling wait")
+    starts = np.arange(int((time[-1] - time[0] - SETTLED_AFTER) // period) + 1) * period + time[0]
+    if not starts.size or starts[-1] + SETTLED_AFTER > time[-1]:
+        raise MeasurementError("the run holds no whole period with a settled sample")
+    codes = codes_at(time, bits, starts + period / 2, threshold)
+    values = at(time, output, starts + SETTLED_AFTER)
+    return [(int(code), float(value)) for code, value in zip(codes, values)]
+
+
 def static_points(time, output, clock, bits, threshold):
     """(code, settled output) of every static sample."""
     return [(code, value) for _, code, value in static_samples(time, output, clock, bits, threshold)]

@@ -75,9 +75,15 @@ def function():
 
 
 def ramp():
+    # The ramp drives the array's switch gates from its pins, so each settled sample follows its own period.
+    table = measure.read_table(folder() / "ramp.txt")
+    time = measure.column(table, "time")
+    found = measure.slot_samples(time, measure.column(table, "vdiff"), [measure.column(table, bit) for bit in BITS],
+                                 level("dvdd") / 2, stimulus.PERIOD)
+    measure.check_bias(measure.column(table, "vbn"), measure.column(table, "vbc"))
     # code 0 is held for the preroll before the ramp, and the last code stays on the pins after it
-    start = stimulus.PREROLL
-    points = waveform_points(folder() / "ramp.txt")[start:start + len(stimulus.ramp_codes())]
+    points = found[stimulus.PREROLL:stimulus.PREROLL + len(stimulus.ramp_codes())]
+    endpoint_line(points)
     dnl, inl = measure.linearity(points)
     return {"dnl_lsb": dnl, "inl_lsb": inl}
 

@@ -29,8 +29,10 @@ def static(path, dvdd):
 
 def transfer(spec, pyplot, label):
     """Ramp at tt, first seed: output against code, and DNL and INL."""
-    _, found = static(spec / "ramp" / "tt_sample_1" / "ramp.txt", DVDD["tt"])
-    points = [(code, value) for _, code, value in found][stimulus.PREROLL:stimulus.PREROLL + 256]
+    table = measure.read_table(spec / "ramp" / "tt_sample_1" / "ramp.txt")
+    found = measure.slot_samples(measure.column(table, "time"), measure.column(table, "vdiff"),
+                                 [measure.column(table, bit) for bit in BITS], DVDD["tt"] / 2, stimulus.PERIOD)
+    points = found[stimulus.PREROLL:stimulus.PREROLL + 256]
     values = np.array([value for _, value in sorted(points)])
     lsb = (values[-1] - values[0]) / 255
     inl = (values - values[0]) / lsb - np.arange(256)

@@ -110,9 +110,10 @@ def mismatch(jobs, reuse=False):
     # the grounded couplings of scripts/lump_caps.py mark the extracted array
     cells = out / "spec" / "ramp" / "tt_sample_1" / "cells.spice"
     extracted = cells.exists() and "\nClump" in cells.read_text()
-    body = [f"Made by `python3 scripts/sweeps.py mismatch -j {cores}` (through `make mismatch`): the 256-code ramp "
-            f"at tt with seeds 1 to {SEEDS}, on the {'extracted' if extracted else 'schematic'} array, "
-            f"{time.strftime('%Y-%m-%d')}, {minutes} minutes on {cores} cores. {found} of {SEEDS} runs gave figures; "
+    body = [f"Made by `python3 scripts/sweeps.py mismatch -j {cores}` (through `make mismatch`): the ramp bench, "
+            f"256 codes through the reference chain, bias, array and loads with the switch gates driven from the "
+            f"pins, at tt with seeds 1 to {SEEDS}, on the {'extracted' if extracted else 'schematic'} array, "
+            f"{time.strftime('%Y-%m-%d')}, {minutes} minutes with {cores} jobs. {found} of {SEEDS} runs gave figures; "
             f"the limits are 0.7 LSB of DNL and 0.8 LSB of INL."
             + (" The table was written again from those runs with --reuse." if reuse else ""), ""] + lines
     write_section("Mismatch", body)

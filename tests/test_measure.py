@@ -142,6 +142,47 @@ def test_static_points_without_edges():
                               [table[name] for name in BITS], DVDD / 2)
 
 
+def follower(codes, values=None, step=0.5e-9, tau=3e-9):
+    """Unclocked bench: pins take codes[k] at k*100 ns, and the output values[k] DELAY after their edge"""
+    codes = np.asarray(codes)
+    values = ZERO + LSB * codes if values is None else np.asarray(values, float)
+    time = np.arange(round(len(codes) * PERIOD / step) + 1) * step
+    table = {"time": time}
+    for weight, name in enumerate(BITS):
+        table[name] = ramped(time, np.arange(len(codes)) * PERIOD, DVDD * ((codes >> weight) & 1))
+    output = np.full(time.shape, values[0])
+    for index in range(1, len(values)):
+        after = time >= index * PERIOD + EDGE / 2 + DELAY
+        output[after] = values[index] + (values[index - 1] - values[index]) * np.exp(
+            -(time[after] - index * PERIOD - EDGE / 2 - DELAY) / tau)
+    table["vdiff"] = output
+    return table
+
+
+def slots(table):
+    return measure.slot_samples(table["time"], table["vdiff"], [table[name] for name in BITS], DVDD / 2, PERIOD)
+
+
+def test_slot_samples():
+    codes = [1, 128, 77, 254]
+    assert slots(follower(codes, values=[0.1, -0.2, 0.3, -0.4])) == [
+        (1, pytest.approx(0.1, abs=1e-12)), (128, pytest.approx(-0.2, abs=1e-12)),
+        (77, pytest.approx(0.3, abs=1e-12)), (254, pytest.approx(-0.4, abs=1e-12))]
+
+
+def test_slot_samples_taken_at_the_settling_wait():
+    # 95 ns after the pins change, 92.5 ns after the output starts to move
+    found = slots(follower([0, 200], values=[0.0, 1.0], step=0.1e-9, tau=40e-9))
+    assert found[1] == (200, pytest.approx(1 - math.exp(-92.5 / 40), abs=1e-4))
+
+
+def test_slot_samples_short_run():
+    table = follower([3])
+    with pytest.raises(MeasurementError, match="no whole period"):
+        measure.slot_samples(table["time"][:100], table["vdiff"][:100], [table[name][:100] for name in BITS],
+                             DVDD / 2, PERIOD)
+
+
 # endpoint line and static error
 
 def test_endpoint_line():

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sadtrim import stimulus
-from test_measure import BITS, DELAY, LSB, ZERO, bench, ramp_errors, write_table
+from test_measure import BITS, DELAY, LSB, VBC, VBN, ZERO, bench, follower, ramp_errors, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -91,11 +91,13 @@ def test_function_without_latch_clocks(tmp_path):
 
 # ramp bench
 
-def ramp_table(path, pins):
+def ramp_table(path, pins, vbn=VBN):
     pins = np.array(pins)
     errors = np.zeros(len(pins))
     errors[-256:] = ramp_errors(252, -0.3, 0.2) + ramp_errors(1, 0.1, -0.15)
-    write_table(path, bench(pins, ZERO + LSB * (pins + errors), step=2e-9))
+    table = follower(pins, ZERO + LSB * (pins + errors), step=2e-9)
+    table["vbn"], table["vbc"] = np.full(table["time"].shape, vbn), np.full(table["time"].shape, VBC)
+    write_table(path, table, ("time", "vdiff", *BITS, "vbn", "vbc"))
 
 
 def test_ramp(tmp_path):
@@ -109,6 +111,11 @@ def test_ramp_missing_code(tmp_path):
     pins.remove(100)
     ramp_table(tmp_path / "ramp.txt", pins)
     failed(post("ramp", tmp_path), "missing [100]")
+
+
+def test_ramp_bias_off(tmp_path):
+    ramp_table(tmp_path / "ramp.txt", pin_codes(stimulus.vectors(stimulus.ramp_codes())), vbn=1.64)
+    failed(post("ramp", tmp_path), "VBN 1.640 V")
 
 
 # step bench

@@ -52,13 +52,13 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 
 ### Crossings and mismatch
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make mismatch` runs the ramp at tt with ten seeds. Both write doc/crossings.md. Every crossing met every row, and over the ten seeds the worst DNL was 0.057 LSB (seed 5) and the worst INL 0.080 LSB (seed 6), on the extracted array. Both records were made on commit fbb0277, with the synthesised logic netlist that the routed one has since replaced, and were not rerun.
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make mismatch` runs the ramp bench at tt with ten seeds. Both write doc/crossings.md. Every crossing met every row. The crossings were run on commit fbb0277, with the synthesised logic netlist that the routed one has since replaced, and were not rerun. The mismatch record was rerun on 2026-12-23 with the ramp bench of the next section, on the extracted array: over the ten seeds the worst DNL was 0.055 LSB (seed 6) and the worst INL 0.091 LSB (seed 5).
 
 ### Simulation time
 
 The CI run of commit 4cc9172 took 294 CPU minutes, against 221 for commit a160586 and the 200 that a two-core machine needs, so the budget is missed by more than before. The two 128-sample tone runs account for about 30 of the rise, and the unit decks' new gmin steps and the model deck's 10 ns step limit should have saved about 12. The rest of the rise, with the ramp's six runs near 21 minutes each against 14, is not explained yet and was not investigated. doc/failures.md has the earlier profile and savings.
 
-The ramp deck runs with reltol = 2e-3 and a 10 ns step limit, and the settled samples of a 15-period run moved by 0.0045 LSB at most against the default tolerance. The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
+The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and took about 130 of the 294 CPU minutes. With mismatch off the two agree code by code within 0.0027 LSB of INL at every corner (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
 
 Every bench also checks that the bias sits in its working window (VBN from 0.45 to 1.2 V, VBC 0.2 to 0.8 V above VBN, and the full scale within 0.7 to 1.35 times the nominal of its trim code) and fails with an error outside it, because a DC solve can land the reference chain in a second state with VBN near 1.64 V.
 
@@ -74,7 +74,7 @@ Pass the tests:
 
     python3 -m pytest -q tests
 
-Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 45 CPU minutes), `make mismatch` (ten ramp runs, about 150 CPU minutes) and `make trim-spread` (90 Monte Carlo runs, about 14 minutes on 3 cores). `make datasheet` redraws the datasheet's curves from the spec folder of a whole sign-off run.
+Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 45 CPU minutes), `make mismatch` (ten ramp runs, about 12 CPU minutes) and `make trim-spread` (90 Monte Carlo runs, about 14 minutes on 3 cores). `make datasheet` redraws the datasheet's curves from the spec folder of a whole sign-off run.
 
 ## Tools
 

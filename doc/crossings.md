@@ -24,17 +24,17 @@ Made by `python3 scripts/sweeps.py crossings -j 5` (through `make crossings`) on
 | ss, 85 C, 1.98 V, res and cap typical | step (latches, drivers, array and loads) | 16 | temp=85.0 trim=16.0: settle_ns=32.602 | met |
 | ss, 85 C, 1.98 V, res and cap typical | startup (whole macro from a supply ramp) | 0,31 | temp=85.0 trim=0.0: time_us=12.637, final_error_pct=0.058414<br>temp=85.0 trim=31.0: time_us=9.1256, final_error_pct=0.19966 | met |
 ## Mismatch
-Made by `python3 scripts/sweeps.py mismatch -j 10` (through `make mismatch`): the 256-code ramp at tt with seeds 1 to 10, on the extracted array, 2026-12-22, 22 minutes on 10 cores. 10 of 10 runs gave figures; the limits are 0.7 LSB of DNL and 0.8 LSB of INL. The table was written again from those runs with --reuse.
+Made by `python3 scripts/sweeps.py mismatch -j 5` (through `make mismatch`): the ramp bench, 256 codes through the reference chain, bias, array and loads with the switch gates driven from the pins, at tt with seeds 1 to 10, on the extracted array, 2026-12-23, 2 minutes with 5 jobs. 10 of 10 runs gave figures; the limits are 0.7 LSB of DNL and 0.8 LSB of INL.
 
 | Seed | DNL (LSB) | INL (LSB) |
 |---|---|---|
-| 1 | 0.043 | 0.045 |
-| 2 | 0.051 | 0.052 |
-| 3 | 0.044 | 0.069 |
-| 4 | 0.051 | 0.073 |
-| 5 | 0.057 | 0.055 |
-| 6 | 0.039 | 0.080 |
-| 7 | 0.039 | 0.036 |
-| 8 | 0.044 | 0.047 |
-| 9 | 0.036 | 0.055 |
-| 10 | 0.037 | 0.038 |
+| 1 | 0.029 | 0.063 |
+| 2 | 0.031 | 0.040 |
+| 3 | 0.043 | 0.056 |
+| 4 | 0.021 | 0.036 |
+| 5 | 0.040 | 0.091 |
+| 6 | 0.055 | 0.040 |
+| 7 | 0.032 | 0.057 |
+| 8 | 0.054 | 0.058 |
+| 9 | 0.034 | 0.043 |
+| 10 | 0.019 | 0.029 |

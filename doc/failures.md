@@ -122,3 +122,10 @@ The model's switch timing came from the crossing of the gates, 0.4 to 0.6 ns, an
 The ideal codes of so short a record have an SFDR of only 59 to 62 dB, depending on the tone's phase, because the rounding error gathers into a few bins. We chose the phase with the best floor, 61.9 dB, so that the record can show the 60 dB that the transistors reach (60.6 to 61.0 dB over the corners in those runs). The 4096-sample record of the model has a floor of 67.4 dB.
 
 The CI run of commit 4cc9172, which adds the two 128-sample tone runs, took 294 CPU minutes and 81 min wall on 8 cores with four simulation jobs. The tone runs account for about 30 CPU minutes of the rise over 221, and the unit decks' gmin steps (27% of each unit run, outputs byte-identical over 36 runs) and the model deck's 10 ns step limit should have saved about 12. The run folders put each ramp run near 21 minutes against 14 before, which is not explained yet.
+
+## Ramp spent its time on logic edges
+The CI run of commit 4cc9172 took 294 CPU minutes, and the six runs of the whole-circuit ramp were the largest part. Run by hand on 2026-12-23 (`signoff sim signoff/sadtrim.toml ramp --corner tt --samples 2`, tree of commit 2942688, with other runs beside it), a ramp run took 1,326 CPU seconds, so the six came to about 130 CPU minutes. A 40-period cut of that deck with `rusage all` took 7,045 time points (1,811 of them rejected) and 31,324 Newton iterations in 231 s. Of the 127 accepted points a period, 81% fell within 2 ns after a clk edge, where the clock tree, register, decoder and latches switch, while the output only has to settle once a period. The same cut without the dummy gates of the latch bank took 7,009 points, so that change of commit 4cc9172 did not make the ramp slower. Trapezoidal steps took 4,728 points and a quarter off the time, but were not kept, because trapezoidal steps at the default trtol flipped latches in the trim bench.
+
+We first tried a DC sweep of the code. Every point of it fell back to gmin stepping, even a sweep that kept the same code, so that deck took 446 s a sample, and the sweep was dropped.
+
+Fix: the ramp bench now simulates the reference chain, bias, extracted array and loads, with the switch gates driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold them once settled (benches/switch_gates.spice). It keeps the 10 MS/s codes, the 1 pF loads and the sample 95 ns into each period, and takes about 60 s a run. The function bench still runs the whole signal path at every corner, and the model bench does so on the ramp's corners and seeds. Two checks were made by hand on 2026-12-23. With mismatch off, the old whole-circuit ramp (tree of commit 2942688) and the new bench agree code by code within 0.0027 LSB of INL and 0.0007 LSB of DNL at tt, ss_cold and ff_hot, against a tenth of the rows' margins of 0.065 LSB. With mismatch on, the two decks draw different dies, because the draws follow the order of the netlist's devices. On the new deck's own die (tt, seed 1), a DC sweep and the transient's settled samples give DNL 0.0293 and 0.0294 LSB and INL 0.0628 and 0.0632 LSB.
