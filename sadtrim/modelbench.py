@@ -390,18 +390,18 @@ def log_cells(die, crossings, lsb):
               f"edge, current late by {die.delay_on[cell] * 1e9:.3f} ns (on) and {die.delay_off[cell] * 1e9:.3f} ns (off)")
 
 
-def tone_figures(die, tone):
-    """SFDR of the transistors' period means, of the same codes ideal and of the model on those codes."""
+def tone_figures(tone, modelled):
+    """SFDR of the transistors' period means, of the same codes ideal and of the model's record of them."""
     codes, means, settled_tone = tone
     bin_ = model.SHORT_CYCLES
     transistors = model.sfdr_db(means, bin_)
-    modelled = model.sfdr_db(model.record(die, codes), bin_)
+    model_sfdr = model.sfdr_db(modelled, bin_)
     return {"tone_transistor_sfdr_db": transistors, "tone_settled_sfdr_db": model.sfdr_db(settled_tone, bin_),
-            "tone_floor_sfdr_db": model.sfdr_db(codes, bin_), "tone_model_sfdr_db": modelled,
-            "tone_model_error_db": abs(modelled - transistors)}
+            "tone_floor_sfdr_db": model.sfdr_db(codes, bin_), "tone_model_sfdr_db": model_sfdr,
+            "tone_model_error_db": abs(model_sfdr - transistors)}
 
 
-def keep(env, run, lsb, sigma, noise, figures):
+def keep(env, run, lsb, sigma, noise, figures, tone_model):
     """The fitted model, the comparison and the transistor record, for the datasheet's plots."""
     die = run.model
     record = {"seed": env.seed, "lsb_v": lsb, "unit_sigma": sigma, "noise_v": noise, "conductance": die.conductance,
@@ -413,7 +413,7 @@ def keep(env, run, lsb, sigma, noise, figures):
     if run.tone is not None:
         codes, means, settled_tone = run.tone
         record["tone"] = {"codes": codes.tolist(), "period_means": means.tolist(), "settled": settled_tone.tolist(),
-                          "model": model.record(die, codes).tolist(), "cycles": model.SHORT_CYCLES}
+                          "model": tone_model.tolist(), "cycles": model.SHORT_CYCLES}
     (env.folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -435,8 +435,9 @@ def main():
         own = model.record(die, codes)
         spectra = {"die_sfdr_db": model.sfdr_db(own), "floor_sfdr_db": model.sfdr_db(codes),
                    "effects_spur_dbc": model.spur_dbc(own, codes)}
-        tone = tone_figures(die, run.tone) if run.tone is not None else {}
-        keep(env, run, lsb, sigma, noise, figures)
+        tone_model = model.record(die, run.tone[0]) if run.tone is not None else None
+        tone = tone_figures(run.tone, tone_model) if run.tone is not None else {}
+        keep(env, run, lsb, sigma, noise, figures, tone_model)
     except (BenchError, model.ModelError) as error:
         print(f"Error: {error}")
         return 1
