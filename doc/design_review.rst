@@ -110,17 +110,17 @@ The plan was reviewed before design work. This table keeps each finding with the
      - instances are the fitted die plus a fresh draw; switch timing from gate crossings; a transistor record outside CI read 5.5 to 6.2 dB under its ideal codes while the model read 0.2 dB under them
      - serious
      - instances are drawn around the nominal die; the bench prints the die's own SFDR, the ideal codes' floor and the spur of the modelled effects; the gap was a record that began after a preroll at code 0 (one period with a 140 LSB step) and a missing linear term, the charge that the settling output lacks after each step (about 5.8 ns of delay against 0.4 to 0.6 ns of gate crossing), now fitted per cell from the output's charge; the transistor record starts after its own last samples (doc/failures.md)
-     - the model bench's 128-sample transistor record on the nominal die at tt and ss_cold, held by the project's rows tone_model_error (model within 3 dB; 0.084 dB worst) and tone_transistor_sfdr (at least 60 dB; 60.79 dB worst, ss_cold) in the CI run of commit 4cc9172; runs outside CI at all three corners; test_model (nominal die, instance spread, spur of the effects, short record floor, delays from a known charge, period means of a settling step)
+     - the model bench's 128-sample transistor record on the nominal die at tt and ss_cold, held by the project's rows tone_model_error (model within 3 dB; 0.084 dB worst) and tone_transistor_sfdr (at least 60 dB; 60.79 dB worst, ss_cold) in the CI runs of commits 4cc9172 and 2de5a3c; runs outside CI at all three corners; test_model (nominal die, instance spread, spur of the effects, short record floor, delays from a known charge, period means of a settling step)
    * - RV10 model agreement row cannot fail
      - a model of ideal cells also agrees within 0.25 LSB, and a conductance wrong by 100 times moves the figure by 4e-5 LSB
      - serious
      - the bench prints the agreement of ideal cells at the same codes beside the model's; the conductance, unit sigma and delay arithmetic are functions of sadtrim.model with known-answer tests
-     - the project's row model_agreement_against_ideal (ratio at most 1/3, every corner, both seeds; 0.213 worst, ff_hot, read from the logs of the CI run of commit 4cc9172, which judged the row at tt alone before its corners were named); test_model (25 ppm/V from two drops, swapped drops refused, unit sigma of known currents, ideal cells agree worse than the fitted die)
+     - the project's row model_agreement_against_ideal (ratio at most 1/3, every corner, both seeds; 0.213 worst, ff_hot, in the CI run of commit 2de5a3c); test_model (25 ppm/V from two drops, swapped drops refused, unit sigma of known currents, ideal cells agree worse than the fitted die)
    * - RV15 switch edges not aligned
      - one driver size drives switch gates of 1 to 14 fF, so the binary cells switch about 0.13 ns before the unary ones; spread 120 to 293 ps
      - serious
      - the latch bank tops each binary on and onb line up with a dummy NMOS gate to a unary switch's width, drain and source on avdd
-     - the project's row switch_skew (spread of gate crossings at most 100 ps, every corner, both seeds; 92.0 ps worst, ss_cold, read from the logs of the CI run of commit 4cc9172, which judged the row at tt alone before its corners were named, against 14 to 25 ps on the nominal die, so the rest is the latch drivers' mismatch)
+     - the project's row switch_skew (spread of gate crossings at most 100 ps, every corner, both seeds; 92.0 ps worst, ss_cold, in the CI run of commit 2de5a3c, against 14 to 25 ps on the nominal die, so the rest is the latch drivers' mismatch)
    * - RV17 smaller repairs
      - a negative analog power and a loop of inverted sign pass their rows; the flow passes a constraint that failed to apply, counts no antenna violation and sets no driving cell; latches hold random states after power-up; block benches drive switch gates from ideal sources; twelve of sixteen deliberate code changes pass pytest; the layout script fits only 16 x 16 sites
      - minor
@@ -129,5 +129,5 @@ The plan was reviewed before design work. This table keeps each finding with the
    * - F2 simulation budget could not close
      - the six ramp runs alone take 120 of 150 CPU minutes, the new rows add 90 to 110, and delay gates cost more than their share of devices
      - serious
-     - a profile of the function run (doc/failures.md) found the extraction's default drain and source resistance and the logic's slow edges as the largest costs; the hold is met by the clock tree, the extraction is simulated with nrd = nrs = 0, the model fault reruns two model runs, the unit decks load once, and the step, start-up, trim and function decks have explicit step limits
-     - the CI run of commit a160586 took 221 CPU minutes against 263 before, short of 200 (README, simulation time)
+     - a profile of the function run (doc/failures.md) found the extraction's default drain and source resistance and the logic's slow edges as the largest costs; the hold is met by the clock tree, the extraction is simulated with nrd = nrs = 0, the model fault reruns two model runs, the unit decks load once, and the step, start-up, trim and function decks have explicit step limits; the ramp bench, whose logic and latch edges took four fifths of a whole-circuit ramp's time points, now simulates the reference chain, bias, extracted array and loads with the switch gates driven from the pins, and agrees with the whole-circuit ramp within 0.003 LSB of INL at every code and corner with mismatch off (doc/failures.md)
+     - the CI run of commit 2de5a3c took 183 CPU minutes, against 294 for commit 4cc9172 and 221 for commit a160586 (README, simulation time); test_measure (slot samples) and test_post (ramp)

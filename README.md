@@ -11,7 +11,7 @@ sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 4cc9172 (2026-12-23, CI=true, empty HOME), whose figures are below: pytest gave 251 passed, and both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 81 min wall and 294 CPU minutes (user 17,219 s and system 393 s under /usr/bin/time -v) on 8 cores with four simulation jobs. The transistor rows simulate the extracted array. doc/datasheet.md has the rest; its table of every row is still that of commit e5419a2.
+From `.ci/run` on a clean clone of commit 2de5a3c (2026-12-23, CI=true, empty HOME), whose figures are below: pytest gave 255 passed, and both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 54 min 14 s wall and 183 CPU minutes (user 10,570 s and system 419 s under /usr/bin/time -v) on 8 cores with four simulation jobs. The transistor rows simulate the extracted array. doc/datasheet.md has every row.
 
 | Row | Limit | Worst | Margin | Source |
 |---|---|---|---|---|
@@ -22,10 +22,17 @@ From `.ci/run` on a clean clone of commit 4cc9172 (2026-12-23, CI=true, empty HO
 | switch_skew (project row) | at most 100 ps | 92.0 ps (ss_cold) | 8% | transistors |
 | tone_transistor_sfdr (project row, 128-sample tone) | at least 60 dB | 60.79 dB (ss_cold) | 1.3% | transistors |
 | tone_model_error (project row) | at most 3 dB | 0.084 dB (tt) | | model against transistors |
+| dnl | at most 0.7 LSB | 0.038 LSB (ss_cold) | 95% | transistors |
+| inl | at most 0.8 LSB | 0.074 LSB (ss_cold) | 91% | transistors |
 
-In that run the rows model_agreement_against_ideal and switch_skew were judged at tt alone (0.154 and 48.7 ps), because a mismatch row without a corners key takes the typical corner. The worst figures above are from the same run's ss_cold and ff_hot model runs, read from their logs, and the rows have named all three corners since.
+The tone rows ran on the nominal die at tt and ss_cold:
 
-The other rows were met in the same run, among them function_typical at 0.0072 LSB, function_corners 0.0088 LSB, latch_hold 0.599 ns (ff_hot), dnl 0.054 LSB, inl 0.099 LSB (ss_cold), unit_sigma 0.39%, full_scale_trimmed 0.26%, settling 37.2 ns (ss_cold, 85 C), power_analog 0.407 mW, startup 13.4 us and hold_slack 0.115 ns.
+| Corner | Transistors | Model | Difference | Settled samples | Ideal codes |
+|---|---|---|---|---|---|
+| tt | 60.89 dB | 60.81 dB | 0.084 dB | 61.90 dB | 61.92 dB |
+| ss_cold | 60.79 dB | 60.80 dB | 0.006 dB | 61.89 dB | 61.92 dB |
+
+The other rows were met in the same run, among them function_typical at 0.0072 LSB, function_corners 0.0088 LSB, latch_hold 0.599 ns (ff_hot), unit_sigma 0.39%, full_scale_trimmed 0.26%, settling 37.2 ns (ss_cold, 85 C), power_analog 0.407 mW, startup 13.4 us and hold_slack 0.115 ns.
 
 ## Ports
 
@@ -56,7 +63,7 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 
 ### Simulation time
 
-The CI run of commit 4cc9172 took 294 CPU minutes, against 221 for commit a160586 and the 200 that a two-core machine needs, so the budget is missed by more than before. The two 128-sample tone runs account for about 30 of the rise, and the unit decks' new gmin steps and the model deck's 10 ns step limit should have saved about 12. The rest of the rise, with the ramp's six runs near 21 minutes each against 14, is not explained yet and was not investigated. doc/failures.md has the earlier profile and savings.
+The CI run of commit 2de5a3c took 183 CPU minutes, within the 200 that a two-core machine needs, against 294 for commit 4cc9172 and 221 for commit a160586. Summed from the run folders' file times, the model bench's eight runs took 56 minutes (the two 128-sample tone runs 25 of them), the five function runs 34, the 360 unit runs of both unit benches 25, start-up, step, trim, power and loop 41, and the six ramp runs 6. The three planted faults rerun three whole-circuit runs. doc/failures.md has the profiles and savings.
 
 The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and took about 130 of the 294 CPU minutes. With mismatch off the two agree code by code within 0.0027 LSB of INL at every corner (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
 

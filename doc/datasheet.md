@@ -75,7 +75,7 @@ Every SFDR here is that of the period means, the output averaged over each clock
 
 ### Transistor spectrum
 
-Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 63 cycles in 128 samples (4.92 MHz), preceded by its own last two samples, so that it plays as a tone that repeats. It prints the SFDR of the transistors' period means, of their settled samples, of the record's ideal codes, and of the model fitted on the same run for the same codes. A project row holds the model within 3 dB of the transistors, and another the transistors at 60 dB or more. The ideal codes of so short a record reach only 61.9 dB, at the phase that we chose for the best floor, so the 60 dB leaves 1.9 dB for the converter. In the CI run of commit 4cc9172 the transistors read 60.89 dB at tt and 60.79 dB at ss_cold, their settled samples 61.9 dB, and the model 60.81 and 60.80 dB, within 0.084 dB of the transistors. A run outside CI on the same commit read 61.02 dB at ff_hot, with the model 0.11 dB lower. The 1 dB between settled samples and period means is the settling term above, which lowers a near-Nyquist tone by about 11% and adds no spur.
+Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 63 cycles in 128 samples (4.92 MHz), preceded by its own last two samples, so that it plays as a tone that repeats. It prints the SFDR of the transistors' period means, of their settled samples, of the record's ideal codes, and of the model fitted on the same run for the same codes. A project row holds the model within 3 dB of the transistors, and another the transistors at 60 dB or more. The ideal codes of so short a record reach only 61.9 dB, at the phase that we chose for the best floor, so the 60 dB leaves 1.9 dB for the converter. In the CI run of commit 2de5a3c the transistors read 60.89 dB at tt and 60.79 dB at ss_cold, their settled samples 61.9 dB, and the model 60.81 and 60.80 dB, within 0.084 dB of the transistors. A run outside CI on commit 4cc9172, whose circuit is the same, read 61.02 dB at ff_hot, with the model 0.11 dB lower. The 1 dB between settled samples and period means is the settling term above, which lowers a near-Nyquist tone by about 11% and adds no spur.
 
 ![The 128-sample tone on transistors and in the model of the same die](tone.png)
 
@@ -85,41 +85,54 @@ The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock Open
 
 ## Characteristics
 
-The rows that the model and switch-edge changes added are in the README, from the CI run of commit 4cc9172. Every figure below comes from `.ci/run` on a clean clone of commit e5419a2, run on 2026-12-23, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends) inside a macro whose other blocks are schematics with junction areas, and the routed logic at transistor level. The model rows come from the error model, whose parameters come from those same transistor runs at the row's corner. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
+Every figure below comes from `.ci/run` on a clean clone of commit 2de5a3c, run on 2026-12-23, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
+
+DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. With mismatch off it agrees with a ramp through the whole macro within 0.003 LSB of INL at every code and corner. The function rows run the whole signal path, register, decoder and latches included.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| function_typical: code sequence at tt, largest settled error | at most 0.25 LSB | 0.0076 LSB | tt | 97% | extracted array |
-| function_corners: the same at every corner | at most 0.5 LSB | 0.0094 LSB | ss_cold | 98% | extracted array |
-| dnl: 256-code ramp, untrimmed | at most 0.7 LSB | 0.056 LSB | ss_cold, seed 2 | 92% | extracted array |
-| inl: endpoint INL of the ramp | at most 0.8 LSB | 0.060 LSB | ss_cold, seed 1 | 93% | extracted array |
+| function_typical: code sequence at tt, largest settled error | at most 0.25 LSB | 0.0072 LSB | tt | 97% | extracted array |
+| function_corners: the same at every corner | at most 0.5 LSB | 0.0088 LSB | ss_cold | 98% | extracted array |
+| function_split_fast_logic (project row): avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0087 LSB | ss_cold | 98% | extracted array |
+| function_split_slow_logic (project row): avdd 1.98 V, dvdd 1.62 V | at most 0.5 LSB | 0.0054 LSB | ff_hot | 99% | extracted array |
+| latch_hold (project row): slaves closed to first input move | at least 0.5 ns | 0.599 ns | ff_hot | 20% | extracted array |
+| latch_hold_split_fast_logic (project row) | at least 0.5 ns | 0.735 ns | ss_cold, dvdd 1.98 V | 47% | extracted array |
+| latch_hold_split_slow_logic (project row) | at least 0.5 ns | 0.894 ns | ff_hot, dvdd 1.62 V | 79% | extracted array |
+| dnl: 256-code ramp, untrimmed | at most 0.7 LSB | 0.038 LSB | ss_cold, seed 2 | 95% | extracted array |
+| inl: endpoint INL of the ramp | at most 0.8 LSB | 0.074 LSB | ss_cold, seed 1 | 91% | extracted array |
 | unit_sigma: sigma(I)/I of one unit | at most 1% | 0.39% | ss_cold, trim 0 | 61% | extracted array |
 | unit_sigma_schematic | at most 1% | 0.47% | ss_cold, trim 0 | 53% | array schematic |
 | array_unit_sigma: the drawn array alone | at most 1% | 0.44% | tt, trim 0 | 56% | extracted array |
-| full_scale_trimmed: after trim at 1.8 V, over 1.62 to 1.98 V | at most 2% | 0.214% | tt, code 16 | 89% | extracted array |
-| settling to 0.5 LSB after a full-scale step | at most 50 ns | 37.3 ns | ss_cold, 85 C | 25% | extracted array |
+| full_scale_trimmed: after trim at 1.8 V, over 1.62 to 1.98 V | at most 2% | 0.26% | tt | 87% | extracted array |
+| trim_at_pins_res_high (project row) | at most 2% | 0.23% | ss_cold | 89% | extracted array |
+| settling to 0.5 LSB after a full-scale step | at most 50 ns | 37.2 ns | ss_cold, 85 C | 26% | extracted array |
 | power_analog at 10 MS/s | at most 0.8 mW | 0.407 mW | tt | 49% | extracted array |
 | loop_phase_margin of the V-I loop | at least 60 deg | 84.6 deg | ff_hot, 85 C | 41% | extracted array |
-| startup: supply ramp to within 1% of full scale | at most 20 us | 13.3 us | ss_cold, 85 C | 33% | extracted array |
-| sfdr: near-Nyquist tone, level met by 90 of 100 instances | at least 50 dB | 67.2 dB | ss_cold, seed 2 | 34% | model |
-| model_inl: INL difference, model against transistors | at most 0.25 LSB | 0.0056 LSB | ss_cold, seed 2 | 98% | model and extracted array |
+| startup: supply ramp to within 1% of full scale | at most 20 us | 13.4 us | ss_cold, 85 C | 33% | extracted array |
+| startup_final_level (project row) | at most 2% | 0.97% | ff_hot, 85 C | 52% | extracted array |
+| startup_final_level_trim_high (project row) | at most 2% | 0.36% | ss_cold, -20 C, trim 31 | 82% | extracted array |
+| sfdr: near-Nyquist tone, level met by 90 of 100 instances | at least 50 dB | 66.57 dB | ss_cold, seed 1 | 33% | model |
+| sfdr_typical (project row) | at least 50 dB | 66.66 dB | tt, seed 1 | 33% | model |
+| die_sfdr_typical (project row): the fitted die itself | at least 50 dB | 66.74 dB | tt, seed 1 | 33% | model |
+| model_inl: INL difference, model against transistors | at most 0.25 LSB | 0.0074 LSB | ss_cold, seed 1 | 97% | model and extracted array |
+| model_agreement_against_ideal (project row) | at most 0.333 | 0.213 | ff_hot, seed 2 | 36% | model and ideal cells |
+| switch_skew (project row): spread of gate crossings | at most 100 ps | 92.0 ps | ss_cold, seed 1 | 8% | extracted array |
+| tone_transistor_sfdr (project row): 128-sample tone, nominal die | at least 60 dB | 60.79 dB | ss_cold | 1.3% | extracted array |
+| tone_model_error (project row) | at most 3 dB | 0.084 dB | tt | 97% | model and extracted array |
 | logic_bench: failures of the self-checking testbench | 0 | 0 | | | RTL in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
-| setup_slack, worst of ss 100 C and ff -40 C with 5% derate | at least 0 ns | 44.8 ns | worst of both corners | | routed logic |
-| hold_slack, the same corners | at least 0 ns | 0.200 ns | worst of both corners | | routed logic |
+| setup_slack, worst of ss 100 C and ff -40 C with 5% derate | at least 0 ns | 46.1 ns | worst of both corners | | routed logic |
+| hold_slack, the same corners | at least 0 ns | 0.115 ns | worst of both corners | | routed logic |
 | route_violations | 0 | 0 | | | routed logic |
-| trim_at_pins_res_high (project row) | at most 2% | 0.18% | ss_cold | 91% | extracted array |
-| startup_final_level (project row) | at most 2% | 0.92% | ff_hot, 85 C | 54% | extracted array |
-| startup_final_level_trim_high (project row) | at most 2% | 0.41% | ss_cold, -20 C, trim 31 | 80% | extracted array |
-| full_scale_trimmed_temperature (stretch): trimmed at 27 C, held over -20 to 85 C | at most 3% | 2.74% | ss_cold | 9% | extracted array |
-| sfdr_stretch | at least 55 dB | 67.2 dB | ss_cold, seed 2 | 22% | model |
-| power_logic (reported only) | none | 8.46 uW | tt | | routed logic, transistors |
+| full_scale_trimmed_temperature (stretch): trimmed at 27 C, held over -20 to 85 C | at most 3% | 2.71% | ss_cold | 10% | extracted array |
+| sfdr_stretch | at least 55 dB | 66.57 dB | ss_cold, seed 1 | 21% | model |
+| power_logic (reported only) | none | 6.19 uW | tt | | routed logic, transistors |
 
-Both stretch rows are met. No row is pending. The temperature stretch row has the least margin, because the res_high_po loads drift by +0.51e-3 /C and nothing in the reference corrects for it.
+Both stretch rows are met. No row is pending. The temperature stretch row and the transistor tone have the least margin. The res_high_po loads drift by +0.51e-3 /C and nothing in the reference corrects for it, and the tone's period means lose about 1.1 dB to the settling of the output after each step, against an ideal-code floor of only 61.9 dB for so short a record.
 
-The same run gives the model's other parameters at each corner and seed. The unit sigma from the 30-source block run ranged from 0.26% to 0.47%, lambda from 19 to 31 ppm/V (ss_cold to ff_hot), the noise estimate from 0.0194 to 0.0196 LSB rms, and the spread of switch delays over cells and directions from 120 ps to 293 ps. Over the six runs, codes 0 and 255 read the same within 0.006 LSB before and after the reset that joins the two parts.
+The same run gives the model's other parameters at each corner and seed. The unit sigma from the 30-source block run ranged from 0.26% to 0.47%, lambda from 18.8 to 31.2 ppm/V (ss_cold to ff_hot), the noise estimate from 0.0195 to 0.0196 LSB rms, and the spread of switch-gate crossings over cells and directions from 29.8 to 92.0 ps on the mismatch dies. Over the eight model runs, codes 0 and 255 read the same within 0.006 LSB before and after the reset that joins the parts.
 
-The planted faults are all caught in that run. A latch that drives its switch gates the wrong way round fails function_typical, decoder bits b2 and b3 crossed at the latch inputs fail sfdr (40.2 dB at tt, while model_inl still agrees, since the model fits the crossed cells), a decoder comparison off by one fails logic_bench, and unit drain vias that ignore the row flip fail the array's LVS.
+The planted faults are all caught in that run. A latch that drives its switch gates the wrong way round fails function_typical (7.78 LSB), decoder bits b2 and b3 crossed at the latch inputs fail die_sfdr_typical (39.3 dB at tt), a decoder comparison off by one fails logic_bench (2125 failures), and unit drain vias that ignore the row flip fail the array's LVS.
 
 ## Trim spread
 
@@ -129,7 +142,7 @@ The planted faults are all caught in that run. A latch that drives its switch ga
 
 ## Curves
 
-scripts/datasheet_plots.py generates these plots and the tone plot above from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit 4cc9172.
+scripts/datasheet_plots.py generates these plots and the tone plot above from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit 2de5a3c.
 
 ![Ramp at tt: settled output, DNL and INL](transfer.png)
 

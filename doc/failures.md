@@ -129,3 +129,5 @@ The CI run of commit 4cc9172 took 294 CPU minutes, and the six runs of the whole
 We first tried a DC sweep of the code. Every point of it fell back to gmin stepping, even a sweep that kept the same code, so that deck took 446 s a sample, and the sweep was dropped.
 
 Fix: the ramp bench now simulates the reference chain, bias, extracted array and loads, with the switch gates driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold them once settled (benches/switch_gates.spice). It keeps the 10 MS/s codes, the 1 pF loads and the sample 95 ns into each period, and takes about 60 s a run. The function bench still runs the whole signal path at every corner, and the model bench does so on the ramp's corners and seeds. Two checks were made by hand on 2026-12-23. With mismatch off, the old whole-circuit ramp (tree of commit 2942688) and the new bench agree code by code within 0.0027 LSB of INL and 0.0007 LSB of DNL at tt, ss_cold and ff_hot, against a tenth of the rows' margins of 0.065 LSB. With mismatch on, the two decks draw different dies, because the draws follow the order of the netlist's devices. On the new deck's own die (tt, seed 1), a DC sweep and the transient's settled samples give DNL 0.0293 and 0.0294 LSB and INL 0.0628 and 0.0632 LSB.
+
+The CI run of commit 2de5a3c, the first with this bench, took 183 CPU minutes and 54 min 14 s wall on 8 cores, against 294 for commit 4cc9172. Its six ramp runs took about 6 CPU minutes in all, and its worst DNL and INL were 0.038 and 0.074 LSB (ss_cold).
