@@ -81,7 +81,7 @@ Pass the tests:
 
     python3 -m pytest -q tests
 
-Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 45 CPU minutes), `make mismatch` (ten ramp runs, about 12 CPU minutes) and `make trim-spread` (90 Monte Carlo runs, about 14 minutes on 3 cores). `make datasheet` redraws the datasheet's curves from the spec folder of a whole sign-off run.
+Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 45 CPU minutes), `make mismatch` (ten ramp runs, about 10 CPU minutes) and `make trim-spread` (90 Monte Carlo runs, about 14 minutes on 3 cores). `make datasheet` redraws the datasheet's curves from the spec folder of a whole sign-off run.
 
 ## Tools
 
