@@ -435,8 +435,10 @@ def main():
         own = model.record(die, codes)
         spectra = {"die_sfdr_db": model.sfdr_db(own), "floor_sfdr_db": model.sfdr_db(codes),
                    "effects_spur_dbc": model.spur_dbc(own, codes)}
-        tone_model = model.record(die, run.tone[0]) if run.tone is not None else None
-        tone = tone_figures(run.tone, tone_model) if run.tone is not None else {}
+        tone, tone_model = {}, None
+        if run.tone is not None:
+            tone_model = model.record(die, run.tone[0])
+            tone = tone_figures(run.tone, tone_model)
         keep(env, run, lsb, sigma, noise, figures, tone_model)
     except (BenchError, model.ModelError) as error:
         print(f"Error: {error}")

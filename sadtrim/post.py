@@ -58,12 +58,6 @@ def endpoint_line(points):
     return zero, lsb
 
 
-def waveform_points(path):
-    points = [(code, value) for _, code, value in samples(path)[1]]
-    endpoint_line(points)
-    return points
-
-
 def function():
     table, found = samples(folder() / "function.txt")
     points = [(code, value) for _, code, value in found]
@@ -74,15 +68,18 @@ def function():
     return {"max_error_lsb": measure.max_error_lsb(points), "hold_margin_ns": margin * 1e9}
 
 
+def ramp_points(table, dvdd):
+    """(code, settled output) of each ramp code. The ramp drives the array's switch gates from its pins, so
+    each code settles within its own period. Code 0 is held for the preroll, and the last code stays after it."""
+    found = measure.slot_samples(measure.column(table, "time"), measure.column(table, "vdiff"),
+                                 [measure.column(table, bit) for bit in BITS], dvdd / 2, stimulus.PERIOD)
+    return found[stimulus.PREROLL:stimulus.PREROLL + len(stimulus.ramp_codes())]
+
+
 def ramp():
-    # The ramp drives the array's switch gates from its pins, so each settled sample follows its own period.
     table = measure.read_table(folder() / "ramp.txt")
-    time = measure.column(table, "time")
-    found = measure.slot_samples(time, measure.column(table, "vdiff"), [measure.column(table, bit) for bit in BITS],
-                                 level("dvdd") / 2, stimulus.PERIOD)
     measure.check_bias(measure.column(table, "vbn"), measure.column(table, "vbc"))
-    # code 0 is held for the preroll before the ramp, and the last code stays on the pins after it
-    points = found[stimulus.PREROLL:stimulus.PREROLL + len(stimulus.ramp_codes())]
+    points = ramp_points(table, level("dvdd"))
     endpoint_line(points)
     dnl, inl = measure.linearity(points)
     return {"dnl_lsb": dnl, "inl_lsb": inl}

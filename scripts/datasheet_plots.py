@@ -13,8 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sadtrim import measure, model, stimulus  # noqa: E402
-from sadtrim.post import BITS  # noqa: E402
+from sadtrim import measure, model  # noqa: E402
+from sadtrim.post import BITS, ramp_points  # noqa: E402
 
 DVDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
@@ -29,10 +29,7 @@ def static(path, dvdd):
 
 def transfer(spec, pyplot, label):
     """Ramp at tt, first seed: output against code, and DNL and INL."""
-    table = measure.read_table(spec / "ramp" / "tt_sample_1" / "ramp.txt")
-    found = measure.slot_samples(measure.column(table, "time"), measure.column(table, "vdiff"),
-                                 [measure.column(table, bit) for bit in BITS], DVDD["tt"] / 2, stimulus.PERIOD)
-    points = found[stimulus.PREROLL:stimulus.PREROLL + 256]
+    points = ramp_points(measure.read_table(spec / "ramp" / "tt_sample_1" / "ramp.txt"), DVDD["tt"])
     values = np.array([value for _, value in sorted(points)])
     lsb = (values[-1] - values[0]) / 255
     inl = (values - values[0]) / lsb - np.arange(256)

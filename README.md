@@ -65,7 +65,7 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 
 The CI run of commit 2de5a3c took 183 CPU minutes, within the 200 that a two-core machine needs, against 294 for commit 4cc9172 and 221 for commit a160586. Summed from the run folders' file times, the model bench's eight runs took 56 minutes (the two 128-sample tone runs 25 of them), the five function runs 34, the 360 unit runs of both unit benches 25, start-up, step, trim, power and loop 41, and the six ramp runs 6. The three planted faults rerun three whole-circuit runs. doc/failures.md has the profiles and savings.
 
-The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and took about 130 of the 294 CPU minutes. With mismatch off the two agree code by code within 0.0027 LSB of INL at every corner (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
+The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and its six runs came to about 130 of the 294 CPU minutes, from a run at tt made by hand on 2026-12-23. With mismatch off the two agree code by code within 0.0027 LSB of INL at every corner, in runs of both made by hand the same day (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
 
 Every bench also checks that the bias sits in its working window (VBN from 0.45 to 1.2 V, VBC 0.2 to 0.8 V above VBN, and the full scale within 0.7 to 1.35 times the nominal of its trim code) and fails with an error outside it, because a DC solve can land the reference chain in a second state with VBN near 1.64 V.
 

@@ -87,7 +87,7 @@ The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock Open
 
 Every figure below comes from `.ci/run` on a clean clone of commit 2de5a3c, run on 2026-12-23, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
 
-DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. With mismatch off it agrees with a ramp through the whole macro within 0.003 LSB of INL at every code and corner. The function rows run the whole signal path, register, decoder and latches included.
+DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. With mismatch off it agrees with a ramp through the whole macro within 0.003 LSB of INL at every code at tt, ss_cold and ff_hot, in runs of both benches made by hand on 2026-12-23 (doc/failures.md). The function rows run the whole signal path, register, decoder and latches included.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
