@@ -35,12 +35,10 @@ RECORD = 4096
 INSTANCES = 100
 MET_BY = 90
 
-# The transistor record: 63 cycles in 128 periods at 0.49 of the sample rate. The phase gives the
-# ideal codes their best SFDR among 400 phases of one code step, 61.9 dB, where the median phase
-# gives 59.5 dB, because in so short a record the rounding error gathers into a few bins.
-SHORT_CYCLES = 63
-SHORT_RECORD = 128
-SHORT_PHASE = 0.0136
+# The transistor record: 15 cycles in 32 periods, at 0.47 of the sample rate. It is held against the
+# model's record of the same codes, where the rounding cancels, so it needs no low floor of its own.
+SHORT_CYCLES = 15
+SHORT_RECORD = 32
 
 
 class ModelError(ValueError):
@@ -164,7 +162,12 @@ def sine_codes(cycles=TONE_CYCLES, length=RECORD, phase=0.0):
 
 
 def short_codes():
-    return sine_codes(SHORT_CYCLES, SHORT_RECORD, SHORT_PHASE)
+    """The transistor record's codes, sampled half a sample after the sine's zero crossings.
+
+    With an odd cycle count in an even length no sample then falls on a crossing, where the code would
+    round from exactly half a step.
+    """
+    return sine_codes(SHORT_CYCLES, SHORT_RECORD, np.pi * SHORT_CYCLES / SHORT_RECORD)
 
 
 def record(model, codes, noise_rms=0.0, random=None, period=PERIOD):
@@ -201,6 +204,20 @@ def sfdr_db(values, tone_bin=TONE_CYCLES):
     return float(20 * np.log10(bins[tone_bin] / np.delete(bins, [0, tone_bin]).max()))
 
 
+def difference_dbc(values, reference, tone_bin):
+    """(largest bin, tone bin) of values less reference, each in dB against the tone of values, DC left out.
+
+    Two records of the same codes share their rounding, so it cancels here however short the record.
+    """
+    values, reference = np.asarray(values, float), np.asarray(reference, float)
+    if values.shape != reference.shape:
+        raise ModelError("the two records differ in length")
+    tone = spectrum(values, tone_bin)[tone_bin]
+    error = np.abs(np.fft.rfft(values - reference))
+    with np.errstate(divide="ignore"):
+        return float(20 * np.log10(error[1:].max() / tone)), float(20 * np.log10(error[tone_bin] / tone))
+
+
 def spur_dbc(values, codes, tone_bin=TONE_CYCLES):
     """Largest bin of what the record adds to a straight line through its codes, against its tone.
 
@@ -217,11 +234,10 @@ def spur_dbc(values, codes, tone_bin=TONE_CYCLES):
     return float(20 * np.log10(error.max() / tone))
 
 
-def nominal(die):
-    """The die with every cell at its nominal share of the fitted mean unit, side by side.
+def ideal_cells(die):
+    """The die with ideal cells: every cell at its nominal share of the fitted mean unit, side by side.
 
-    Its leaks, output conductance and delays stay as fitted, so that a mismatch draw on it is a die of
-    the corner rather than a neighbour of the fitted one.
+    Its leaks, output conductance and delays stay as fitted.
     """
     on_unit = die.on_weights.sum() / FULL_CODE
     off_unit = die.off_weights.sum() / FULL_CODE
@@ -241,10 +257,13 @@ def level_met_by(figures, met_by=MET_BY):
     return float(figures[figures.size - met_by])
 
 
-def sfdr_met_by(die, unit_sigma, noise_rms, seed, instances=INSTANCES, met_by=MET_BY):
-    """SFDR that met_by of the instances reach, each a draw on the nominal die with its own fixed seed."""
+def sfdr_met_by(centre, unit_sigma, noise_rms, seed, instances=INSTANCES, met_by=MET_BY):
+    """SFDR that met_by of the instances reach, each a mismatch draw on centre with its own fixed seed.
+
+    The centre is the corner's die without mismatch, fitted on transistors, so that every systematic
+    error of the cells reaches every instance.
+    """
     codes = sine_codes()
-    centre = nominal(die)
     figures = []
     for index in range(instances):
         random = np.random.default_rng([seed, index])

@@ -27,6 +27,7 @@ NOISE_BAND = (1e3, 5e6)
 SAVED = ["v(outp)", "v(outn)", "v(clk)"] + [f"v(d{bit})" for bit in range(8)] + ["v(xdut.vbn)", "v(xdut.vbc)"] \
     + [f"v(xdut.on{cell})" for cell in range(model.CELLS)] + [f"v(xdut.onb{cell})" for cell in range(model.CELLS)]
 ERROR = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed")
+MISMATCH_SWITCH = re.compile(r"(?m)^\.param MC_MM_SWITCH=(\S+)")
 
 
 class BenchError(RuntimeError):
@@ -50,13 +51,17 @@ class Environment:
             raise BenchError(f"the sign-off environment is incomplete: {error}") from None
         if self.tone not in (0, model.SHORT_RECORD):
             raise BenchError(f"the bench has a transistor record of {model.SHORT_RECORD} samples, not {self.tone:g}")
+        switch = MISMATCH_SWITCH.search(self.header)
+        if not switch:
+            raise BenchError("the header has no MC_MM_SWITCH line, so the bench cannot tell a mismatch run")
+        self.mismatch = float(switch[1]) != 0
         self.root = Path.cwd()
 
     def head(self, mismatch=True, klu=True):
         """The sign-off header, with mismatch or KLU turned off where asked."""
         text = self.header
         if not mismatch:
-            text, count = re.subn(r"(?m)^\.param MC_MM_SWITCH=\S+", ".param MC_MM_SWITCH=0", text)
+            text, count = MISMATCH_SWITCH.subn(".param MC_MM_SWITCH=0", text)
             if count != 1:
                 raise BenchError("the header has no MC_MM_SWITCH line to turn mismatch off")
         if not klu:
@@ -251,15 +256,15 @@ class Session:
         self.log.close()
 
 
-def part(session, name, sequence, preroll=(0,) * PREROLL):
-    """One part of the whole-circuit run: slots set, reset, transient, table written.
+def part(session, name, sequence, preroll=(0,) * PREROLL, first=()):
+    """One part of the whole-circuit run: first commands, slots set, reset, transient, table written.
 
     The run goes on to the end of the last code's period, so that every period can be averaged. A
     10 ns step limit in place of the 2 ns of tstep takes an eighth off a trapezoidal run, and the period
     means of a 128-sample tone stayed within 0.0084 LSB of a run at 1 ns and reltol 1e-4.
     """
     stop = (PREROLL + len(sequence) + 1) * PERIOD + 5e-9
-    commands = [f"alterparam c{slot}={code}" for slot, code in enumerate(slot_values(sequence, preroll))]
+    commands = list(first) + [f"alterparam c{slot}={code}" for slot, code in enumerate(slot_values(sequence, preroll))]
     commands += ["reset", "set num_threads=1", "save " + " ".join(SAVED), f"tran 2n {stop:.4e} 0 10n",
                  "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(SAVED)]
     session.run(commands, f"@@{name}")
@@ -331,9 +336,10 @@ def switch_delays(table, edges):
 
 @dataclass
 class WholeRun:
-    """What the whole-circuit run gives: the fitted model, the check outputs and the transistor record."""
+    """The fitted die, the die without mismatch that centres the instances, the check outputs and the tone."""
 
     model: model.Model
+    centre: model.Model
     measured: dict
     crossings: tuple
     tone: tuple = None
@@ -368,6 +374,10 @@ def whole_circuit(env, conductance):
             codes = list(model.short_codes())
             table, edges, settled_tone, _, _ = part(session, "tone", codes, codes[-PREROLL:])
             tone = (np.array(codes), period_means(table, edges), settled_tone)
+        centre = die
+        if env.mismatch:
+            _, _, _, on_drop, off_drop = part(session, "centre", FIT_SEQUENCE, first=["alterparam mc_mm_switch=0"])
+            centre = centre_die(die, model.fit(FIT_SEQUENCE, on_drop, off_drop, conductance))
     finally:
         session.close()
     measured = dict(zip(sequence, seen))
@@ -379,26 +389,44 @@ def whole_circuit(env, conductance):
     moved = max(abs(measured[code] - fitted[code]) for code in (0, model.FULL_CODE)) / lsb
     if moved > SAME_DIE_LSB:
         raise BenchError(f"codes 0 and 255 moved by {moved:.3f} LSB across the reset: not the same die")
-    return WholeRun(die, measured, crossings, tone), lsb, moved
+    return WholeRun(die, centre, measured, crossings, tone), lsb, moved
 
 
-def log_cells(die, crossings, lsb):
+def centre_die(die, fitted):
+    """The corner's die without mismatch, with the delays of the die that the same session fitted.
+
+    Its own fit part would give most delays from a single code change each, so they come from both
+    parts of the fitted die, whose switches are the same circuit's.
+    """
+    if np.array_equal(fitted.on_weights, die.on_weights):
+        raise BenchError("the die without mismatch has the fitted die's weights: the mismatch switch did not act")
+    return replace(fitted, delay_on=die.delay_on, delay_off=die.delay_off)
+
+
+def log_cells(die, centre, crossings, lsb):
     units = (die.on_weights + die.off_weights) / lsb
+    centred = (centre.on_weights + centre.off_weights) / lsb
     for cell in range(model.CELLS):
-        print(f"* cell {cell}: {units[cell]:.4f} LSB ({model.UNITS[cell]} units), gates cross "
+        print(f"* cell {cell}: {units[cell]:.4f} LSB ({model.UNITS[cell]} units, {centred[cell]:.4f} without "
+              f"mismatch), gates cross "
               f"{crossings[0][cell] * 1e12:.0f} ps (on) and {crossings[1][cell] * 1e12:.0f} ps (off) after the clk "
               f"edge, current late by {die.delay_on[cell] * 1e9:.3f} ns (on) and {die.delay_off[cell] * 1e9:.3f} ns (off)")
 
 
 def tone_figures(tone, modelled):
-    """SFDR of the transistors' period means, of the same codes ideal and of the model's record of them."""
+    """The transistors' period means against the model's record of the same codes, and against their codes.
+
+    The model error is the largest bin of the difference of the two records, the tone bin's share printed
+    apart. The added spur is the largest bin of the period means less the straight line through their
+    codes, tone bin left out. The SFDR of the record and of its ideal codes are printed beside them.
+    """
     codes, means, settled_tone = tone
     bin_ = model.SHORT_CYCLES
-    transistors = model.sfdr_db(means, bin_)
-    model_sfdr = model.sfdr_db(modelled, bin_)
-    return {"tone_transistor_sfdr_db": transistors, "tone_settled_sfdr_db": model.sfdr_db(settled_tone, bin_),
-            "tone_floor_sfdr_db": model.sfdr_db(codes, bin_), "tone_model_sfdr_db": model_sfdr,
-            "tone_model_error_db": abs(model_sfdr - transistors)}
+    error, error_at_tone = model.difference_dbc(means, modelled, bin_)
+    return {"tone_model_error_dbc": error, "tone_model_error_at_tone_dbc": error_at_tone,
+            "tone_added_spur_dbc": model.spur_dbc(means, codes, bin_),
+            "tone_transistor_sfdr_db": model.sfdr_db(means, bin_), "tone_settled_sfdr_db": model.sfdr_db(settled_tone, bin_),
+            "tone_floor_sfdr_db": model.sfdr_db(codes, bin_)}
 
 
 def keep(env, run, lsb, sigma, noise, figures, tone_model):
@@ -409,6 +437,7 @@ def keep(env, run, lsb, sigma, noise, figures, tone_model):
               "on_leak": die.on_leak, "off_leak": die.off_leak,
               "delay_on": die.delay_on.tolist(), "delay_off": die.delay_off.tolist(),
               "crossing_on": run.crossings[0].tolist(), "crossing_off": run.crossings[1].tolist(),
+              "centre_on_weights": run.centre.on_weights.tolist(), "centre_off_weights": run.centre.off_weights.tolist(),
               "measured": {str(code): value for code, value in run.measured.items()}, "sfdr_db": figures}
     if run.tone is not None:
         codes, means, settled_tone = run.tone
@@ -424,17 +453,17 @@ def main():
         sigma = unit_block(env)
         run, lsb, moved = whole_circuit(env, conductance)
         die = run.model
-        log_cells(die, run.crossings, lsb)
+        log_cells(die, run.centre, run.crossings, lsb)
         compared = sorted(code for code in run.measured if code not in (0, model.FULL_CODE))
         agreement = model.agreement_lsb(die, run.measured, compared)
-        ideal_agreement = model.agreement_lsb(model.nominal(die), run.measured, compared)
+        ideal_agreement = model.agreement_lsb(model.ideal_cells(die), run.measured, compared)
         if not ideal_agreement > 0:
             raise BenchError("the transistors agree exactly with ideal cells, so the agreement has no scale")
-        sfdr, figures = model.sfdr_met_by(die, sigma, noise, env.seed)
+        sfdr, figures = model.sfdr_met_by(run.centre, sigma, noise, env.seed)
         codes = model.sine_codes()
         own = model.record(die, codes)
-        spectra = {"die_sfdr_db": model.sfdr_db(own), "floor_sfdr_db": model.sfdr_db(codes),
-                   "effects_spur_dbc": model.spur_dbc(own, codes)}
+        spectra = {"die_sfdr_db": model.sfdr_db(own), "centre_sfdr_db": model.sfdr_db(model.record(run.centre, codes)),
+                   "floor_sfdr_db": model.sfdr_db(codes), "effects_spur_dbc": model.spur_dbc(own, codes)}
         tone, tone_model = {}, None
         if run.tone is not None:
             tone_model = model.record(die, run.tone[0])

@@ -7,6 +7,7 @@ Usage: scripts/datasheet_plots.py SPEC_FOLDER OUT_FOLDER LABEL, where SPEC_FOLDE
 
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -76,7 +77,8 @@ def spectrum(spec, pyplot, label):
                       record["off_leak"], record["conductance"], np.array(record["delay_on"]),
                       np.array(record["delay_off"]))
     random = np.random.default_rng([record["seed"], 0])
-    centre = model.nominal(die)
+    centre = replace(die, on_weights=np.array(record["centre_on_weights"]),
+                     off_weights=np.array(record["centre_off_weights"]))
     values = model.record(model.instance(centre, record["unit_sigma"], random), model.sine_codes(), record["noise_v"],
                           random)
     power = np.abs(np.fft.rfft(values)) ** 2
@@ -107,27 +109,29 @@ TONE_CORNERS = ("tt", "ss_cold")
 
 
 def tone(spec, pyplot, label):
-    """The 128-sample tone on transistors and in the model of the same die, at tt and ss_cold."""
+    """The short tone on transistors, in the model of the same die and their difference, at tt and ss_cold."""
     figure, axes = pyplot.subplots(1, len(TONE_CORNERS), figsize=(8, 3.2), sharey=True)
     for axis, corner in zip(axes, TONE_CORNERS):
         path = spec / "model" / f"{corner}_tone_samples_{model.SHORT_RECORD}" / "model.json"
         record = json.loads(path.read_text())["tone"]
         cycles = record["cycles"]
-        for name, key, style in (("transistors", "period_means", "o"), ("model", "model", "x"),
-                                 ("ideal codes", "codes", "_")):
-            values = np.array(record[key], float)
-            power = np.abs(np.fft.rfft(values)) ** 2
-            power_db = 10 * np.log10(power / power[cycles] + 1e-30)
-            frequency = np.arange(power.size) / len(values) * 10
-            axis.plot(frequency[1:], power_db[1:], style, markersize=4, fillstyle="none",
-                      label=f"{name}, SFDR {model.sfdr_db(values, cycles):.1f} dB")
+        means, modelled = np.array(record["period_means"]), np.array(record["model"])
+        tone_power = np.abs(np.fft.rfft(means))[cycles] ** 2
+        error, _ = model.difference_dbc(means, modelled, cycles)
+        for name, values, style in (("transistors", means, "o"), ("model", modelled, "x"),
+                                    (f"difference, {error:.1f} dBc", means - modelled, "s")):
+            power_db = 10 * np.log10(np.abs(np.fft.rfft(values)) ** 2 / tone_power + 1e-30)
+            frequency = np.arange(power_db.size) / len(values) * 10
+            axis.plot(frequency[1:], power_db[1:], style, markersize=4, fillstyle="none", label=name)
         axis.set_ylim(-100, 5)
         axis.set_xlabel("frequency (MHz)")
-        axis.set_title(corner, fontsize=9)
+        axis.set_title(f"{corner}, transistor SFDR {model.sfdr_db(means, cycles):.1f} dB", fontsize=9)
         axis.legend(fontsize=7, loc="upper left")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("dB below the tone")
-    figure.suptitle(f"Period means of a 128-sample tone at 4.92 MHz, nominal die ({label})", fontsize=10)
+    frequency = model.SHORT_CYCLES / model.SHORT_RECORD * 10
+    figure.suptitle(f"Period means of a {model.SHORT_RECORD}-sample tone at {frequency:.2f} MHz, nominal die ({label})",
+                    fontsize=10)
     return figure
 
 

@@ -262,7 +262,7 @@ def test_nominal_die_keeps_its_mean_unit_and_delays():
     rng = np.random.default_rng(7)
     die = replace(ideal(0.05).scaled(1 + rng.normal(0, 0.02, model.CELLS)), on_leak=1e-4,
                   delay_on=np.full(model.CELLS, 1e-9), delay_off=np.full(model.CELLS, 2e-9))
-    centre = model.nominal(die)
+    centre = model.ideal_cells(die)
     assert centre.on_weights.sum() == pytest.approx(die.on_weights.sum())
     assert centre.on_weights / model.UNITS == pytest.approx(np.full(model.CELLS, die.on_weights.sum() / 255))
     assert centre.on_leak == 1e-4 and centre.conductance == 0.05
@@ -278,12 +278,46 @@ def test_instance_cells_spread_by_the_unit_sigma_over_root_units():
     assert spread[10] == pytest.approx(0.0025, rel=0.06)
 
 
+def late(die, delay=5.8e-9):
+    return replace(die, delay_on=np.full(model.CELLS, delay), delay_off=np.full(model.CELLS, delay))
+
+
+def crossed(die, first, second):
+    order = np.arange(model.CELLS)
+    order[[first, second]] = order[[second, first]]
+    return replace(die, on_weights=die.on_weights[order], off_weights=die.off_weights[order])
+
+
+SIGMA = 0.0047
+
+
+def test_instances_see_two_binary_cells_crossed():
+    # decoder bits b2 and b3 at each other's latches: the die's own INL is 4 LSB
+    centre = crossed(late(ideal()), 2, 3)
+    assert np.abs(model.model_inl(centre, range(256))).max() == pytest.approx(4.0)
+    level, _ = model.sfdr_met_by(centre, SIGMA, 0.0, seed=1)
+    assert level < 50
+    assert model.sfdr_met_by(late(ideal()), SIGMA, 0.0, seed=1)[0] > 60
+
+
+def test_instances_see_a_weak_cell():
+    # Cell 3 (8 units) weak by 10% is 0.78 LSB of INL and 55.0 dB on its own, which meets 50 dB, and
+    # the instances follow it down from the correct die's 66.7 dB. Weak by 20%, it fails the row.
+    right = model.sfdr_met_by(late(ideal()), SIGMA, 0.0, seed=1)[0]
+    weak = late(with_cell(ideal(), 3, 0.9))
+    own = model.sfdr_db(model.record(weak, model.sine_codes()))
+    level, _ = model.sfdr_met_by(weak, SIGMA, 0.0, seed=1)
+    assert own == pytest.approx(55.0, abs=0.1)
+    assert level == pytest.approx(own, abs=0.5) and right - level > 10
+    assert model.sfdr_met_by(late(with_cell(ideal(), 3, 0.8)), SIGMA, 0.0, seed=1)[0] < 50
+
+
 def test_ideal_cells_agree_worse_than_the_fitted_die():
     truth = with_cell(with_cell(ideal(), 9, 1.02), 2, 0.97)
     measured = dict(zip(range(256), truth.transfer(range(256))))
     codes = [15, 31, 100, 151, 200]
     assert model.agreement_lsb(truth, measured, codes) < 1e-9
-    assert model.agreement_lsb(model.nominal(truth), measured, codes) > 0.1
+    assert model.agreement_lsb(model.ideal_cells(truth), measured, codes) > 0.1
 
 
 # the spectrum of the effects
@@ -303,8 +337,67 @@ def test_spur_of_the_effects_needs_matching_lengths():
         model.spur_dbc(np.ones(10), np.ones(11))
 
 
-def test_short_record_floor():
-    assert model.sfdr_db(model.short_codes(), model.SHORT_CYCLES) == pytest.approx(61.9, abs=0.05)
+def test_short_record_has_no_sample_on_a_crossing():
+    angles = 2 * np.pi * model.SHORT_CYCLES * (np.arange(model.SHORT_RECORD) + 0.5) / model.SHORT_RECORD
+    assert list(model.short_codes()) == list(np.round(127.5 + 127.5 * np.sin(angles)).astype(int))
+    assert np.abs((127.5 + 127.5 * np.sin(angles)) % 1 - 0.5).min() > 0.005
+
+
+# the transistor tone against the model of the same codes and die
+
+# the limit of the project's row tone_model_error, in dBc
+TONE_LIMIT = -65
+
+
+def tone_die():
+    rng = np.random.default_rng(5)
+    die = with_cell(ideal(25e-6), 3, 1.01).scaled(1 + rng.normal(0, 0.003, model.CELLS))
+    return replace(die, delay_on=np.linspace(6.8e-9, 5.9e-9, model.CELLS), delay_off=np.linspace(6.7e-9, 5.9e-9, model.CELLS))
+
+
+def third_harmonic(record, dbc):
+    """The record with a third harmonic of its tone at dbc"""
+    angles = 2 * np.pi * model.SHORT_CYCLES * (np.arange(model.SHORT_RECORD) + 0.5) / model.SHORT_RECORD
+    amplitude = 2 * np.abs(np.fft.rfft(record))[model.SHORT_CYCLES] / model.SHORT_RECORD
+    return record + amplitude * 10 ** (dbc / 20) * np.sin(3 * angles)
+
+
+def test_tone_model_of_the_same_die_agrees():
+    codes = model.short_codes()
+    transistors = third_harmonic(model.record(tone_die(), codes), -80)
+    error, _ = model.difference_dbc(transistors, model.record(tone_die(), codes), model.SHORT_CYCLES)
+    assert error == pytest.approx(-80, abs=0.3)
+    assert error < TONE_LIMIT
+
+
+def test_tone_model_without_its_delays_fails():
+    codes = model.short_codes()
+    transistors = model.record(tone_die(), codes)
+    without = replace(tone_die(), delay_on=None, delay_off=None)
+    error, at_tone = model.difference_dbc(transistors, model.record(without, codes), model.SHORT_CYCLES)
+    assert error == at_tone and error > TONE_LIMIT + 30
+
+
+def test_tone_model_without_a_third_harmonic_fails():
+    codes = model.short_codes()
+    transistors = third_harmonic(model.record(tone_die(), codes), -62)
+    error, at_tone = model.difference_dbc(transistors, model.record(tone_die(), codes), model.SHORT_CYCLES)
+    assert error == pytest.approx(-62, abs=0.3) and at_tone < -100
+    assert error > TONE_LIMIT
+
+
+def test_tone_difference_needs_matching_lengths():
+    with pytest.raises(model.ModelError):
+        model.difference_dbc(np.ones(10), np.ones(11), 3)
+
+
+def test_added_spur_of_a_linear_delay_is_small():
+    # The same delay in every cell mostly turns the tone, which the added spur leaves out, but it also
+    # delays the rounding error, which the straight line through the codes does not hold.
+    codes = model.short_codes()
+    record = model.record(late(ideal()), codes)
+    assert -80 < model.spur_dbc(record, codes, model.SHORT_CYCLES) < -70
+    assert model.spur_dbc(third_harmonic(record, -62), codes, model.SHORT_CYCLES) == pytest.approx(-62, abs=0.5)
 
 
 # delays from the missing charge
@@ -340,12 +433,37 @@ def test_period_means_and_the_missing_charge_of_a_settling_step():
 
 def test_a_record_length_the_bench_lacks_fails(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text("* header\n")
+    header.write_text("* header\n.param MC_MM_SWITCH=0\n")
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": tmp_path / "cells.spice",
                         "SIGNOFF_VDD": "1.8", "SIGNOFF_DVDD": "1.8", "SIGNOFF_TRIM": "16", "SIGNOFF_SEED": "",
-                        "SIGNOFF_TONE_SAMPLES": "64"}.items():
+                        "SIGNOFF_TONE_SAMPLES": "128"}.items():
         monkeypatch.setenv(name, str(value))
-    with pytest.raises(modelbench.BenchError, match="64"):
+    with pytest.raises(modelbench.BenchError, match="128"):
         modelbench.Environment()
-    monkeypatch.setenv("SIGNOFF_TONE_SAMPLES", "128.0")
-    assert modelbench.Environment().tone == 128 and modelbench.Environment().seed == 0
+    monkeypatch.setenv("SIGNOFF_TONE_SAMPLES", "32.0")
+    assert modelbench.Environment().tone == 32 and modelbench.Environment().seed == 0
+
+
+def test_centre_die_takes_the_fitted_delays():
+    die = late(with_cell(ideal(), 9, 1.02), 6e-9)
+    centre = modelbench.centre_die(die, ideal())
+    assert centre.on_weights == pytest.approx(ideal().on_weights)
+    assert centre.delay_on == pytest.approx(np.full(model.CELLS, 6e-9))
+
+
+def test_centre_die_refuses_a_die_that_the_switch_left_alone():
+    die = late(with_cell(ideal(), 9, 1.02))
+    with pytest.raises(modelbench.BenchError, match="mismatch switch"):
+        modelbench.centre_die(die, replace(die, delay_on=None, delay_off=None))
+
+
+def test_header_without_a_mismatch_switch_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_DVDD": "1.8", "SIGNOFF_TRIM": "16", "SIGNOFF_SEED": "2"}.items():
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(modelbench.BenchError, match="MC_MM_SWITCH"):
+        modelbench.Environment()
+    header.write_text("* header\n.param MC_MM_SWITCH=1\n")
+    assert modelbench.Environment().mismatch
