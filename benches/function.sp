@@ -11,6 +11,10 @@ save v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xd
 * latch clocks and inputs, for the hold margin
 save v(xdut.xlatches.ck) v(xdut.xlatches.ckb)
 + v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14)
+* switch gates and VL, for the levels that the ramp bench drives
+save v(xdut.vl)
++ v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on5) v(xdut.on6) v(xdut.on7) v(xdut.on8) v(xdut.on9) v(xdut.on10) v(xdut.on11) v(xdut.on12) v(xdut.on13) v(xdut.on14) v(xdut.on15) v(xdut.on16) v(xdut.on17) v(xdut.on18)
++ v(xdut.onb0) v(xdut.onb1) v(xdut.onb2) v(xdut.onb3) v(xdut.onb4) v(xdut.onb5) v(xdut.onb6) v(xdut.onb7) v(xdut.onb8) v(xdut.onb9) v(xdut.onb10) v(xdut.onb11) v(xdut.onb12) v(xdut.onb13) v(xdut.onb14) v(xdut.onb15) v(xdut.onb16) v(xdut.onb17) v(xdut.onb18)
 op
 * A 10 ns step limit in place of the 2 ns that tstep would set takes an eighth off the run. At tt the
 * settled samples moved by 0.0006 LSB and the hold margin by under 1 ps.
@@ -52,5 +56,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata function.txt vdiff clk d0 d1 d2 d3 d4 d5 d6 d7 vbn vbc ck ckb
 + latch_b0 latch_b1 latch_b2 latch_b3 latch_t0 latch_t1 latch_t2 latch_t3 latch_t4 latch_t5 latch_t6 latch_t7 latch_t8 latch_t9 latch_t10 latch_t11 latch_t12 latch_t13 latch_t14
++ v(xdut.vl)
++ v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on5) v(xdut.on6) v(xdut.on7) v(xdut.on8) v(xdut.on9) v(xdut.on10) v(xdut.on11) v(xdut.on12) v(xdut.on13) v(xdut.on14) v(xdut.on15) v(xdut.on16) v(xdut.on17) v(xdut.on18)
++ v(xdut.onb0) v(xdut.onb1) v(xdut.onb2) v(xdut.onb3) v(xdut.onb4) v(xdut.onb5) v(xdut.onb6) v(xdut.onb7) v(xdut.onb8) v(xdut.onb9) v(xdut.onb10) v(xdut.onb11) v(xdut.onb12) v(xdut.onb13) v(xdut.onb14) v(xdut.onb15) v(xdut.onb16) v(xdut.onb17) v(xdut.onb18)
 .endc
 .end

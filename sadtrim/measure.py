@@ -279,3 +279,41 @@ def hold_margin(time, ck, ckb, inputs, avdd, dvdd):
     if not departures:
         raise MeasurementError("no latch input changed, so the hold margin cannot be measured")
     return worst
+
+
+def gate_level_error(time, gates, complements, low, high, moments, on):
+    """Largest distance in V of a settled switch gate from the level that its cell's state sets.
+
+    gates and complements hold the on and onb waveform of each cell, on[k][n] whether cell n is on at
+    moments[k]. An on gate belongs at high and its complement at low, and the other way round.
+    """
+    on = np.asarray(on, bool)
+    if on.shape != (len(np.atleast_1d(moments)), len(gates)) or len(gates) != len(complements):
+        raise MeasurementError("the gate levels need one state for every cell at every moment")
+    lows, highs = at(time, low, moments), np.full(on.shape[0], float(high))
+    worst = 0.0
+    for cell, (gate, complement) in enumerate(zip(gates, complements)):
+        want = np.where(on[:, cell], highs, lows)
+        want_complement = np.where(on[:, cell], lows, highs)
+        worst = max(worst, np.abs(at(time, gate, moments) - want).max(),
+                    np.abs(at(time, complement, moments) - want_complement).max())
+    return float(worst)
+
+
+def slave_close(time, clock, ck, ckb, avdd, dvdd):
+    """Latest time from a rising clk pin edge to its latches' slaves closing, in s.
+
+    The pin edge is taken at mid-rail of dvdd and the close, as in hold_margin, at the later of ck rising
+    and ckb falling through mid-rail of avdd, each the first after the pin edge.
+    """
+    edges = crossings(time, clock, dvdd / 2, True)
+    rises, falls = crossings(time, ck, avdd / 2, True), crossings(time, ckb, avdd / 2, False)
+    latest = -np.inf
+    for edge in edges:
+        rise, fall = rises[rises >= edge], falls[falls >= edge]
+        if not rise.size or not fall.size:
+            continue
+        latest = max(latest, max(rise[0], fall[0]) - edge)
+    if not np.isfinite(latest):
+        raise MeasurementError("no rising clk edge is followed by a latch clock edge")
+    return float(latest)

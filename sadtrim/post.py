@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, stimulus
+from . import measure, model, stimulus
 
 BITS = [f"d{bit}" for bit in range(8)]
 LATCH_INPUTS = [f"latch_b{bit}" for bit in range(4)] + [f"latch_t{bit}" for bit in range(15)]
@@ -65,7 +65,17 @@ def function():
     margin = measure.hold_margin(measure.column(table, "time"), measure.column(table, "ck"),
                                  measure.column(table, "ckb"), [measure.column(table, name) for name in LATCH_INPUTS],
                                  level("vdd"), level("dvdd"))
-    return {"max_error_lsb": measure.max_error_lsb(points), "hold_margin_ns": margin * 1e9}
+    time = measure.column(table, "time")
+    moments = [edge + measure.SETTLED_AFTER for edge, _, _ in found]
+    gates = [measure.column(table, f"v(xdut.on{cell})") for cell in range(model.CELLS)]
+    complements = [measure.column(table, f"v(xdut.onb{cell})") for cell in range(model.CELLS)]
+    states = [model.cells_on(code) for _, code, _ in found]
+    gate_error = measure.gate_level_error(time, gates, complements, measure.column(table, "v(xdut.vl)"),
+                                          level("vdd"), moments, states)
+    close = measure.slave_close(time, measure.column(table, "clk"), measure.column(table, "ck"),
+                                measure.column(table, "ckb"), level("vdd"), level("dvdd"))
+    return {"max_error_lsb": measure.max_error_lsb(points), "hold_margin_ns": margin * 1e9,
+            "slave_close_ns": close * 1e9, "gate_level_mv": gate_error * 1e3}
 
 
 def ramp_points(table, dvdd):

@@ -12,10 +12,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X \
 # outputs captured by the falling edge
 set_input_delay $io_delay -clock clk [all_inputs -no_clocks]
 set_output_delay [expr $clk_period / 2.0] -clock clk [all_outputs]
-# The retiming latches open their masters on the same rising edge that launches these outputs, and
-# an output that changes before their slaves have closed races through. The slaves close up to 0.3 ns
-# after the clk pin on avdd at 1.62 V, and the outputs must hold 0.5 ns beyond that. The clock tree's
-# insertion delay meets this, not delay gates.
+# The retiming latches open their masters on the rising edge that launches these outputs, so each
+# output must hold until their slaves have closed and 0.5 ns beyond. The slaves close at most 0.274 ns
+# after the clk pin in the function bench (ss_cold, avdd 1.62 V), and the row latch_slave_close holds
+# that under 0.3 ns. The clock tree's insertion delay meets this, not delay gates.
 set_output_delay -min -0.8 -clock clk [all_outputs]
 set_load 0.005 [all_outputs]
 

@@ -480,3 +480,19 @@ def test_hold_margin_cannot_be_measured(case, message):
         ck = np.zeros_like(time)
     with pytest.raises(MeasurementError, match=message):
         measure.hold_margin(time, ck, ckb, inputs, AVDD, DVDD)
+
+
+def test_slave_close_takes_the_latest_edge():
+    time = hold_time()
+    # the pin rises at 49.8 ns and 149.9 ns; ckb's crossings at 50.07 and 150.07 ns close the slaves
+    clock = edges(time, [0.0, 49.75e-9, 100e-9, 149.85e-9], [0.0, DVDD, 0.0, DVDD], 100e-12)
+    ck, ckb = latch_clocks(time)
+    assert measure.slave_close(time, clock, ck, ckb, AVDD, DVDD) == pytest.approx(50.07e-9 - 49.8e-9, abs=2e-12)
+
+
+def test_slave_close_needs_a_latch_clock():
+    time = hold_time()
+    clock = edges(time, [0.0, 49.75e-9], [0.0, DVDD], 100e-12)
+    ck, ckb = latch_clocks(time)
+    with pytest.raises(measure.MeasurementError, match="no rising clk edge"):
+        measure.slave_close(time, clock, np.zeros_like(time), ckb, AVDD, DVDD)

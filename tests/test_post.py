@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sadtrim import stimulus
+from sadtrim import model, stimulus
 from test_measure import BITS, DELAY, LSB, VBC, VBN, ZERO, bench, follower, ramp_errors, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,7 +50,21 @@ def unit_file(folder, currents, vbn=0.78, vbc=1.18):
 # function bench
 
 LATCH_INPUTS = [f"latch_b{bit}" for bit in range(4)] + [f"latch_t{bit}" for bit in range(15)]
-FUNCTION_COLUMNS = ("time", "vdiff", "clk", *BITS, "vbn", "vbc", "ck", "ckb", *LATCH_INPUTS)
+GATES = [f"v(xdut.on{cell})" for cell in range(model.CELLS)] + [f"v(xdut.onb{cell})" for cell in range(model.CELLS)]
+FUNCTION_COLUMNS = ("time", "vdiff", "clk", *BITS, "vbn", "vbc", "ck", "ckb", *LATCH_INPUTS, "v(xdut.vl)", *GATES)
+VL = 0.45
+
+
+def with_gates(table, pins, cell=5, offset=0.0):
+    """Switch gates at 1.8 V or VL for the code shown after each falling edge, onb of one cell moved by offset"""
+    time = table["time"]
+    shown = np.asarray(pins)[np.clip((time // stimulus.PERIOD).astype(int) - 1, 0, len(pins) - 1)]
+    states = np.array([model.cells_on(code) for code in range(256)])[shown]
+    table["v(xdut.vl)"] = np.full(time.shape, VL)
+    for index in range(model.CELLS):
+        table[f"v(xdut.on{index})"] = np.where(states[:, index], 1.8, VL)
+        table[f"v(xdut.onb{index})"] = np.where(states[:, index], VL, 1.8) + (offset if index == cell else 0.0)
+    return table
 
 
 def with_latches(table, toggling, delay):
@@ -77,14 +91,33 @@ def test_function(tmp_path, early, late, toggling):
     assert pins[stimulus.PREROLL + 3] == 16 and 0 < pins[-1] < 255
     # clk rises over 1 ns and crosses mid-rail 0.5 ns in; the input leaves its rail 0.1 ns into its 1 ns edge
     table = with_latches(bench(pins, ZERO + LSB * (pins + errors), step=0.5e-9), toggling, 3e-9)
-    write_table(tmp_path / "function.txt", table, FUNCTION_COLUMNS)
+    write_table(tmp_path / "function.txt", with_gates(table, pins), FUNCTION_COLUMNS)
+    # the latch clocks follow clk, so the slaves close as the pin crosses mid-rail
     assert figures(post("function", tmp_path)) == {"max_error_lsb": pytest.approx(0.4, abs=1e-6),
-                                                   "hold_margin_ns": pytest.approx(2.6, abs=1e-3)}
+                                                   "hold_margin_ns": pytest.approx(2.6, abs=1e-3),
+                                                   "slave_close_ns": pytest.approx(0.0, abs=1e-3),
+                                                   "gate_level_mv": pytest.approx(0.0, abs=1e-6)}
+
+
+@pytest.mark.parametrize("cell, offset", [(0, 3e-3), (18, -5e-3)])
+def test_function_gate_off_its_level(tmp_path, cell, offset):
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    table = with_latches(bench(pins, step=0.5e-9), "latch_b0", 3e-9)
+    write_table(tmp_path / "function.txt", with_gates(table, pins, cell, offset), FUNCTION_COLUMNS)
+    assert figures(post("function", tmp_path))["gate_level_mv"] == pytest.approx(abs(offset) * 1e3, abs=1e-6)
+
+
+def test_function_gate_of_the_wrong_state(tmp_path):
+    # gates that follow the pins one period early are at the wrong rail after every code change
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    table = with_latches(bench(pins, step=0.5e-9), "latch_b0", 3e-9)
+    write_table(tmp_path / "function.txt", with_gates(table, list(pins[1:]) + [pins[-1]]), FUNCTION_COLUMNS)
+    assert figures(post("function", tmp_path))["gate_level_mv"] == pytest.approx((1.8 - VL) * 1e3, abs=1e-6)
 
 
 def test_function_without_latch_clocks(tmp_path):
     pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
-    table = with_latches(bench(pins, step=0.5e-9), "latch_b0", 3e-9)
+    table = with_gates(with_latches(bench(pins, step=0.5e-9), "latch_b0", 3e-9), pins)
     write_table(tmp_path / "function.txt", table, tuple(name for name in FUNCTION_COLUMNS if name != "ckb"))
     failed(post("function", tmp_path), "no column ckb")
 
