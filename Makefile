@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic stimulus layout extract layout-png datasheet crossings mismatch trim-spread run clean
+.PHONY: all netlists logic stimulus layout extract layout-png datasheet crossings mismatch ramp-compare trim-spread run clean
 all: netlists logic stimulus spice/sadtrim_array.spice build/array/sadtrim_array_schematic.spice layout extract
 
 netlists: $(NETLISTS)
@@ -81,15 +81,19 @@ crossings: all
 mismatch: all
 	$(PYTHON) scripts/sweeps.py mismatch
 
+# the ramp bench of the DNL and INL rows beside the same ramp through the whole macro, both on the nominal die at tt
+ramp-compare: all
+	$(PYTHON) scripts/sweeps.py ramp-compare
+
 # production trim on model dies from a Monte Carlo at each corner, recorded in doc/trim_spread.md
 TRIM_SPREAD_RUN ?= build/trim_spread/main
 trim-spread: all
 	$(PYTHON) scripts/trim_spread.py --out $(TRIM_SPREAD_RUN) -j 3
 
-# main job: the code sequence at tt, and a plot of its output
-FUNCTION_RUN := build/signoff/sadtrim.sim.function/spec/function/tt
+# main job: the code sequence at tt with equal supplies, and a plot of its output
+FUNCTION_RUN := build/signoff/sadtrim.sim.function/spec/function/tt_dvdd_1.8
 run: all
-	signoff sim signoff/sadtrim.toml function --corner tt
+	signoff sim signoff/sadtrim.toml function --corner tt --at dvdd=1.8
 	$(PYTHON) -m sadtrim.plot $(FUNCTION_RUN)/function.txt 1.8 doc/function_tt.png
 
 clean:

@@ -3,9 +3,13 @@ sadtrim ramp: settled output at every code 0 to 255 at 10 MS/s, untrimmed, one m
 .param vdd=1.8 dvdd=1.8 vref=0.5 trim=16
 .model codesource d_source(input_file="$ROOT/build/stimulus/ramp.vec")
 
-* The register, decoder and latches are left out. Once settled they only hold each switch gate at avdd or
-* VL, which switch_gates.spice does from the pins, while their edges made a whole-circuit ramp take about
-* 18 times as long. The function bench runs the whole signal path at every corner.
+* Waiver: the register, decoder, clock buffer and latch bank are left out, and behavioural sources in
+* switch_gates.spice decode the pins and hold each switch gate at avdd or VL through 1 kOhm. The sign-off
+* check of the specification allows no ideal source in place of or between the macro's blocks, so this
+* is a waiver. A ramp through the clock buffer and latch bank took 1,424 s at tt against 57 s for this one,
+* and six of those would not fit the two-core budget. VL carries no driver load here. The rows
+* switch_gate_level* hold every settled gate of every function run within 3 mV of these levels, and
+* `make ramp-compare` runs both ramps on the nominal die.
 .include ../spice/sadtrim_array.spice
 xarray outp outn vbn vbc 0 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18 sadtrim_array

@@ -38,3 +38,12 @@ Made by `python3 scripts/sweeps.py mismatch -j 5` (through `make mismatch`): the
 | 8 | 0.054 | 0.058 |
 | 9 | 0.034 | 0.043 |
 | 10 | 0.019 | 0.029 |
+## Ramp stand-in
+Made by `python3 scripts/sweeps.py ramp-compare -j 2` (through `make ramp-compare`), which ran `signoff sim sweeps/ramp_compare.toml ramp ramp_macro --corner tt --samples 0 -j 2 --out build/ramp_compare` on 2026-12-24, on the tree of commit 6bd70ad with uncommitted changes to Makefile, benches/function.sp, sadtrim/measure.py, sadtrim/model.py, sadtrim/modelbench.py, sadtrim/post.py, scripts/datasheet_plots.py, scripts/sweeps.py, tests/test_model.py, tests/test_post.py, benches/ramp_macro.sp, sweeps/ramp_compare.toml, tests/test_sweeps.py. Both ramps step the 256 codes at 10 MS/s at tt on the nominal die (no mismatch), with the same simulator options and time steps; the ramp bench of the DNL and INL rows is the stand-in for the whole macro. The run took 27.4 minutes wall and 28.1 CPU minutes with 2 jobs; each bench's time below is from its run folder's file times.
+
+| Bench | What it simulates | DNL (LSB) | INL (LSB) | LSB (mV) | Run (min) |
+|---|---|---|---|---|---|
+| ramp | reference chain, bias, array and loads, switch gates driven from the pins | 0.0042 | 0.0043 | 4.0187 | 0.8 |
+| ramp_macro | whole macro: register, decoder, clock buffer and latch bank on transistors | 0.0048 | 0.0063 | 4.0186 | 27.1 |
+
+Largest code-by-code difference, whole macro minus stand-in: INL -0.0027 LSB at code 32, DNL +0.0006 LSB at the step to code 240. Each ramp is measured in its own LSB, on its line through codes 0 and 255.
