@@ -90,10 +90,11 @@ TRIM_SPREAD_RUN ?= build/trim_spread/main
 trim-spread: all
 	$(PYTHON) scripts/trim_spread.py --out $(TRIM_SPREAD_RUN) -j 3
 
-# main job: the code sequence at tt with equal supplies, and a plot of its output
-FUNCTION_RUN := build/signoff/sadtrim.sim.function/spec/function/tt_dvdd_1.8
+# Main job: the code sequence at tt with equal supplies, and a plot of its output. Without the --at
+# values, signoff sim also runs every supply and temperature that the split-supply rows name.
+FUNCTION_RUN := build/signoff/sadtrim.sim.function/spec/function/tt_dvdd_1.8_temp_27.0_vdd_1.8
 run: all
-	signoff sim signoff/sadtrim.toml function --corner tt --at dvdd=1.8
+	signoff sim signoff/sadtrim.toml function --corner tt --at dvdd=1.8 --at vdd=1.8 --at temp=27
 	$(PYTHON) -m sadtrim.plot $(FUNCTION_RUN)/function.txt 1.8 doc/function_tt.png
 
 clean:

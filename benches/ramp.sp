@@ -6,8 +6,8 @@ sadtrim ramp: settled output at every code 0 to 255 at 10 MS/s, untrimmed, one m
 * Waiver: the register, decoder, clock buffer and latch bank are left out, and behavioural sources in
 * switch_gates.spice decode the pins and hold each switch gate at avdd or VL through 1 kOhm. The sign-off
 * check of the specification allows no ideal source in place of or between the macro's blocks, so this
-* is a waiver. A ramp through the clock buffer and latch bank took 1,424 s at tt against 57 s for this one,
-* and six of those would not fit the two-core budget. VL carries no driver load here. The rows
+* is a waiver. A ramp through the whole macro took 27 minutes at tt against under one for this one, and
+* six of those would not fit the two-core budget. VL carries no driver load here. The rows
 * switch_gate_level* hold every settled gate of every function run within 3 mV of these levels, and
 * `make ramp-compare` runs both ramps on the nominal die.
 .include ../spice/sadtrim_array.spice
