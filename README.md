@@ -11,28 +11,28 @@ sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 2de5a3c (2026-12-23, CI=true, empty HOME), whose figures are below: pytest gave 255 passed, and both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 54 min 14 s wall and 183 CPU minutes (user 10,570 s and system 419 s under /usr/bin/time -v) on 8 cores with four simulation jobs. The transistor rows simulate the extracted array. doc/datasheet.md has every row.
+From `.ci/run` on a clean clone of commit adc65b1 (2026-12-24, CI=true, empty HOME), whose figures are below: pytest gave 285 passed, and both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 66 min 16 s wall and 207 CPU minutes (user 12,000 s and system 418 s under /usr/bin/time -v) on 8 cores with four simulation jobs. That is over the 200 CPU minutes that a two-core machine allows, and the miss stands in signoff/pending (see Simulation time). The transistor rows simulate the extracted array. doc/datasheet.md has every row.
 
 | Row | Limit | Worst | Margin | Source |
 |---|---|---|---|---|
-| sfdr (90 of 100 instances around the nominal die) | at least 50 dB | 66.57 dB (ss_cold) | 33% | model |
-| die_sfdr_typical (project row, the fitted die itself) | at least 50 dB | 66.74 dB (tt) | 33% | model |
+| sfdr (90 of 100 instances around the corner's die without mismatch) | at least 50 dB | 66.57 dB (ss_cold) | 33% | model |
+| die_sfdr (project row, the fitted die itself) | at least 50 dB | 66.65 dB (ss_cold) | 33% | model |
 | model_inl | 0.25 LSB | 0.0074 LSB (ss_cold) | 97% | model against transistors |
 | model_agreement_against_ideal (project row) | at most 0.333 | 0.213 (ff_hot) | 36% | model against ideal cells |
 | switch_skew (project row) | at most 100 ps | 92.0 ps (ss_cold) | 8% | transistors |
-| tone_transistor_sfdr (project row, 128-sample tone) | at least 60 dB | 60.79 dB (ss_cold) | 1.3% | transistors |
-| tone_model_error (project row) | at most 3 dB | 0.084 dB (tt) | | model against transistors |
+| tone_model_error (project row, 32-sample tone) | at most -65 dBc | -68.9 dBc (tt) | 3.9 dB | model against transistors |
+| tone_added_spur (project row, 32-sample tone) | at most -70 dBc | -72.7 dBc (ss_cold) | 2.7 dB | transistors |
 | dnl | at most 0.7 LSB | 0.038 LSB (ss_cold) | 95% | transistors |
 | inl | at most 0.8 LSB | 0.074 LSB (ss_cold) | 91% | transistors |
 
-The tone rows ran on the nominal die at tt and ss_cold:
+The tone rows ran on the nominal die at tt and ss_cold. The model error is the largest bin of the transistors' period means less the model's record of the same codes and die, and the added spur is the largest bin of the period means less the straight line through their codes, tone bin left out. The SFDR columns are printed beside them, and the ideal codes of 32 samples reach only 51.95 dB.
 
-| Corner | Transistors | Model | Difference | Settled samples | Ideal codes |
+| Corner | Model error | Its tone bin | Added spur | Transistor SFDR | Ideal codes |
 |---|---|---|---|---|---|
-| tt | 60.89 dB | 60.81 dB | 0.084 dB | 61.90 dB | 61.92 dB |
-| ss_cold | 60.79 dB | 60.80 dB | 0.006 dB | 61.89 dB | 61.92 dB |
+| tt | -68.9 dBc (third harmonic) | -73.2 dBc | -72.9 dBc | 51.47 dB | 51.95 dB |
+| ss_cold | -75.7 dBc (tone bin) | -75.7 dBc | -72.7 dBc | 51.41 dB | 51.95 dB |
 
-The other rows were met in the same run, among them function_typical at 0.0072 LSB, function_corners 0.0088 LSB, latch_hold 0.599 ns (ff_hot), unit_sigma 0.39%, full_scale_trimmed 0.26%, settling 37.2 ns (ss_cold, 85 C), power_analog 0.407 mW, startup 13.4 us and hold_slack 0.115 ns.
+The other rows were met in the same run, among them function_typical at 0.0072 LSB, function_corners 0.0088 LSB, latch_hold 0.599 ns (ff_hot), latch_hold_fast_cold_split 0.550 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V), latch_slave_close 0.274 ns (ss_cold), switch_gate_level 0.016 mV (ff_hot), unit_sigma 0.39%, full_scale_trimmed 0.26%, settling 37.2 ns (ss_cold, 85 C), power_analog 0.407 mW, startup 13.4 us and hold_slack 0.115 ns.
 
 ## Ports
 
@@ -63,15 +63,15 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 
 ### Simulation time
 
-The CI run of commit 2de5a3c took 183 CPU minutes, within the 200 that a two-core machine needs, against 294 for commit 4cc9172 and 221 for commit a160586. Summed from the run folders' file times, the model bench's eight runs took 56 minutes (the two 128-sample tone runs 25 of them), the five function runs 34, the 360 unit runs of both unit benches 25, start-up, step, trim, power and loop 41, and the six ramp runs 6. The three planted faults rerun three whole-circuit runs. doc/failures.md has the profiles and savings.
+The CI run of commit adc65b1 took 207 CPU minutes, over the 200 that a two-core machine needs. The run of commit afc09fe just before it, with the same simulations and the same figures, took 187, and the run of commit 2de5a3c took 183, so the load on the machine moves the figure by about a tenth from one run to the next. Summed from the run folders' file times, the model bench's eight runs took 60 minutes, the six function runs 40, the 360 unit runs of both unit benches 27, start-up, step, trim, power and loop 46, and the six ramp runs 6. Against the run of commit 2de5a3c, the six mismatch model runs took 46 minutes in place of 31, because each now fits the die without mismatch as well, the two tone runs 14 in place of 25, on a 32-sample record in place of 128, and the function runs 40 in place of 34, with the run at the fast cold split added. The planted faults rerun three whole-circuit runs. doc/failures.md has the profiles and savings.
 
-The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and its six runs came to about 130 of the 294 CPU minutes, from a run at tt made by hand on 2026-12-23. With mismatch off the two agree code by code within 0.0027 LSB of INL at every corner, in runs of both made by hand the same day (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
+The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The specification allows no ideal source in place of or between the macro's blocks, so this is a waiver, and VL carries no driver load in the bench. Every function run guards it: the project's rows switch_gate_level hold each settled switch gate within 3 mV of avdd or VL at every corner, both split pairings and the fast cold split. `make ramp-compare` ran both ramps on the nominal die at tt on 2026-12-24, and they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code, with the whole-macro ramp taking 27 minutes against under one (doc/crossings.md). The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and its six runs came to about 130 of the 294 CPU minutes of the CI run of commit 4cc9172 (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
 
 Every bench also checks that the bias sits in its working window (VBN from 0.45 to 1.2 V, VBC 0.2 to 0.8 V above VBN, and the full scale within 0.7 to 1.35 times the nominal of its trim code) and fails with an error outside it, because a DC solve can land the reference chain in a second state with VBN near 1.64 V.
 
 ## Use
 
-Set up and run the main job, the code sequence at tt, which writes the differential output to build/signoff/sadtrim.sim.function/spec/function/tt/function.txt and its plot to doc/function_tt.png:
+Set up and run the main job, the code sequence at tt with both supplies at 1.8 V, which writes the differential output to build/signoff/sadtrim.sim.function/spec/function/tt_dvdd_1.8_temp_27.0_vdd_1.8/function.txt and its plot to doc/function_tt.png. The plot below comes from the commands of `make run`, run on 2026-12-24 with the circuit and bench of commit adc65b1.
 
     python3 -m pip install numpy scipy matplotlib && make run
 
@@ -81,7 +81,7 @@ Pass the tests:
 
     python3 -m pytest -q tests
 
-Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 45 CPU minutes), `make mismatch` (ten ramp runs, about 10 CPU minutes) and `make trim-spread` (90 Monte Carlo runs, about 14 minutes on 3 cores). `make datasheet` redraws the datasheet's curves from the spec folder of a whole sign-off run.
+Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 45 CPU minutes), `make mismatch` (ten ramp runs, about 10 CPU minutes), `make ramp-compare` (the ramp bench beside a ramp through the whole macro on the nominal die at tt, about 28 CPU minutes) and `make trim-spread` (90 Monte Carlo runs, about 14 minutes on 3 cores). `make datasheet` redraws the datasheet's curves from the spec folder of a whole sign-off run.
 
 ## Tools
 

@@ -69,25 +69,27 @@ Records too long for a transistor run, such as a 4096-sample spectrum, come from
 
 The model bench (sadtrim/modelbench.py) runs the whole circuit at its corner and mismatch seed in parts joined by alterparam and reset, which keep the die. The first part steps through the isolating codes and fits the weights. The second visits 35 codes that the fit did not use, 16k - 1 and 16k + 7 for every k and the model's four worst-INL codes among the rest, and the agreement row is the largest INL difference between model and transistors there. The same difference for a model of ideal cells (every cell at its nominal share of the fitted mean unit) is printed beside it, and a project row holds the model's under a third of that, so that a model which had learnt nothing from the fit would fail. Codes 0 and 255 are visited in both parts, and the bench fails if they moved by more than 0.05 LSB, since that would mean another die. The cell delays are fitted once both parts have run.
 
-For SFDR we draw 100 instances around the nominal die: the fitted leaks, output conductance and delays, with every cell at its nominal share of the fitted mean unit and moved by a fresh draw of sigma_unit / sqrt(n) for a cell of n units. sigma_unit comes from 30 unit sources drawn in one block run. The record is a full-scale tone of 2003 cycles in 4096 samples at 10 MS/s (4.89 MHz), and the row reports the SFDR that 90 of the 100 instances reach. The bench also prints the fitted die's own SFDR, the SFDR of the ideal codes of the record (67.4 dB, the floor that an ideal 8-bit converter would show on this tone) and the largest spur of the modelled effects alone, which is the model's record less the straight line through its codes, against the tone.
+For SFDR we draw 100 instances around the corner's die without mismatch. After its other parts the model bench runs the fit part once more in the same ngspice session, after `alterparam mc_mm_switch=0` and a reset, so that this die carries every systematic error of the simulated cells. It takes the delays of the fitted die, and each instance moves its cells by a fresh draw of sigma_unit / sqrt(n) for a cell of n units. sigma_unit comes from 30 unit sources drawn in one block run. The record is a full-scale tone of 2003 cycles in 4096 samples at 10 MS/s (4.89 MHz), and the row reports the SFDR that 90 of the 100 instances reach. A die with decoder bits b2 and b3 crossed brings that figure to 39.3 dB, and one with cell 3 weak by 10% brings it from 66.7 to 54.9 dB (test_model). The bench also prints the fitted die's own SFDR, which the project's row die_sfdr holds at every corner and seed, the SFDR of the die without mismatch, the SFDR of the ideal codes of the record (67.4 dB, the floor that an ideal 8-bit converter would show on this tone) and the largest spur of the modelled effects alone, which is the model's record less the straight line through its codes, against the tone.
 
 Every SFDR here is that of the period means, the output averaged over each clock period. That is the sampled sequence a following stage sees after filtering, and it is not the spectrum at the pins: the zero-order hold at the pins takes a further sinc off the tone, about 3.7 dB at 0.49 of the sample rate, and adds images above Nyquist.
 
 ### Transistor spectrum
 
-Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 63 cycles in 128 samples (4.92 MHz), preceded by its own last two samples, so that it plays as a tone that repeats. It prints the SFDR of the transistors' period means, of their settled samples, of the record's ideal codes, and of the model fitted on the same run for the same codes. A project row holds the model within 3 dB of the transistors, and another the transistors at 60 dB or more. The ideal codes of so short a record reach only 61.9 dB, at the phase that we chose for the best floor, so the 60 dB leaves 1.9 dB for the converter. In the CI run of commit 2de5a3c the transistors read 60.89 dB at tt and 60.79 dB at ss_cold, their settled samples 61.9 dB, and the model 60.81 and 60.80 dB, within 0.084 dB of the transistors. A run outside CI on commit 4cc9172, whose circuit is the same, read 61.02 dB at ff_hot, with the model 0.11 dB lower. The 1 dB between settled samples and period means is the settling term above, which lowers a near-Nyquist tone by about 11% and adds no spur.
+Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 15 cycles in 32 samples (4.69 MHz), sampled half a sample after the sine's zero crossings so that no code rounds from exactly half a step, and preceded by its own last two samples, so that it plays as a tone that repeats. The model's record of the same codes and die is subtracted from the transistors' period means, and the project's row tone_model_error holds the largest bin of that difference at -65 dBc or less. The rounding of the codes is the same in both records and cancels, so a short record is enough. A model without its switch delays reads about -17.6 dBc there, all of it in the tone bin, and a model that lacks a third harmonic of -62 dBc reads -62 dBc, so both fail (test_model). The transistors' own figure is the largest spur that they add to their codes, the record less the straight line through its codes with the tone bin left out, which the project's row tone_added_spur holds at -70 dBc or less. Most of that spur is the rounding error delayed by the output's settling, and the model's own record shows it within about 0.6 dB. The SFDR of the record and of its ideal codes are printed beside these, but the ideal codes of 32 samples reach only 51.95 dB, so those two say little about the circuit.
 
-![The 128-sample tone on transistors and in the model of the same die](tone.png)
+In the CI run of commit adc65b1 the model error read -68.9 dBc at tt, at the third harmonic's bin, with -73.2 dBc in the tone bin, and -75.7 dBc at ss_cold, in the tone bin. The added spur read -72.9 and -72.7 dBc, and the transistors' SFDR 51.47 and 51.41 dB against 51.95 dB for the ideal codes. The third harmonic that the model misses at tt is the largest error left in it.
+
+![The 32-sample tone on transistors, in the model of the same die and their difference](tone.png)
 
 ## Logic
 
-The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock OpenROAD flow on sky130_fd_sc_hd by synth/flow.py, timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. The routed netlist, written by write_cdl, is what every whole-circuit run simulates at transistor level. Its ports are not buffered. The clock tree is built of clkdlybuf4s50_1 delay buffers, whose insertion delay meets the hold that the latches need (0.8 ns after the clk pin in the SDC: the slaves' closing at the slowest avdd plus 0.5 ns). The flow's repair steps are off, so no delay gate is added to the outputs and a shortfall would show in the hold slack. A self-checking testbench in Icarus Verilog (tb/sadtrim_logic_tb.sv) drives every code, a reset in mid-run and 2000 seeded random codes against its own reference model, and a second testbench checks that no output is unknown after reset while d is still unknown.
+The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock OpenROAD flow on sky130_fd_sc_hd by synth/flow.py, timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. The routed netlist, written by write_cdl, is what every whole-circuit run simulates at transistor level. Its ports are not buffered. The clock tree is built of clkdlybuf4s50_1 delay buffers, whose insertion delay meets the hold that the latches need. The SDC asks every output to hold 0.8 ns after the clk pin, the slaves' slowest closing (0.274 ns at ss_cold, held under 0.3 ns by the project's row latch_slave_close) plus 0.5 ns. The flow's hold slack does not bound the transistors, because the kit's Liberty times these cells about 0.12 ns slower than their transistor netlists and the simulated netlist carries no wire capacitance, so the function bench's latch_hold rows are the hold check that counts (doc/failures.md). The flow's repair steps are off, so no delay gate is added to the outputs and a shortfall would show in the hold slack. A self-checking testbench in Icarus Verilog (tb/sadtrim_logic_tb.sv) drives every code, a reset in mid-run and 2000 seeded random codes against its own reference model, and a second testbench checks that no output is unknown after reset while d is still unknown.
 
 ## Characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit 2de5a3c, run on 2026-12-23, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
+Every figure below comes from `.ci/run` on a clean clone of commit adc65b1, run on 2026-12-24, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
 
-DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. With mismatch off it agrees with a ramp through the whole macro within 0.003 LSB of INL at every code at tt, ss_cold and ff_hot, in runs of both benches made by hand on 2026-12-23 (doc/failures.md). The function rows run the whole signal path, register, decoder and latches included.
+DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. The specification allows no ideal source in place of or between the macro's blocks, so this bench is a waiver, kept because a ramp through the whole macro took 27 minutes at tt against under one minute for this bench (`make ramp-compare`, 2026-12-24, beside other runs), and six of them would not fit the two-core budget. VL carries no driver load in it. Every function run checks the stand-in: the project's rows switch_gate_level, at every corner and at both split pairings and the fast cold split, hold each settled switch gate within 3 mV of avdd or VL, and the drivers settle within 0.016 mV of them in the CI run of commit adc65b1. `make ramp-compare` runs both ramps on the nominal die, and at tt they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code (doc/crossings.md, 2026-12-24). The function rows run the whole signal path, register, decoder and latches included.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -98,6 +100,11 @@ DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s throu
 | latch_hold (project row): slaves closed to first input move | at least 0.5 ns | 0.599 ns | ff_hot | 20% | extracted array |
 | latch_hold_split_fast_logic (project row) | at least 0.5 ns | 0.735 ns | ss_cold, dvdd 1.98 V | 47% | extracted array |
 | latch_hold_split_slow_logic (project row) | at least 0.5 ns | 0.894 ns | ff_hot, dvdd 1.62 V | 79% | extracted array |
+| function_fast_cold_split (project row): ff, -20 C, avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0096 LSB | ff_hot at -20 C | 98% | extracted array |
+| latch_hold_fast_cold_split (project row) | at least 0.5 ns | 0.550 ns | ff_hot at -20 C, avdd 1.62 V, dvdd 1.98 V | 10% | extracted array |
+| latch_slave_close (project row): slaves closed after the clk pin | at most 0.3 ns | 0.274 ns | ss_cold | 9% | extracted array |
+| switch_gate_level (project row): settled switch gates from avdd or VL, every corner | at most 3 mV | 0.016 mV | ff_hot | 99% | extracted array |
+| switch_gate_level_split_fast_logic, _split_slow_logic, _fast_cold_split (project rows) | at most 3 mV | 0.016 mV | ff_hot, dvdd 1.62 V | 99% | extracted array |
 | dnl: 256-code ramp, untrimmed | at most 0.7 LSB | 0.038 LSB | ss_cold, seed 2 | 95% | extracted array |
 | inl: endpoint INL of the ramp | at most 0.8 LSB | 0.074 LSB | ss_cold, seed 1 | 91% | extracted array |
 | unit_sigma: sigma(I)/I of one unit | at most 1% | 0.39% | ss_cold, trim 0 | 61% | extracted array |
@@ -113,12 +120,12 @@ DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s throu
 | startup_final_level_trim_high (project row) | at most 2% | 0.36% | ss_cold, -20 C, trim 31 | 82% | extracted array |
 | sfdr: near-Nyquist tone, level met by 90 of 100 instances | at least 50 dB | 66.57 dB | ss_cold, seed 1 | 33% | model |
 | sfdr_typical (project row) | at least 50 dB | 66.66 dB | tt, seed 1 | 33% | model |
-| die_sfdr_typical (project row): the fitted die itself | at least 50 dB | 66.74 dB | tt, seed 1 | 33% | model |
+| die_sfdr (project row): the fitted die itself, every corner | at least 50 dB | 66.65 dB | ss_cold, seed 1 | 33% | model |
 | model_inl: INL difference, model against transistors | at most 0.25 LSB | 0.0074 LSB | ss_cold, seed 1 | 97% | model and extracted array |
 | model_agreement_against_ideal (project row) | at most 0.333 | 0.213 | ff_hot, seed 2 | 36% | model and ideal cells |
 | switch_skew (project row): spread of gate crossings | at most 100 ps | 92.0 ps | ss_cold, seed 1 | 8% | extracted array |
-| tone_transistor_sfdr (project row): 128-sample tone, nominal die | at least 60 dB | 60.79 dB | ss_cold | 1.3% | extracted array |
-| tone_model_error (project row) | at most 3 dB | 0.084 dB | tt | 97% | model and extracted array |
+| tone_added_spur (project row): 32-sample tone, nominal die | at most -70 dBc | -72.7 dBc | ss_cold | 2.7 dB | extracted array |
+| tone_model_error (project row): transistors less model, same codes and die | at most -65 dBc | -68.9 dBc | tt | 3.9 dB | model and extracted array |
 | logic_bench: failures of the self-checking testbench | 0 | 0 | | | RTL in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | setup_slack, worst of ss 100 C and ff -40 C with 5% derate | at least 0 ns | 46.1 ns | worst of both corners | | routed logic |
@@ -128,11 +135,11 @@ DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s throu
 | sfdr_stretch | at least 55 dB | 66.57 dB | ss_cold, seed 1 | 21% | model |
 | power_logic (reported only) | none | 6.19 uW | tt | | routed logic, transistors |
 
-Both stretch rows are met. No row is pending. The temperature stretch row and the transistor tone have the least margin. The res_high_po loads drift by +0.51e-3 /C and nothing in the reference corrects for it, and the tone's period means lose about 1.1 dB to the settling of the output after each step, against an ideal-code floor of only 61.9 dB for so short a record.
+Both stretch rows are met. No row is pending. The least margins are those of the tone's added spur (2.7 dB), switch_skew, latch_slave_close, latch_hold_fast_cold_split and the temperature stretch row. The added spur is mostly the rounding error of the codes delayed by the output's settling, which the model reproduces, the skew is the latch drivers' mismatch, the hold is least where the logic is fastest against the slowest slaves, and the res_high_po loads drift by +0.51e-3 /C with nothing in the reference to correct it.
 
-The same run gives the model's other parameters at each corner and seed. The unit sigma from the 30-source block run ranged from 0.26% to 0.47%, lambda from 18.8 to 31.2 ppm/V (ss_cold to ff_hot), the noise estimate from 0.0195 to 0.0196 LSB rms, and the spread of switch-gate crossings over cells and directions from 29.8 to 92.0 ps on the mismatch dies. Over the eight model runs, codes 0 and 255 read the same within 0.006 LSB before and after the reset that joins the parts.
+The same run gives the model's other parameters at each corner and seed. The unit sigma from the 30-source block run ranged from 0.26% to 0.47%, lambda from 18.8 to 31.2 ppm/V (ss_cold to ff_hot), the noise estimate from 0.0195 to 0.0196 LSB rms, and the spread of switch-gate crossings over cells and directions from 29.8 to 92.0 ps on the mismatch dies. Over the eight model runs, codes 0 and 255 read the same within 0.006 LSB before and after the reset that joins the parts. On the six mismatch dies the SFDR of the die without mismatch read 66.67 to 66.86 dB, against 66.65 to 66.85 dB for the fitted dies themselves.
 
-The planted faults are all caught in that run. A latch that drives its switch gates the wrong way round fails function_typical (7.78 LSB), decoder bits b2 and b3 crossed at the latch inputs fail die_sfdr_typical (39.3 dB at tt), a decoder comparison off by one fails logic_bench (2125 failures), and unit drain vias that ignore the row flip fail the array's LVS.
+The planted faults are all caught in that run. A latch that drives its switch gates the wrong way round fails function_typical (7.78 LSB), decoder bits b2 and b3 crossed at the latch inputs fail sfdr_typical, the typical-corner copy of the locked sfdr row (39.27 dB at tt), a decoder comparison off by one fails logic_bench (2125 failures), and unit drain vias that ignore the row flip fail the array's LVS.
 
 ## Trim spread
 
@@ -142,7 +149,7 @@ The planted faults are all caught in that run. A latch that drives its switch ga
 
 ## Curves
 
-scripts/datasheet_plots.py generates these plots and the tone plot above from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit 2de5a3c.
+scripts/datasheet_plots.py generates these plots and the tone plot above from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit adc65b1.
 
 ![Ramp at tt: settled output, DNL and INL](transfer.png)
 

@@ -131,3 +131,43 @@ We first tried a DC sweep of the code. Every point of it fell back to gmin stepp
 Fix: the ramp bench now simulates the reference chain, bias, extracted array and loads, with the switch gates driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold them once settled (benches/switch_gates.spice). It keeps the 10 MS/s codes, the 1 pF loads and the sample 95 ns into each period, and takes about 60 s a run. The function bench still runs the whole signal path at every corner, and the model bench does so on the ramp's corners and seeds. Two checks were made by hand on 2026-12-23. With mismatch off, the old whole-circuit ramp (tree of commit 2942688) and the new bench agree code by code within 0.0027 LSB of INL and 0.0007 LSB of DNL at tt, ss_cold and ff_hot, against a tenth of the rows' margins of 0.065 LSB. With mismatch on, the two decks draw different dies, because the draws follow the order of the netlist's devices. On the new deck's own die (tt, seed 1), a DC sweep and the transient's settled samples give DNL 0.0293 and 0.0294 LSB and INL 0.0628 and 0.0632 LSB.
 
 The CI run of commit 2de5a3c, the first with this bench, took 183 CPU minutes and 54 min 14 s wall on 8 cores, against 294 for commit 4cc9172. Its six ramp runs took about 6 CPU minutes in all, and its worst DNL and INL were 0.038 and 0.074 LSB (ss_cold).
+
+## SFDR instances did not see the simulated cells
+The sfdr rows drew their 100 instances around a die whose cells were all set to the fitted mean unit, so every systematic cell error of the transistor run was dropped before the draw. A fitted die with decoder bits b2 and b3 crossed (4 LSB of INL, 39.3 dB on its own) and a correct die both gave 66.75 dB on the locked row, and so did a die with cell 3 weak by 10% (0.78 LSB, 55.0 dB on its own). The planted crossed-bits fault was caught only by a project row on the fitted die itself.
+
+Fix: the model bench runs the fit part a second time in the same ngspice session, after `alterparam mc_mm_switch=0` and a reset, and the instances are drawn around that die without mismatch, with the switch delays of the fitted die. A run without mismatch (the tone runs) is already that die and skips the extra part. The bench fails if the second fit returns the first one's weights, which is what an alterparam that did not act would give. ngspice refused the first try, `alterparam MC_MM_SWITCH=0`, with "parameter not found", because it stores parameter names in lower case. The crossed-bits fault now fails the row sfdr_typical, the typical-corner copy of the locked row, and the project's row die_sfdr holds the fitted die's own SFDR at every corner and seed. test_model shows both dies on the model alone: crossed bits bring the level that 90 instances meet to 39.3 dB, and cell 3 weak by 10% brings it from 66.7 dB to 54.9 dB, which still meets the specification's 50 dB, as the die's own 55.0 dB does. Cell 3 weak by 20% gives 49.2 dB and fails.
+
+## Transistor tone record was a figure of its rounding
+The 128-sample transistor record took the phase that gave its ideal codes the best SFDR of 400 phases (61.9 dB, where the median phase gives 59.5 dB). The transistors, the model and the ideal codes then shared every spur, so the tone_model_error row compared three spectra of one rounding pattern. A model with no cells and no delays read within the row's 3 dB, and a third harmonic at -62 dBc that the model lacked moved the figure by only 1.6 dB.
+
+Fix: the model bench now compares the records themselves. The figure is the largest bin of the transistors' period means less the model's record of the same codes and die, against the tone, and the tone bin's own share is printed apart. The rounding cancels in that difference, so the record is now 15 cycles in 32 samples, taken half a sample after the sine's zero crossings so that no code rounds from exactly half a step. The transistors' own figure is the largest spur that they add to their codes, the record less the straight line through its codes with the tone bin left out, and replaces tone_transistor_sfdr. The SFDR of the record and of its ideal codes (51.95 dB for 32 samples) are still printed. On the transistor record at tt a model without its delays reads -17.6 dBc, all of it in the tone bin, and test_model holds such a model, and one that lacks a -62 dBc third harmonic of the transistors, above the row's -65 dBc.
+
+Runs of `signoff sim signoff/sadtrim.toml model --corner tt,ss_cold --samples 0` on 2026-12-24, nominal die:
+
+| Corner | Model error | Tone bin | Added spur | Model's own spur | Transistor SFDR | Ideal codes |
+|---|---|---|---|---|---|---|
+| tt | -68.9 dBc (third harmonic) | -73.2 dBc | -72.9 dBc | -73.5 dBc | 51.47 dB | 51.95 dB |
+| ss_cold | -75.7 dBc (tone bin) | -75.7 dBc | -72.7 dBc | -72.3 dBc | 51.41 dB | 51.95 dB |
+
+The added spur sits close to the model's own because most of it is the rounding error passed through the settling delay, which a straight line through the codes cannot hold. A delay of 5.8 ns in every cell alone gives about -73.6 dBc on this record (test_model). The 128-sample record of the old bench, rerun at tt the same day with the same figures, read -68.0 dBc for the model error, also at the third harmonic's bin, and -72.9 dBc of added spur. The tone part went from about 10 to about 2.5 minutes of a run, with other runs beside it. In the CI run of commit afc09fe the two tone runs took 15.0 minutes by their folders' file times, against 25 for the two 128-sample runs of commit 2de5a3c, so the saving falls short of the half that we aimed at. Most of a tone run is now its fit and check parts, which every model run has.
+
+## The flow's hold slack did not bound the transistors
+The flow reports 0.115 ns of hold slack against the SDC's 0.8 ns and so puts the earliest decoder output (b0) 0.915 ns after the clk edge at its fast corner (ff_n40C_1v95). The function bench sees the first latch input leave its rail 0.724 ns after the clk pin at ff_hot and 0.680 ns at ff, -20 C, dvdd 1.98 V and avdd 1.62 V, the fast cold split, where no run had been made. There the margin read 0.550 ns, the least of every case, and the project's rows latch_hold_fast_cold_split and function_fast_cold_split now hold that run.
+
+Most of the gap is in the cells. At the Liberty's own conditions (ff, -40 C, 1.95 V, routed wire caps and a 5 fF load) the kit's transistor netlists of clkdlybuf4s50_1 and dfrtp_1 reach b0 in 0.829 ns, against 0.947 ns from ff_n40C_1v95 (0.031 ns on each of the two clock buffers with their wires, 0.049 ns on clk-to-Q). The bench then leaves out the routed wires, which the flow's SPICE netlist does not carry (0.086 ns), and loads each output with one latch input in place of 5 fF (0.024 ns). The early derate, the drive cell's share of the clock edge, the step from 1.95 to 1.98 V and the 10% threshold of the bench move the figure by 0.057, 0.025, 0.019 and 0.016 ns. The two checks also ask for different things. The SDC holds every output until 0.8 ns after the pin, from the slowest slave closing (0.274 ns at ss_cold) plus 0.5 ns, while on a fast die the slaves close 0.132 ns after the pin. Added up, the bench's margin above its 0.5 ns comes to 0.115 - 0.235 + 0.168 = 0.048 ns, against 0.050 ns measured. The flow's hold slack is therefore a check of the clock tree's construction and not of the margin, and the latch_hold rows of the function bench are the check that counts. The SDC value stays at 0.8 ns, and the project's row latch_slave_close holds the slowest closing under the 0.3 ns that it assumes.
+
+Runs of 2026-12-24: `signoff sim signoff/sadtrim.toml function --corner C --at dvdd=V` at tt, ss_cold, ff_hot and ss_cold with dvdd 1.98 V, `signoff sim signoff/sadtrim.toml function --corner ff_hot --at temp=-20 --at vdd=1.62 --at dvdd=1.98`, OpenSTA on the routed database with its SPEF at both Liberty corners, and ngspice decks of the routed clock tree and register on the kit's cell netlists at a 5 ps step limit, which agreed with the function bench's 10 ns step limit within 10 ps. The missing wire capacitance of the logic netlist is one of the wire loads that the schematic parts still lack (design review, RV14).
+
+| Run | Slaves close | First input move (10%) | Margin |
+|---|---|---|---|
+| tt, 1.8 V both, 27 C | 0.165 ns | 0.979 ns | 0.815 ns |
+| ss_cold, 1.62 V both, -20 C | 0.274 ns | 1.620 ns | 1.354 ns |
+| ss_cold, avdd 1.62 V, dvdd 1.98 V | 0.190 ns | 0.922 ns | 0.735 ns |
+| ff_hot, 1.98 V both, 85 C | 0.126 ns | 0.724 ns | 0.599 ns |
+| ff, -20 C, avdd 1.62 V, dvdd 1.98 V | 0.132 ns | 0.680 ns | 0.550 ns |
+
+## Gate levels read as a missing unit prefix
+The first clean-clone CI run with the switch_gate_level rows (commit afc09fe) failed them, because signoff took 0.016 mV against a 3 mV limit for a figure printed without its prefix. The gates do settle some 10 uV from their rails, so the function bench now lists gate_level_mv under as_printed, and the rows met in the next run (commit adc65b1). The limit stays at a few mV, which is what the ramp bench's stand-in needs.
+
+## Sign-off back over 200 CPU minutes
+The CI run of commit adc65b1 took 207 CPU minutes, and the run of commit afc09fe before it, with the same simulations and figures, took 187. Against the run of commit 2de5a3c (183), the six mismatch model runs grew from 31 to 46 minutes with the fit of the die without mismatch, the function runs from 34 to 40 with the fast cold split, and the two tone runs fell from 25 to 14 with the 32-sample record. This is not fixed yet and stands in signoff/pending. The die without mismatch is the same for both seeds of a corner and for the tone run, so the plainest saving would be one such fit a corner, but the benches share no results, and we have not found another yet.
