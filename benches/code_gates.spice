@@ -1,4 +1,8 @@
 * sadtrim bench switch gates for {code}, static levels from avdd through 1 kOhm
+* Waiver: these ideal sources stand in for the latch drivers, against the specification's rule, so that
+* the unit, array_unit and trim-spread decks and the model's array block solve the array at DC alone. An
+* off gate sits at 0 V here, not at VL as the drivers hold it. No row guards this yet, and signoff/pending
+* says so.
 * The unit decks switch von0 to von18 by name with alter, so keep their names.
 .param u=floor(code/16)
 von0 gon0 0 {(code-2*floor(code/2))*vdd}

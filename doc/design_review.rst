@@ -151,3 +151,53 @@ The plan was reviewed before design work. This table keeps each finding with the
      - moderate
      - a function run at the fast cold split holds the hold and the code sequence; the function bench prints the slaves' latest closing after the clk pin, and the SDC's 0.8 ns is that closing's bound of 0.3 ns plus 0.5 ns; doc/failures.md takes the flow's 0.915 ns apart to the bench's 0.680 ns (Liberty against the kit's cell netlists 0.118 ns, routed wires absent from the simulated netlist 0.086 ns, derate, load, supply and threshold)
      - the project's rows latch_hold_fast_cold_split and function_fast_cold_split (ff_hot at -20 C, avdd 1.62 V, dvdd 1.98 V) and latch_slave_close (every corner), 0.550 ns, 0.0096 LSB and 0.274 ns (ss_cold) in the CI run of commit adc65b1
+   * - RV11 trim's verify step does not verify
+     - a NaN, a dead ammeter or an infinite reading at the verify step returns a code, and nothing compares the kept value with 2%
+     - serious
+     - open: not repaired yet
+     - none yet
+   * - RV12 trim spread ran at the wrong temperature
+     - scripts/trim_spread.py overrides only the supply, so the corners trim at -20 C and 85 C
+     - serious
+     - open: not repaired yet
+     - none yet
+   * - RV13 PMOS trim-leg switches leak at ff_hot
+     - the off W 4, L 0.15 switches lose about 15 nA a leg, and the carries from 7 to 8 and 15 to 16 are 1.34 and 1.49 steps
+     - serious
+     - open: not repaired yet
+     - none yet
+   * - RV14 schematic parts carry no estimated wire loads
+     - the latch bank and the top-level nets are schematic without wire loads, and the simulated logic netlist carries no routed wire capacitance
+     - serious
+     - open: not repaired yet
+     - none yet
+   * - RV16 unary cells do not cancel a quadratic gradient
+     - every round of the placement gives its sites to cells 4 to 18 in the same order
+     - serious
+     - open: not repaired yet
+     - none yet
+   * - F1 row-column rule off by one
+     - cell (r, c) on when R[r+1] or (R[r] and C[c]) turns on a cell at code 0
+     - serious
+     - open: the 10-bit mode is not built yet
+     - none yet
+   * - F3 planted latch fault stops acting once the latch bank is drawn
+     - the patch edits the latch bank's netlist, which the benches no longer read once it has a layout
+     - serious
+     - open: the latch bank is not drawn yet
+     - none yet
+   * - F4 10-bit INL budget was a mean die
+     - 0.47 LSB at 99.7% yield against 0.25 LSB on average
+     - moderate
+     - open: the 10-bit mode is not built yet
+     - none yet
+   * - F5 21 steering cells do not fit 19 slots
+     - cells 19 and 20 land beyond the east straps
+     - minor
+     - open: the 10-bit mode is not built yet
+     - none yet
+   * - F6 drawing the reference as one block loses the loop break
+     - the loop bench breaks the loop between sadtrim_ota and sadtrim_follower
+     - minor
+     - open: the reference is not drawn yet
+     - none yet

@@ -135,8 +135,11 @@ def max_error_lsb(points):
     return max(abs(value - (zero + code * lsb)) / lsb for code, value in points)
 
 
-def linearity(points):
-    """(largest |DNL|, largest |INL|) in LSB, from exactly one sample at every code 0 to 255."""
+def code_errors(points):
+    """(DNL of each step, INL of each code, LSB), from exactly one sample at every code 0 to 255.
+
+    DNL[k - 1] is the step from code k - 1 to code k, INL[k] the distance of code k from the endpoint line.
+    """
     codes = [code for code, _ in points]
     if sorted(codes) != list(range(FULL_CODE + 1)):
         missing = sorted(set(range(FULL_CODE + 1)) - set(codes))
@@ -147,6 +150,12 @@ def linearity(points):
         raise MeasurementError("the ramp output does not rise from code 0 to code 255")
     dnl = np.diff(values) / lsb - 1
     inl = (values - (values[0] + lsb * np.arange(FULL_CODE + 1))) / lsb
+    return dnl, inl, lsb
+
+
+def linearity(points):
+    """(largest |DNL|, largest |INL|) in LSB, from exactly one sample at every code 0 to 255."""
+    dnl, inl, _ = code_errors(points)
     return float(np.abs(dnl).max()), float(np.abs(inl).max())
 
 

@@ -62,10 +62,9 @@ def function():
     table, found = samples(folder() / "function.txt")
     points = [(code, value) for _, code, value in found]
     endpoint_line(points)
-    margin = measure.hold_margin(measure.column(table, "time"), measure.column(table, "ck"),
-                                 measure.column(table, "ckb"), [measure.column(table, name) for name in LATCH_INPUTS],
-                                 level("vdd"), level("dvdd"))
     time = measure.column(table, "time")
+    margin = measure.hold_margin(time, measure.column(table, "ck"), measure.column(table, "ckb"),
+                                 [measure.column(table, name) for name in LATCH_INPUTS], level("vdd"), level("dvdd"))
     moments = [edge + measure.SETTLED_AFTER for edge, _, _ in found]
     gates = [measure.column(table, f"v(xdut.on{cell})") for cell in range(model.CELLS)]
     complements = [measure.column(table, f"v(xdut.onb{cell})") for cell in range(model.CELLS)]

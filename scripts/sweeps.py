@@ -149,33 +149,13 @@ def macro_ramp_points(table, dvdd):
 
 def ramp_macro_post():
     """The post of the ramp_macro bench: its DNL and INL, with the bias and full scale checked as the other posts do."""
-    table = measure.read_table(post.folder() / "ramp.txt")
-    found = macro_ramp_points(table, post.level("dvdd"))
-    time_column = measure.column(table, "time")
-    moments = [edge + measure.SETTLED_AFTER for edge, _, _ in found]
-    measure.check_bias(measure.at(time_column, measure.column(table, "vbn"), moments),
-                       measure.at(time_column, measure.column(table, "vbc"), moments))
-    points = [(code, value) for _, code, value in found]
+    _, found = post.samples(post.folder() / "ramp.txt")
+    points = [(code, value) for _, code, value in found[stimulus.PREROLL:stimulus.PREROLL + len(stimulus.ramp_codes())]]
     post.endpoint_line(points)
     dnl, inl = measure.linearity(points)
     print(f"dnl_lsb = {dnl:.6g}")
     print(f"inl_lsb = {inl:.6g}")
     return 0
-
-
-def code_errors(points):
-    """(DNL, INL, LSB) of a ramp with one sample at each code 0 to 255, on the line through codes 0 and 255.
-
-    DNL[k - 1] is the step from code k - 1 to code k, in LSB; INL[k] is code k's distance from the line."""
-    largest_dnl, largest_inl = measure.linearity(points)
-    zero, lsb = measure.endpoint_line(points)
-    values = np.array([value for _, value in sorted(points)])
-    inl = (values - (zero + lsb * np.arange(measure.FULL_CODE + 1))) / lsb
-    dnl = np.diff(values) / lsb - 1
-    if not (np.isclose(np.abs(dnl).max(), largest_dnl, rtol=1e-9, atol=1e-12)
-            and np.isclose(np.abs(inl).max(), largest_inl, rtol=1e-9, atol=1e-12)):
-        raise measure.MeasurementError("the code-by-code errors do not give the DNL and INL of measure.linearity")
-    return dnl, inl, lsb
 
 
 def compare_ramps(stand_in, macro):
@@ -186,7 +166,7 @@ def compare_ramps(stand_in, macro):
     result = {}
     errors = {}
     for name, points in (("stand_in", stand_in), ("macro", macro)):
-        dnl, inl, lsb = code_errors(points)
+        dnl, inl, lsb = measure.code_errors(points)
         errors[name] = dnl, inl
         result[name] = {"dnl_lsb": float(np.abs(dnl).max()), "inl_lsb": float(np.abs(inl).max()), "lsb_v": float(lsb)}
     for index, kind in enumerate(("dnl", "inl")):

@@ -312,6 +312,13 @@ def test_instances_see_a_weak_cell():
     assert model.sfdr_met_by(late(with_cell(ideal(), 3, 0.8)), SIGMA, 0.0, seed=1)[0] < 50
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: cell 3 weak by 10% gives 55.0 dB on its own die, so the "
+                   "instances centred on it meet the 50 dB row, as they should")
+def test_a_weak_cell_fails_the_row():
+    weak = late(with_cell(ideal(), 3, 0.9))
+    assert model.sfdr_met_by(weak, SIGMA, 0.0, seed=1)[0] < 50
+
+
 def test_ideal_cells_agree_worse_than_the_fitted_die():
     truth = with_cell(with_cell(ideal(), 9, 1.02), 2, 0.97)
     measured = dict(zip(range(256), truth.transfer(range(256))))

@@ -135,7 +135,7 @@ The CI run of commit 2de5a3c, the first with this bench, took 183 CPU minutes an
 ## SFDR instances did not see the simulated cells
 The sfdr rows drew their 100 instances around a die whose cells were all set to the fitted mean unit, so every systematic cell error of the transistor run was dropped before the draw. A fitted die with decoder bits b2 and b3 crossed (4 LSB of INL, 39.3 dB on its own) and a correct die both gave 66.75 dB on the locked row, and so did a die with cell 3 weak by 10% (0.78 LSB, 55.0 dB on its own). The planted crossed-bits fault was caught only by a project row on the fitted die itself.
 
-Fix: the model bench runs the fit part a second time in the same ngspice session, after `alterparam mc_mm_switch=0` and a reset, and the instances are drawn around that die without mismatch, with the switch delays of the fitted die. A run without mismatch (the tone runs) is already that die and skips the extra part. The bench fails if the second fit returns the first one's weights, which is what an alterparam that did not act would give. ngspice refused the first try, `alterparam MC_MM_SWITCH=0`, with "parameter not found", because it stores parameter names in lower case. The crossed-bits fault now fails the row sfdr_typical, the typical-corner copy of the locked row, and the project's row die_sfdr holds the fitted die's own SFDR at every corner and seed. test_model shows both dies on the model alone: crossed bits bring the level that 90 instances meet to 39.3 dB, and cell 3 weak by 10% brings it from 66.7 dB to 54.9 dB, which still meets the specification's 50 dB, as the die's own 55.0 dB does. Cell 3 weak by 20% gives 49.2 dB and fails.
+Fix: the model bench runs the fit part a second time in the same ngspice session, after `alterparam mc_mm_switch=0` and a reset, and the instances are drawn around that die without mismatch, with the switch delays of the fitted die. A run without mismatch (the tone runs) is already that die and skips the extra part. The bench fails if the second fit returns the first one's weights, which is what an alterparam that did not act would give. In `signoff sim signoff/sadtrim.toml model --corner tt --samples 2 --at tone_samples=0` on 2026-12-24 the die without mismatch of both seeds' runs equalled, weight for weight, the fitted die of the run without mismatch that the same command made. ngspice refused the first try, `alterparam MC_MM_SWITCH=0`, with "parameter not found", because it stores parameter names in lower case. The crossed-bits fault now fails the row sfdr_typical, the typical-corner copy of the locked row, and the project's row die_sfdr holds the fitted die's own SFDR at every corner and seed. test_model shows both dies on the model alone: crossed bits bring the level that 90 instances meet to 39.3 dB, and cell 3 weak by 10% brings it from 66.7 dB to 54.9 dB, which still meets the specification's 50 dB, as the die's own 55.0 dB does. Cell 3 weak by 20% gives 49.2 dB and fails.
 
 ## Transistor tone record was a figure of its rounding
 The 128-sample transistor record took the phase that gave its ideal codes the best SFDR of 400 phases (61.9 dB, where the median phase gives 59.5 dB). The transistors, the model and the ideal codes then shared every spur, so the tone_model_error row compared three spectra of one rounding pattern. A model with no cells and no delays read within the row's 3 dB, and a third harmonic at -62 dBc that the model lacked moved the figure by only 1.6 dB.
@@ -171,3 +171,6 @@ The first clean-clone CI run with the switch_gate_level rows (commit afc09fe) fa
 
 ## Sign-off back over 200 CPU minutes
 The CI run of commit adc65b1 took 207 CPU minutes, and the run of commit afc09fe before it, with the same simulations and figures, took 187. Against the run of commit 2de5a3c (183), the six mismatch model runs grew from 31 to 46 minutes with the fit of the die without mismatch, the function runs from 34 to 40 with the fast cold split, and the two tone runs fell from 25 to 14 with the 32-sample record. This is not fixed yet and stands in signoff/pending. The die without mismatch is the same for both seeds of a corner and for the tone run, so the plainest saving would be one such fit a corner, but the benches share no results, and we have not found another yet.
+
+## Main job ran twice
+Once the fast cold split rows bound temperature and avdd as well as dvdd, `signoff sim signoff/sadtrim.toml function --corner tt --at dvdd=1.8` made two runs, the second at -20 C and 1.62 V (2026-12-24). `make run` now gives dvdd, avdd and the temperature, and makes exactly one run.
