@@ -172,5 +172,16 @@ The first clean-clone CI run with the switch_gate_level rows (commit afc09fe) fa
 ## Sign-off back over 200 CPU minutes
 The CI run of commit adc65b1 took 207 CPU minutes, and the run of commit afc09fe before it, with the same simulations and figures, took 187. Against the run of commit 2de5a3c (183), the six mismatch model runs grew from 31 to 46 minutes with the fit of the die without mismatch, the function runs from 34 to 40 with the fast cold split, and the two tone runs fell from 25 to 14 with the 32-sample record. A third run, of commit ef14f79 with the same simulations, took 178.5. The budget is met there, but by less than the spread between runs, so it stays in signoff/pending. The die without mismatch is the same for both seeds of a corner and for the tone run, so the plainest saving would be one such fit a corner, but the benches share no results, and we have not found another yet.
 
+Fix: the function deck now takes trapezoidal steps, with trtol=1 as in the model deck. We reran by hand, side by side, the decks that `signoff sim signoff/sadtrim.toml function` wrote on the tree of commit 62c9b7a (2026-12-24), with and without the option:
+
+| Run | Gear (CPU s) | Trapezoidal (CPU s) | Largest error | Hold margin |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 451 | 315 | 0.00722 to 0.00760 LSB | 0.8150 to 0.8097 ns |
+| fast cold split | 431 | 309 | 0.00957 to 0.00970 LSB | 0.5500 to 0.5520 ns |
+
+The six runs of `signoff sim signoff/sadtrim.toml function -j 4` with the option took 29.5 minutes by their folders' file times, against 38.3 for the same runs in the CI run of commit ef14f79. Against that run the largest error moved by at most 0.00057 LSB (ss_cold, both pairings), the hold margins by -17 ps at ss_cold (1.354 to 1.337 ns), -6 ps at the fast logic split, -6 ps at the slow logic split, -4 ps at ff_hot and +2 ps at the fast cold split, the slave closing by at most 1.3 ps and the settled gates by at most 2 uV. To see which solver is nearer the truth where the margin is least, the first 1.55 us at the fast cold split ran with trapezoidal steps, reltol = 1e-4 and a 0.02 ns step limit (32 CPU minutes). Against it, gear read every clock edge's margin 0.9 to 6.1 ps under and the least margin of the stretch 5.3 ps under, while trapezoidal steps read from 1.6 ps under to 9.7 ps over and the least margin 0.2 ps under. The settled samples of the stretch stayed within 0.00044 LSB (gear) and 0.00032 LSB (trapezoidal) of that run. The hold rows therefore read up to about 10 ps high at one edge, a fifth of the 50 ps by which the fast cold split meets its 0.5 ns; the least margin, which is what the rows hold, came within a picosecond. On this deck trtol did not move the time points at all (1 and 2 with trapezoidal steps, 1, 3 and the default with gear), so the time steps here are set by the Newton iterations and the step limit, not by the truncation error.
+
+Tried and not kept: the same option in the start-up deck took 40% longer (150 against 210 s at ff_hot and -20 C, 130 against 176 s at tt and 85 C), and in the step deck, whose 0.5 ns step limit sets its time points, it saved nothing (152 against 152 s at ff_hot and -20 C).
+
 ## Main job ran twice
 Once the fast cold split rows bound temperature and avdd as well as dvdd, `signoff sim signoff/sadtrim.toml function --corner tt --at dvdd=1.8` made two runs, the second at -20 C and 1.62 V (2026-12-24). `make run` now gives dvdd, avdd and the temperature, and makes exactly one run.
