@@ -129,28 +129,28 @@ The plan was reviewed before design work. This table keeps each finding with the
    * - F2 simulation budget could not close
      - the six ramp runs alone take 120 of 150 CPU minutes, the new rows add 90 to 110, and delay gates cost more than their share of devices
      - serious
-     - a profile of the function run (doc/failures.md) found the extraction's default drain and source resistance and the logic's slow edges as the largest costs; the hold is met by the clock tree, the extraction is simulated with nrd = nrs = 0, the model fault reruns two model runs, the unit decks load once, and the step, start-up, trim and function decks have explicit step limits; the ramp bench, whose logic and latch edges took four fifths of a whole-circuit ramp's time points, now simulates the reference chain, bias, extracted array and loads with the switch gates driven from the pins, and agrees with the whole-circuit ramp within 0.003 LSB of INL at every code and corner with mismatch off (doc/failures.md)
-     - the CI run of commit 2de5a3c took 183 CPU minutes, against 294 for commit 4cc9172 and 221 for commit a160586 (README, simulation time); test_measure (slot samples) and test_post (ramp)
+     - a profile of the function run (doc/failures.md) found the extraction's default drain and source resistance and the logic's slow edges as the largest costs; the hold is met by the clock tree, the extraction is simulated with nrd = nrs = 0, the model fault reruns two model runs, the unit decks load once, and the step, start-up, trim and function decks have explicit step limits; the ramp bench, whose logic and latch edges took four fifths of a whole-circuit ramp's time points, now simulates the reference chain, bias, extracted array and loads with the switch gates driven from the pins, and agrees with the whole-circuit ramp within 0.003 LSB of INL at every code and corner with mismatch off (doc/failures.md); the function deck takes trapezoidal steps, which took its six runs from 38 to 30 minutes
+     - the CI run of commit 2de5a3c took 183 CPU minutes, against 294 for commit 4cc9172 and 221 for commit a160586, and the run of commit 3ad0cb1, with the model's fit without mismatch and the fast cold split added, 178.4, where runs of the same simulations before the function deck's change took 178.5 to 207 (README, simulation time); test_measure (slot samples) and test_post (ramp)
    * - RV18 ramp puts ideal sources in place of the latch drivers
      - benches/ramp.sp drives the 38 switch gates from behavioural sources at avdd or VL behind a behavioural decoder, and the static equivalence rested on one run by hand
      - serious
      - kept as a waiver of the specification's rule against ideal sources in place of or between the macro's blocks, written down in the deck, the README and the datasheet, because a ramp through the whole macro took 27 minutes at tt against under one; the function bench saves the 38 switch gates and VL and prints the largest distance of a settled gate from avdd or VL
-     - the project's rows switch_gate_level (every corner), switch_gate_level_split_fast_logic, switch_gate_level_split_slow_logic and switch_gate_level_fast_cold_split, at most 3 mV, 0.016 mV worst (ff_hot) in the CI run of commit adc65b1; `make ramp-compare` on the nominal die at tt, 0.0027 LSB of INL and 0.0006 LSB of DNL between the two ramps at every code (doc/crossings.md, 2026-12-24)
+     - the project's rows switch_gate_level (every corner), switch_gate_level_split_fast_logic, switch_gate_level_split_slow_logic and switch_gate_level_fast_cold_split, at most 3 mV, 0.018 mV worst (ff_hot) in the CI run of commit 3ad0cb1; `make ramp-compare` on the nominal die at tt, 0.0027 LSB of INL and 0.0006 LSB of DNL between the two ramps at every code (doc/crossings.md, 2026-12-24)
    * - RV19 SFDR instances no longer see the simulated cells
      - instances drawn around ideal cells, so a die with b2 and b3 crossed and a correct die both gave 66.75 dB on the locked row
      - serious
      - the model bench reruns its fit part in the same session after `alterparam mc_mm_switch=0` and a reset and draws the instances around that die, with the fitted die's delays; it fails if the rerun gives the fitted die's weights; the fitted die's own SFDR is held at every corner and seed; the crossed-bits fault is aimed at sfdr_typical, the typical-corner copy of the locked row
-     - test_model (crossed bits 39.3 dB, cell 3 weak by 10% 54.9 dB against 66.7 dB for the correct die, weak by 20% 49.2 dB); at tt the rerun's weights equal those of a run without mismatch exactly (runs of 2026-12-24, doc/failures.md); rows sfdr, sfdr_typical and die_sfdr, 66.57 dB and 66.65 dB worst (ss_cold) in the CI run of commit adc65b1, where the crossed-bits fault fails sfdr_typical at 39.27 dB
+     - test_model (crossed bits 39.3 dB, cell 3 weak by 10% 54.9 dB against 66.7 dB for the correct die, weak by 20% 49.2 dB); at tt the rerun's weights equal those of a run without mismatch exactly (runs of 2026-12-24, doc/failures.md); rows sfdr, sfdr_typical and die_sfdr, 66.57 dB and 66.65 dB worst (ss_cold) in the CI run of commit 3ad0cb1, where the crossed-bits fault fails sfdr_typical at 39.27 dB
    * - RV20 transistor tone record is quantisation-limited and its comparison cannot fail
      - the 128-sample record's phase was picked for the best ideal-code SFDR, so transistors, model and codes shared every spur; a model with no cells and no delays met the 3 dB row
      - serious
      - the transistors' period means are compared with the model's record of the same codes and die bin by bin, where the rounding cancels; the figure is the largest bin of the difference against the tone, with the tone bin printed apart; the record is 15 cycles in 32 samples, sampled half a sample after the zero crossings; the transistors' own figure is the largest spur that they add to the straight line through their codes, which replaces tone_transistor_sfdr
-     - test_model (a model without delays reads -17.6 dBc, one without a -62 dBc third harmonic -62 dBc, against the limit of -65 dBc); the project's rows tone_model_error (at most -65 dBc) and tone_added_spur (at most -70 dBc) at tt and ss_cold, -68.9 dBc (tt) and -72.7 dBc (ss_cold) in the CI run of commit adc65b1
+     - test_model (a model without delays reads -17.6 dBc, one without a -62 dBc third harmonic -62 dBc, against the limit of -65 dBc); the project's rows tone_model_error (at most -65 dBc) and tone_added_spur (at most -70 dBc) at tt and ss_cold, -68.9 dBc (tt) and -72.7 dBc (ss_cold) in the CI run of commit 3ad0cb1
    * - RV21 hold not run at the fast cold split, flow's hold does not bound the transistors
      - no run at ff, -20 C, avdd 1.62 V and dvdd 1.98 V, where a run outside CI read 0.550 ns; the flow puts the earliest output 0.915 ns after the clk pin while the bench sees 0.73 ns at ff_hot
      - moderate
      - a function run at the fast cold split holds the hold and the code sequence; the function bench prints the slaves' latest closing after the clk pin, and the SDC's 0.8 ns is that closing's bound of 0.3 ns plus 0.5 ns; doc/failures.md takes the flow's 0.915 ns apart to the bench's 0.680 ns (Liberty against the kit's cell netlists 0.118 ns, routed wires absent from the simulated netlist 0.086 ns, derate, load, supply and threshold)
-     - the project's rows latch_hold_fast_cold_split and function_fast_cold_split (ff_hot at -20 C, avdd 1.62 V, dvdd 1.98 V) and latch_slave_close (every corner), 0.550 ns, 0.0096 LSB and 0.274 ns (ss_cold) in the CI run of commit adc65b1
+     - the project's rows latch_hold_fast_cold_split and function_fast_cold_split (ff_hot at -20 C, avdd 1.62 V, dvdd 1.98 V) and latch_slave_close (every corner), 0.552 ns, 0.0097 LSB and 0.275 ns (ss_cold) in the CI run of commit 3ad0cb1
    * - RV11 trim's verify step does not verify
      - a NaN, a dead ammeter or an infinite reading at the verify step returns a code, and nothing compares the kept value with 2%
      - serious

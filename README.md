@@ -11,7 +11,7 @@ sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY
 
 ## Results
 
-From `.ci/run` on a clean clone of commit adc65b1 (2026-12-24, CI=true, empty HOME), whose figures are below: pytest gave 285 passed, and both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 66 min 16 s wall and 207 CPU minutes (user 12,000 s and system 418 s under /usr/bin/time -v) on 8 cores with four simulation jobs. That is over the 200 CPU minutes that a two-core machine allows. A clean-clone run of commit ef14f79, with the same simulations, gave the same table in 56 min 21 s and 178.5 CPU minutes (user 10,348 s, system 361 s), so the budget is met there but only within the spread between runs, and it stands in signoff/pending (see Simulation time). The transistor rows simulate the extracted array. doc/datasheet.md has every row.
+From `.ci/run` on a clean clone of commit 3ad0cb1 (2026-12-24, CI=true, empty HOME), whose figures are below: pytest gave 285 passed and 1 expected failure, and both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 57 min 53 s wall and 178.4 CPU minutes (user 10,326 s and system 379 s under /usr/bin/time -v) on 8 cores with four simulation jobs, against the 200 CPU minutes that a two-core machine allows. Runs of the same simulations before the function deck's change took from 178.5 to 207 CPU minutes (see Simulation time). The transistor rows simulate the extracted array. doc/datasheet.md has every row.
 
 | Row | Limit | Worst | Margin | Source |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The tone rows ran on the nominal die at tt and ss_cold. The model error is the l
 | tt | -68.9 dBc (third harmonic) | -73.2 dBc | -72.9 dBc | 51.47 dB | 51.95 dB |
 | ss_cold | -75.7 dBc (tone bin) | -75.7 dBc | -72.7 dBc | 51.41 dB | 51.95 dB |
 
-The other rows were met in the same run, among them function_typical at 0.0072 LSB, function_corners 0.0088 LSB, latch_hold 0.599 ns (ff_hot), latch_hold_fast_cold_split 0.550 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V), latch_slave_close 0.274 ns (ss_cold), switch_gate_level 0.016 mV (ff_hot), unit_sigma 0.39%, full_scale_trimmed 0.26%, settling 37.2 ns (ss_cold, 85 C), power_analog 0.407 mW, startup 13.4 us and hold_slack 0.115 ns.
+The other rows were met in the same run, among them function_typical at 0.0076 LSB, function_corners 0.0093 LSB, latch_hold 0.594 ns (ff_hot), latch_hold_fast_cold_split 0.552 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V), latch_slave_close 0.275 ns (ss_cold), switch_gate_level 0.018 mV (ff_hot), unit_sigma 0.39%, full_scale_trimmed 0.26%, settling 37.2 ns (ss_cold, 85 C), power_analog 0.407 mW, startup 13.4 us and hold_slack 0.115 ns.
 
 ## Ports
 
@@ -63,7 +63,7 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 
 ### Simulation time
 
-The CI run of commit adc65b1 took 207 CPU minutes, over the 200 that a two-core machine needs. The run of commit afc09fe just before it, with the same simulations and the same figures, took 187, and the run of commit 2de5a3c took 183, and the run of commit ef14f79 after it took 178.5, so the load on the machine moves the figure by about a tenth from one run to the next. Summed from the run folders' file times, the model bench's eight runs took 60 minutes, the six function runs 40, the 360 unit runs of both unit benches 27, start-up, step, trim, power and loop 46, and the six ramp runs 6. Against the run of commit 2de5a3c, the six mismatch model runs took 46 minutes in place of 31, because each now fits the die without mismatch as well, the two tone runs 14 in place of 25, on a 32-sample record in place of 128, and the function runs 40 in place of 34, with the run at the fast cold split added. The planted faults rerun three whole-circuit runs. doc/failures.md has the profiles and savings.
+The CI run of commit 3ad0cb1 took 178.4 CPU minutes. Summed from the run folders' file times, the model bench's eight runs took 54 minutes (37 for the six mismatch runs, 17 for the two tone runs), the six function runs 30, the 360 unit runs of both unit benches 21, start-up, step, trim, power and loop 39, and the six ramp runs 5. The planted faults reran two model runs, one after the other (14 minutes), and one function run (6). The function deck now takes trapezoidal steps, which took its six runs from 38 to 30 minutes against the run of commit ef14f79, but most other benches took up to a fifth longer than in that run with the same decks, so the whole came to 178.4 minutes against 178.5. The load on the machine moves the figure that much: three clean-clone runs of the same simulations before the change, of commits afc09fe, adc65b1 and ef14f79, took 187, 207 and 178.5 CPU minutes. The budget is met in the run of commit 3ad0cb1 with 21 minutes to spare, which is less than the widest spread seen between runs of the same simulations (178.5 to 207). Against the run of commit 2de5a3c (183), each mismatch model run now fits the die without mismatch as well, the two tone runs use a 32-sample record in place of 128, and a function run at the fast cold split was added. doc/failures.md has the profiles and savings.
 
 The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The specification allows no ideal source in place of or between the macro's blocks, so this is a waiver, and VL carries no driver load in the bench. Every function run guards it: the project's rows switch_gate_level hold each settled switch gate within 3 mV of avdd or VL at every corner, both split pairings and the fast cold split. The unit, unit_schematic and array_unit benches, the trim spread and the model bench's array and unit blocks also drive the switch gates from ideal sources (benches/code_gates.spice), with an off gate at 0 V in place of VL, so that they solve the array at DC alone. That is a waiver too, and no row guards it yet. It stands in signoff/pending, and no run has compared those benches with the drivers' levels. `make ramp-compare` ran both ramps on the nominal die at tt on 2026-12-24, and they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code, with the whole-macro ramp taking 27 minutes against under one (doc/crossings.md). The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and its six runs came to about 130 of the 294 CPU minutes of the CI run of commit 4cc9172 (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The function deck takes trapezoidal steps too, which take about 30% off each of its runs and read the hold margin within 10 ps of a run at a 0.02 ns step limit (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
 
@@ -71,7 +71,7 @@ Every bench also checks that the bias sits in its working window (VBN from 0.45 
 
 ## Use
 
-Set up and run the main job, the code sequence at tt with both supplies at 1.8 V, which writes the differential output to build/signoff/sadtrim.sim.function/spec/function/tt_dvdd_1.8_temp_27.0_vdd_1.8/function.txt and its plot to doc/function_tt.png. The plot below comes from the commands of `make run`, run on 2026-12-24 with the circuit and bench of commit adc65b1.
+Set up and run the main job, the code sequence at tt with both supplies at 1.8 V, which writes the differential output to build/signoff/sadtrim.sim.function/spec/function/tt_dvdd_1.8_temp_27.0_vdd_1.8/function.txt and its plot to doc/function_tt.png. The plot below comes from the commands of `make run`, run on 2026-12-24 with the circuit and bench of commit 3ad0cb1.
 
     python3 -m pip install numpy scipy matplotlib && make run
 

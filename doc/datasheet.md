@@ -77,7 +77,7 @@ Every SFDR here is that of the period means, the output averaged over each clock
 
 Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 15 cycles in 32 samples (4.69 MHz), sampled half a sample after the sine's zero crossings so that no code rounds from exactly half a step, and preceded by its own last two samples, so that it plays as a tone that repeats. The model's record of the same codes and die is subtracted from the transistors' period means, and the project's row tone_model_error holds the largest bin of that difference at -65 dBc or less. The rounding of the codes is the same in both records and cancels, so a short record is enough. A model without its switch delays reads about -17.6 dBc there, all of it in the tone bin, and a model that lacks a third harmonic of -62 dBc reads -62 dBc, so both fail (test_model). The transistors' own figure is the largest spur that they add to their codes, the record less the straight line through its codes with the tone bin left out, which the project's row tone_added_spur holds at -70 dBc or less. Most of that spur is the rounding error delayed by the output's settling, and the model's own record shows it within about 0.6 dB. The SFDR of the record and of its ideal codes are printed beside these, but the ideal codes of 32 samples reach only 51.95 dB, so those two say little about the circuit.
 
-In the CI run of commit adc65b1 the model error read -68.9 dBc at tt, at the third harmonic's bin, with -73.2 dBc in the tone bin, and -75.7 dBc at ss_cold, in the tone bin. The added spur read -72.9 and -72.7 dBc, and the transistors' SFDR 51.47 and 51.41 dB against 51.95 dB for the ideal codes. The third harmonic that the model misses at tt is the largest error left in it.
+In the CI run of commit 3ad0cb1 the model error read -68.9 dBc at tt, at the third harmonic's bin, with -73.2 dBc in the tone bin, and -75.7 dBc at ss_cold, in the tone bin. The added spur read -72.9 and -72.7 dBc, and the transistors' SFDR 51.47 and 51.41 dB against 51.95 dB for the ideal codes. The third harmonic that the model misses at tt is the largest error left in it.
 
 ![The 32-sample tone on transistors, in the model of the same die and their difference](tone.png)
 
@@ -87,24 +87,24 @@ The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock Open
 
 ## Characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit adc65b1, run on 2026-12-24, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
+Every figure below comes from `.ci/run` on a clean clone of commit 3ad0cb1, run on 2026-12-24, which ended SIGNOFF PASS for both configurations. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
 
-DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. The specification allows no ideal source in place of or between the macro's blocks, so this bench is a waiver, kept because a ramp through the whole macro took 27 minutes at tt against under one minute for this bench (`make ramp-compare`, 2026-12-24, beside other runs), and six of them would not fit the two-core budget. VL carries no driver load in it. Every function run checks the stand-in: the project's rows switch_gate_level, at every corner and at both split pairings and the fast cold split, hold each settled switch gate within 3 mV of avdd or VL, and the drivers settle within 0.016 mV of them in the CI run of commit adc65b1. The unit-sigma benches, the trim spread and the model bench's array and unit blocks drive the switch gates from ideal sources too, with an off gate at 0 V in place of VL, so that they solve the array at DC alone. That is also a waiver, no row guards it yet, and it stands in signoff/pending. `make ramp-compare` runs both ramps on the nominal die, and at tt they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code (doc/crossings.md, 2026-12-24). The function rows run the whole signal path, register, decoder and latches included.
+DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. The specification allows no ideal source in place of or between the macro's blocks, so this bench is a waiver, kept because a ramp through the whole macro took 27 minutes at tt against under one minute for this bench (`make ramp-compare`, 2026-12-24, beside other runs), and six of them would not fit the two-core budget. VL carries no driver load in it. Every function run checks the stand-in: the project's rows switch_gate_level, at every corner and at both split pairings and the fast cold split, hold each settled switch gate within 3 mV of avdd or VL, and the drivers settle within 0.018 mV of them in the CI run of commit 3ad0cb1. The unit-sigma benches, the trim spread and the model bench's array and unit blocks drive the switch gates from ideal sources too, with an off gate at 0 V in place of VL, so that they solve the array at DC alone. That is also a waiver, no row guards it yet, and it stands in signoff/pending. `make ramp-compare` runs both ramps on the nominal die, and at tt they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code (doc/crossings.md, 2026-12-24). The function rows run the whole signal path, register, decoder and latches included.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| function_typical: code sequence at tt, largest settled error | at most 0.25 LSB | 0.0072 LSB | tt | 97% | extracted array |
-| function_corners: the same at every corner | at most 0.5 LSB | 0.0088 LSB | ss_cold | 98% | extracted array |
-| function_split_fast_logic (project row): avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0087 LSB | ss_cold | 98% | extracted array |
-| function_split_slow_logic (project row): avdd 1.98 V, dvdd 1.62 V | at most 0.5 LSB | 0.0054 LSB | ff_hot | 99% | extracted array |
-| latch_hold (project row): slaves closed to first input move | at least 0.5 ns | 0.599 ns | ff_hot | 20% | extracted array |
-| latch_hold_split_fast_logic (project row) | at least 0.5 ns | 0.735 ns | ss_cold, dvdd 1.98 V | 47% | extracted array |
-| latch_hold_split_slow_logic (project row) | at least 0.5 ns | 0.894 ns | ff_hot, dvdd 1.62 V | 79% | extracted array |
-| function_fast_cold_split (project row): ff, -20 C, avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0096 LSB | ff_hot at -20 C | 98% | extracted array |
-| latch_hold_fast_cold_split (project row) | at least 0.5 ns | 0.550 ns | ff_hot at -20 C, avdd 1.62 V, dvdd 1.98 V | 10% | extracted array |
-| latch_slave_close (project row): slaves closed after the clk pin | at most 0.3 ns | 0.274 ns | ss_cold | 9% | extracted array |
-| switch_gate_level (project row): settled switch gates from avdd or VL, every corner | at most 3 mV | 0.016 mV | ff_hot | 99% | extracted array |
-| switch_gate_level_split_fast_logic, _split_slow_logic, _fast_cold_split (project rows) | at most 3 mV | 0.016 mV | ff_hot, dvdd 1.62 V | 99% | extracted array |
+| function_typical: code sequence at tt, largest settled error | at most 0.25 LSB | 0.0076 LSB | tt | 97% | extracted array |
+| function_corners: the same at every corner | at most 0.5 LSB | 0.0093 LSB | ss_cold | 98% | extracted array |
+| function_split_fast_logic (project row): avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0093 LSB | ss_cold | 98% | extracted array |
+| function_split_slow_logic (project row): avdd 1.98 V, dvdd 1.62 V | at most 0.5 LSB | 0.0055 LSB | ff_hot | 99% | extracted array |
+| latch_hold (project row): slaves closed to first input move | at least 0.5 ns | 0.594 ns | ff_hot | 19% | extracted array |
+| latch_hold_split_fast_logic (project row) | at least 0.5 ns | 0.729 ns | ss_cold, dvdd 1.98 V | 46% | extracted array |
+| latch_hold_split_slow_logic (project row) | at least 0.5 ns | 0.888 ns | ff_hot, dvdd 1.62 V | 78% | extracted array |
+| function_fast_cold_split (project row): ff, -20 C, avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0097 LSB | ff_hot at -20 C | 98% | extracted array |
+| latch_hold_fast_cold_split (project row) | at least 0.5 ns | 0.552 ns | ff_hot at -20 C, avdd 1.62 V, dvdd 1.98 V | 10% | extracted array |
+| latch_slave_close (project row): slaves closed after the clk pin | at most 0.3 ns | 0.275 ns | ss_cold | 8% | extracted array |
+| switch_gate_level (project row): settled switch gates from avdd or VL, every corner | at most 3 mV | 0.018 mV | ff_hot | 99% | extracted array |
+| switch_gate_level_split_fast_logic, _split_slow_logic, _fast_cold_split (project rows) | at most 3 mV | 0.018 mV | ff_hot, dvdd 1.62 V | 99% | extracted array |
 | dnl: 256-code ramp, untrimmed | at most 0.7 LSB | 0.038 LSB | ss_cold, seed 2 | 95% | extracted array |
 | inl: endpoint INL of the ramp | at most 0.8 LSB | 0.074 LSB | ss_cold, seed 1 | 91% | extracted array |
 | unit_sigma: sigma(I)/I of one unit | at most 1% | 0.39% | ss_cold, trim 0 | 61% | extracted array |
@@ -149,7 +149,7 @@ The planted faults are all caught in that run. A latch that drives its switch ga
 
 ## Curves
 
-scripts/datasheet_plots.py generates these plots and the tone plot above from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit adc65b1.
+scripts/datasheet_plots.py generates these plots and the tone plot above from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit 3ad0cb1.
 
 ![Ramp at tt: settled output, DNL and INL](transfer.png)
 

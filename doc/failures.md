@@ -181,7 +181,9 @@ Fix: the function deck now takes trapezoidal steps, with trtol=1 as in the model
 
 The six runs of `signoff sim signoff/sadtrim.toml function -j 4` with the option took 29.5 minutes by their folders' file times, against 38.3 for the same runs in the CI run of commit ef14f79. Against that run the largest error moved by at most 0.00057 LSB (ss_cold, both pairings), the hold margins by -17 ps at ss_cold (1.354 to 1.337 ns), -6 ps at the fast logic split, -6 ps at the slow logic split, -4 ps at ff_hot and +2 ps at the fast cold split, the slave closing by at most 1.3 ps and the settled gates by at most 2 uV. To see which solver is nearer the truth where the margin is least, the first 1.55 us at the fast cold split ran with trapezoidal steps, reltol = 1e-4 and a 0.02 ns step limit (32 CPU minutes). Against it, gear read every clock edge's margin 0.9 to 6.1 ps under and the least margin of the stretch 5.3 ps under, while trapezoidal steps read from 1.6 ps under to 9.7 ps over and the least margin 0.2 ps under. The settled samples of the stretch stayed within 0.00044 LSB (gear) and 0.00032 LSB (trapezoidal) of that run. The hold rows therefore read up to about 10 ps high at one edge, a fifth of the 50 ps by which the fast cold split meets its 0.5 ns; the least margin, which is what the rows hold, came within a picosecond. On this deck trtol did not move the time points at all (1 and 2 with trapezoidal steps, 1, 3 and the default with gear), so the time steps here are set by the Newton iterations and the step limit, not by the truncation error.
 
-Tried and not kept: the same option in the start-up deck took 40% longer (150 against 210 s at ff_hot and -20 C, 130 against 176 s at tt and 85 C), and in the step deck, whose 0.5 ns step limit sets its time points, it saved nothing (152 against 152 s at ff_hot and -20 C).
+The clean-clone CI run of commit 3ad0cb1, with this change, took 178.4 CPU minutes and 57 min 53 s wall, and its function runs 30.3 minutes by their folders' file times against 38.3 in the run of commit ef14f79. Most other benches took up to a fifth longer than in that run with the same decks (model 54.3 against 51.9 minutes, step 11.5 against 9.8, trim 11.0 against 9.0, and the two model runs of the crossed-bits fault 14.3 against 10.9), so the whole came to the same 178.4 against 178.5. The budget is met in that run, with 21 minutes to spare, and the row has left signoff/pending; the spread between runs of the same simulations (178.5 to 207) is larger than that, so a slow machine can still take the sign-off past 200.
+
+Tried and not kept: the same option in the start-up deck took about 40% longer (196 against 136 CPU s at ff_hot and -20 C, 160 against 115 at tt and 85 C), and in the step deck, whose 0.5 ns step limit sets its time points, it saved nothing (152 CPU s either way at ff_hot and -20 C).
 
 ## Main job ran twice
 Once the fast cold split rows bound temperature and avdd as well as dvdd, `signoff sim signoff/sadtrim.toml function --corner tt --at dvdd=1.8` made two runs, the second at -20 C and 1.62 V (2026-12-24). `make run` now gives dvdd, avdd and the temperature, and makes exactly one run.
