@@ -170,7 +170,7 @@ Runs of 2026-12-24: `signoff sim signoff/sadtrim.toml function --corner C --at d
 The first clean-clone CI run with the switch_gate_level rows (commit afc09fe) failed them, because signoff took 0.016 mV against a 3 mV limit for a figure printed without its prefix. The gates do settle some 10 uV from their rails, so the function bench now lists gate_level_mv under as_printed, and the rows met in the next run (commit adc65b1). The limit stays at a few mV, which is what the ramp bench's stand-in needs.
 
 ## Sign-off back over 200 CPU minutes
-The CI run of commit adc65b1 took 207 CPU minutes, and the run of commit afc09fe before it, with the same simulations and figures, took 187. Against the run of commit 2de5a3c (183), the six mismatch model runs grew from 31 to 46 minutes with the fit of the die without mismatch, the function runs from 34 to 40 with the fast cold split, and the two tone runs fell from 25 to 14 with the 32-sample record. A third run, of commit ef14f79 with the same simulations, took 178.5. The budget is met there, but by less than the spread between runs, so it stays in signoff/pending. The die without mismatch is the same for both seeds of a corner and for the tone run, so the plainest saving would be one such fit a corner, but the benches share no results, and we have not found another yet.
+The CI run of commit adc65b1 took 207 CPU minutes, and the run of commit afc09fe before it, with the same simulations and figures, took 187. Against the run of commit 2de5a3c (183), the six mismatch model runs grew from 31 to 46 minutes with the fit of the die without mismatch, the function runs from 34 to 40 with the fast cold split, and the two tone runs fell from 25 to 14 with the 32-sample record. A third run, of commit ef14f79 with the same simulations, took 178.5. The budget was met there, but by less than the spread between runs, so it stood in signoff/pending until the run below. The die without mismatch is the same for both seeds of a corner and for the tone run, so the plainest saving would be one such fit a corner, but the benches share no results, and we have not found another yet.
 
 Fix: the function deck now takes trapezoidal steps, with trtol=1 as in the model deck. We reran by hand, side by side, the decks that `signoff sim signoff/sadtrim.toml function` wrote on the tree of commit 62c9b7a (2026-12-24), with and without the option:
 
