@@ -1,7 +1,7 @@
 # sadtrim build: leaf netlists from xschem, the logic from RTL to kit cells
 
 CELLS := sadtrim_ota sadtrim_follower sadtrim_trim sadtrim_bias sadtrim_unit \
-         sadtrim_steer sadtrim_latch sadtrim_clkbuf sadtrim_load
+         sadtrim_steer sadtrim_latch sadtrim_clkbuf sadtrim_rstshift sadtrim_load
 PYTHON ?= python3
 export TMPDIR := /tmp
 

@@ -9,25 +9,15 @@ voutp outp 0 {vdd-0.25}
 voutn outnsrc 0 {vdd-0.25}
 vsense outnsrc outn 0
 
-* VBN: four units and their cascode as a diode, fed four units of the trimmed current
-ivbn 0 vbn {4*unit}
-xmc vbn vbc rs 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1a rs vbn m1 0 sky130_fd_pr__nfet_01v8 L=15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm1b m1 vbn 0 0 sky130_fd_pr__nfet_01v8 L=15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm2a rs vbn m2 0 sky130_fd_pr__nfet_01v8 L=15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm2b m2 vbn 0 0 sky130_fd_pr__nfet_01v8 L=15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm3a rs vbn m3 0 sky130_fd_pr__nfet_01v8 L=15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm3b m3 vbn 0 0 sky130_fd_pr__nfet_01v8 L=15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4a rs vbn m4 0 sky130_fd_pr__nfet_01v8 L=15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4b m4 vbn 0 0 sky130_fd_pr__nfet_01v8 L=15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-
-* VBC: the weak diode of the bias generator, fed four units
-ivbc 0 vbc {4*unit}
-xmvbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.nodeset v(vbn)=0.85 v(vbc)=1.15
-
-* switch gates at code 0, on at avdd
 vavdd avdd 0 {vdd}
+
+* VBN, VBC and VL from the bias generator, fed the trimmed current as the trim mirror would
+.include ../build/xschem/sadtrim_bias.spice
+ibias 0 vbn {16*unit}
+xbias avdd 0 vbn vbc vl sadtrim_bias
+.nodeset v(vbn)=0.85 v(vbc)=1.15 v(vl)=0.4
+
+* switch gates at code 0, on at avdd and off at VL
 .include code_gates.spice
 
 xarray outp outn vbn vbc 0 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
@@ -35,8 +25,8 @@ xarray outp outn vbn vbc 0 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on1
 
 .control
 set num_threads=1
-* Codes 1 and 255 switch gate sources on by alter, at avdd as code_gates.spice does, because
-* alterparam and reset would load and expand the whole circuit again for each code. The plots are
+* Codes 1 and 255 select their cells by alter (1 is on in code_gates.spice), because alterparam
+* and reset would load and expand the whole circuit again for each code. The plots are
 * destroyed before each op, so that a failed solve leaves no old point to be read.
 * code, array current into outn, VBN and VBC at each operating point
 op
@@ -46,7 +36,7 @@ let vbc = v(vbc)
 echo 0 $&current $&vbn $&vbc > unit.txt
 
 destroy all
-alter von0 dc = @vavdd[dc]
+alter von0 dc = 1
 op
 let current = i(vsense)
 let vbn = v(vbn)
@@ -55,7 +45,7 @@ echo 1 $&current $&vbn $&vbc >> unit.txt
 
 destroy all
 foreach gate 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-  alter von$gate dc = @vavdd[dc]
+  alter von$gate dc = 1
 end
 op
 let current = i(vsense)

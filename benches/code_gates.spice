@@ -1,68 +1,90 @@
-* sadtrim bench switch gates for {code}, static levels from avdd through 1 kOhm
-* Waiver: these ideal sources stand in for the latch drivers, against the specification's rule, so that
-* the unit, array_unit and trim-spread decks and the model's array block solve the array at DC alone. An
-* off gate sits at 0 V here, not at VL as the drivers hold it. No row guards this yet, and signoff/pending
-* says so.
-* The unit decks switch von0 to von18 by name with alter, so keep their names.
+* sadtrim bench switch gates for {code}, each at avdd or VL through 1 kOhm
+* Waiver: these ideal sources stand in for the latch drivers, which the specification does not allow,
+* so that the unit, array_unit and trim-spread decks and the model's array block solve the array at DC
+* alone. They hold each gate at the level that the drivers settle to, avdd on and VL off, and the
+* function bench's switch_gate_level rows hold the drivers' settled gates within 3 mV of those levels
+* at every corner. VL comes from the deck's bias block and carries no driver load here.
+* von0 to von18 select the cells (0 off, 1 on), and the unit decks switch them by name with alter.
 .param u=floor(code/16)
-von0 gon0 0 {(code-2*floor(code/2))*vdd}
-von1 gon1 0 {(floor(code/2)-2*floor(code/4))*vdd}
-von2 gon2 0 {(floor(code/4)-2*floor(code/8))*vdd}
-von3 gon3 0 {(floor(code/8)-2*floor(code/16))*vdd}
-von4 gon4 0 {min(max(u-0,0),1)*vdd}
-von5 gon5 0 {min(max(u-1,0),1)*vdd}
-von6 gon6 0 {min(max(u-2,0),1)*vdd}
-von7 gon7 0 {min(max(u-3,0),1)*vdd}
-von8 gon8 0 {min(max(u-4,0),1)*vdd}
-von9 gon9 0 {min(max(u-5,0),1)*vdd}
-von10 gon10 0 {min(max(u-6,0),1)*vdd}
-von11 gon11 0 {min(max(u-7,0),1)*vdd}
-von12 gon12 0 {min(max(u-8,0),1)*vdd}
-von13 gon13 0 {min(max(u-9,0),1)*vdd}
-von14 gon14 0 {min(max(u-10,0),1)*vdd}
-von15 gon15 0 {min(max(u-11,0),1)*vdd}
-von16 gon16 0 {min(max(u-12,0),1)*vdd}
-von17 gon17 0 {min(max(u-13,0),1)*vdd}
-von18 gon18 0 {min(max(u-14,0),1)*vdd}
+von0 sel0 0 {code-2*floor(code/2)}
+von1 sel1 0 {floor(code/2)-2*floor(code/4)}
+von2 sel2 0 {floor(code/4)-2*floor(code/8)}
+von3 sel3 0 {floor(code/8)-2*floor(code/16)}
+von4 sel4 0 {min(max(u-0,0),1)}
+von5 sel5 0 {min(max(u-1,0),1)}
+von6 sel6 0 {min(max(u-2,0),1)}
+von7 sel7 0 {min(max(u-3,0),1)}
+von8 sel8 0 {min(max(u-4,0),1)}
+von9 sel9 0 {min(max(u-5,0),1)}
+von10 sel10 0 {min(max(u-6,0),1)}
+von11 sel11 0 {min(max(u-7,0),1)}
+von12 sel12 0 {min(max(u-8,0),1)}
+von13 sel13 0 {min(max(u-9,0),1)}
+von14 sel14 0 {min(max(u-10,0),1)}
+von15 sel15 0 {min(max(u-11,0),1)}
+von16 sel16 0 {min(max(u-12,0),1)}
+von17 sel17 0 {min(max(u-13,0),1)}
+von18 sel18 0 {min(max(u-14,0),1)}
+
+* on gates, then their complements
+bon0 gon0 0 v = v(vl) + v(sel0)*(v(avdd) - v(vl))
+bon1 gon1 0 v = v(vl) + v(sel1)*(v(avdd) - v(vl))
+bon2 gon2 0 v = v(vl) + v(sel2)*(v(avdd) - v(vl))
+bon3 gon3 0 v = v(vl) + v(sel3)*(v(avdd) - v(vl))
+bon4 gon4 0 v = v(vl) + v(sel4)*(v(avdd) - v(vl))
+bon5 gon5 0 v = v(vl) + v(sel5)*(v(avdd) - v(vl))
+bon6 gon6 0 v = v(vl) + v(sel6)*(v(avdd) - v(vl))
+bon7 gon7 0 v = v(vl) + v(sel7)*(v(avdd) - v(vl))
+bon8 gon8 0 v = v(vl) + v(sel8)*(v(avdd) - v(vl))
+bon9 gon9 0 v = v(vl) + v(sel9)*(v(avdd) - v(vl))
+bon10 gon10 0 v = v(vl) + v(sel10)*(v(avdd) - v(vl))
+bon11 gon11 0 v = v(vl) + v(sel11)*(v(avdd) - v(vl))
+bon12 gon12 0 v = v(vl) + v(sel12)*(v(avdd) - v(vl))
+bon13 gon13 0 v = v(vl) + v(sel13)*(v(avdd) - v(vl))
+bon14 gon14 0 v = v(vl) + v(sel14)*(v(avdd) - v(vl))
+bon15 gon15 0 v = v(vl) + v(sel15)*(v(avdd) - v(vl))
+bon16 gon16 0 v = v(vl) + v(sel16)*(v(avdd) - v(vl))
+bon17 gon17 0 v = v(vl) + v(sel17)*(v(avdd) - v(vl))
+bon18 gon18 0 v = v(vl) + v(sel18)*(v(avdd) - v(vl))
+bonb0 gonb0 0 v = v(avdd) - v(sel0)*(v(avdd) - v(vl))
+bonb1 gonb1 0 v = v(avdd) - v(sel1)*(v(avdd) - v(vl))
+bonb2 gonb2 0 v = v(avdd) - v(sel2)*(v(avdd) - v(vl))
+bonb3 gonb3 0 v = v(avdd) - v(sel3)*(v(avdd) - v(vl))
+bonb4 gonb4 0 v = v(avdd) - v(sel4)*(v(avdd) - v(vl))
+bonb5 gonb5 0 v = v(avdd) - v(sel5)*(v(avdd) - v(vl))
+bonb6 gonb6 0 v = v(avdd) - v(sel6)*(v(avdd) - v(vl))
+bonb7 gonb7 0 v = v(avdd) - v(sel7)*(v(avdd) - v(vl))
+bonb8 gonb8 0 v = v(avdd) - v(sel8)*(v(avdd) - v(vl))
+bonb9 gonb9 0 v = v(avdd) - v(sel9)*(v(avdd) - v(vl))
+bonb10 gonb10 0 v = v(avdd) - v(sel10)*(v(avdd) - v(vl))
+bonb11 gonb11 0 v = v(avdd) - v(sel11)*(v(avdd) - v(vl))
+bonb12 gonb12 0 v = v(avdd) - v(sel12)*(v(avdd) - v(vl))
+bonb13 gonb13 0 v = v(avdd) - v(sel13)*(v(avdd) - v(vl))
+bonb14 gonb14 0 v = v(avdd) - v(sel14)*(v(avdd) - v(vl))
+bonb15 gonb15 0 v = v(avdd) - v(sel15)*(v(avdd) - v(vl))
+bonb16 gonb16 0 v = v(avdd) - v(sel16)*(v(avdd) - v(vl))
+bonb17 gonb17 0 v = v(avdd) - v(sel17)*(v(avdd) - v(vl))
+bonb18 gonb18 0 v = v(avdd) - v(sel18)*(v(avdd) - v(vl))
+
 ron0 gon0 on0 1k
-eonb0 gonb0 0 avdd gon0 1
 ron1 gon1 on1 1k
-eonb1 gonb1 0 avdd gon1 1
 ron2 gon2 on2 1k
-eonb2 gonb2 0 avdd gon2 1
 ron3 gon3 on3 1k
-eonb3 gonb3 0 avdd gon3 1
 ron4 gon4 on4 1k
-eonb4 gonb4 0 avdd gon4 1
 ron5 gon5 on5 1k
-eonb5 gonb5 0 avdd gon5 1
 ron6 gon6 on6 1k
-eonb6 gonb6 0 avdd gon6 1
 ron7 gon7 on7 1k
-eonb7 gonb7 0 avdd gon7 1
 ron8 gon8 on8 1k
-eonb8 gonb8 0 avdd gon8 1
 ron9 gon9 on9 1k
-eonb9 gonb9 0 avdd gon9 1
 ron10 gon10 on10 1k
-eonb10 gonb10 0 avdd gon10 1
 ron11 gon11 on11 1k
-eonb11 gonb11 0 avdd gon11 1
 ron12 gon12 on12 1k
-eonb12 gonb12 0 avdd gon12 1
 ron13 gon13 on13 1k
-eonb13 gonb13 0 avdd gon13 1
 ron14 gon14 on14 1k
-eonb14 gonb14 0 avdd gon14 1
 ron15 gon15 on15 1k
-eonb15 gonb15 0 avdd gon15 1
 ron16 gon16 on16 1k
-eonb16 gonb16 0 avdd gon16 1
 ron17 gon17 on17 1k
-eonb17 gonb17 0 avdd gon17 1
 ron18 gon18 on18 1k
-eonb18 gonb18 0 avdd gon18 1
-* complementary gates
 ronb0 gonb0 onb0 1k
 ronb1 gonb1 onb1 1k
 ronb2 gonb2 onb2 1k

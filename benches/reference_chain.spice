@@ -17,5 +17,6 @@ vtrim4 trim4 0 {floor(trim/16)*vdd}
 .nodeset v(fb)=0.5 v(gate)=1.1 v(iin)=1.2 v(vbn)=0.78 v(vbc)=1.15 v(vl)=0.4
 xota avdd 0 vref fb gate sadtrim_ota
 xfollower iin gate fb 0 sadtrim_follower
-xtrim avdd 0 iin trim4 trim3 trim2 trim1 trim0 vbn sadtrim_trim
+xtrim avdd 0 iin trim4 trim3 trim2 trim1 trim0 trimout sadtrim_trim
+vtrimout trimout vbn 0
 xbias avdd 0 vbn vbc vl sadtrim_bias

@@ -1,6 +1,8 @@
 sadtrim startup: both supplies ramped from 0 V in 10 us, code 255, clock at 1 MHz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 dvdd=1.8 vref=0.5 trim=16 period=1u
+* reset=1 holds rst_n low through the whole run
+.param reset=0
 .include ../spice/sadtrim.spice
 
 * supplies and the chip's clock and logic levels ramp together; vref is already up
@@ -24,10 +26,11 @@ rtrim2 tsrc2 trim2 10k
 rtrim3 tsrc3 trim3 10k
 rtrim4 tsrc4 trim4 10k
 
-* clock gated by the ramping buffer supply, rst_n high and code 255 from kit buffers
+* clock gated by the ramping buffer supply, rst_n and code 255 from kit buffers
 vclk clksrc 0 pulse(0 {dvdd} {period/2} 1n 1n {period/2-1n} {period})
 xclkbuf clksrc 0 0 bufvdd bufvdd clk sky130_fd_sc_hd__buf_2
-xrstbuf bufvdd 0 0 bufvdd bufvdd rst_n sky130_fd_sc_hd__buf_2
+erst rstsrc 0 bufvdd 0 {1-reset}
+xrstbuf rstsrc 0 0 bufvdd bufvdd rst_n sky130_fd_sc_hd__buf_2
 xdbuf7 bufvdd 0 0 bufvdd bufvdd d7 sky130_fd_sc_hd__buf_2
 xdbuf6 bufvdd 0 0 bufvdd bufvdd d6 sky130_fd_sc_hd__buf_2
 xdbuf5 bufvdd 0 0 bufvdd bufvdd d5 sky130_fd_sc_hd__buf_2
@@ -43,15 +46,17 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(avdd) v(xdut.vbn) v(xdut.vbc)
+save v(outp) v(outn) v(avdd) v(rst_n) v(xdut.vbn) v(xdut.vbc)
 op
 tran 10n 32u 0 100n
 let vdiff = v(outp) - v(outn)
 let avdd = v(avdd)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
+let outn = v(outn)
+let rst_n = v(rst_n)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vdiff avdd vbn vbc
+wrdata startup.txt vdiff avdd vbn vbc outn rst_n
 .endc
 .end

@@ -11,17 +11,15 @@
 vsense outn outnarray 0
 xload avdd 0 outp outn sadtrim_load
 
-* The first Newton attempt from the starting values failed in every run we read, so go straight to gmin stepping.
-.option noopiter
-
-* Gmin stepping by the default factor of 10 failed one step in six here, each after the default 50 iterations.
-* Steps by a factor of 3 that stop at 10 iterations seldom fail, and reach the same points in a third of the iterations.
-.option itl2=10 gminfactor=3
+* The outputs start near their mid-scale level, because with the off gates at VL gmin stepping from 0 V there
+* failed in 40 of the 60 unit_schematic runs at tt and fell back to source stepping, up to 88 s a run. Each deck
+* sets its own operating-point options.
+.nodeset v(outp)={vdd-0.25} v(outn)={vdd-0.25}
 
 .control
 set num_threads=1
-* Codes 1 and 255 switch gate sources on by alter, at avdd as code_gates.spice does, because
-* alterparam and reset would load and expand the whole circuit again for each code. The plots are
+* Codes 1 and 255 select their cells by alter (1 is on in code_gates.spice), because alterparam
+* and reset would load and expand the whole circuit again for each code. The plots are
 * destroyed before each op, so that a failed solve leaves no old point to be read.
 * code, array current into outn, VBN and VBC at each operating point
 op
@@ -31,7 +29,7 @@ let vbc = v(vbc)
 echo 0 $&current $&vbn $&vbc > unit.txt
 
 destroy all
-alter von0 dc = @vavdd[dc]
+alter von0 dc = 1
 op
 let current = i(vsense)
 let vbn = v(vbn)
@@ -40,7 +38,7 @@ echo 1 $&current $&vbn $&vbc >> unit.txt
 
 destroy all
 foreach gate 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-  alter von$gate dc = @vavdd[dc]
+  alter von$gate dc = 1
 end
 op
 let current = i(vsense)

@@ -170,6 +170,13 @@ proc steer {cell weight} {
     global steering
     lappend steering $cell $weight
 }
+# The gradient model takes the site centres from the netlist script's pitch, which must be this one.
+proc pitch {x y} {
+    global pitch_x pitch_y
+    if {abs($x - $pitch_x) > 1e-6 || abs($y - $pitch_y) > 1e-6} {
+        error "placement.tcl gives a site pitch of $x x $y um, the layout draws $pitch_x x $pitch_y um"
+    }
+}
 array set placed {}
 proc site {row column cell} {
     global placed

@@ -211,6 +211,17 @@ def nominal_full_scale(trim):
     return UNIT_NOMINAL * FULL_CODE * trim_ratio(trim)
 
 
+def trim_steps(currents):
+    """Each trim step over the mean step from code 0 to 31, for the trim mirror's output at codes 0 to 31."""
+    currents = np.asarray(currents, float)
+    if currents.shape != (32,) or not np.all(np.isfinite(currents)):
+        raise MeasurementError("the trim steps need 32 finite currents, codes 0 to 31")
+    mean = (currents[-1] - currents[0]) / 31
+    if not mean > 0:
+        raise MeasurementError(f"the trim output falls from code 0 to 31 ({mean:.3g} A a step)")
+    return np.diff(currents) / mean
+
+
 def check_bias(vbn, vbc):
     """Fail unless every VBN and VBC sample lies in the working window."""
     vbn, vbc = np.atleast_1d(np.asarray(vbn, float)), np.atleast_1d(np.asarray(vbc, float))

@@ -1,4 +1,4 @@
-"""Error model of the DAC: cell currents, output conductance, switch timing and noise.
+"""Error model of the DAC: cell currents, output conductance, switch timing, noise and gradients.
 
 Cell k carries c_k (1 - lambda D) into the load it is steered to, where D is that load's drop below
 avdd. The on cells sink from outn and the off cells from outp, so with w_k = R c_k each side obeys
@@ -269,6 +269,38 @@ def sfdr_met_by(centre, unit_sigma, noise_rms, seed, instances=INSTANCES, met_by
         random = np.random.default_rng([seed, index])
         figures.append(sfdr_db(record(instance(centre, unit_sigma, random), codes, noise_rms, random)))
     return level_met_by(figures, met_by), figures
+
+
+# gradients across the array, with x and y in half-widths of the matrix from its centre
+
+def linear(x, y):
+    return x
+
+
+def bow(x, y):
+    return x ** 2 + y ** 2
+
+
+def gradient_factors(positions, slope, shape):
+    """Each cell's current factor under a gradient: 1 + slope * shape(x, y) averaged over its sites.
+
+    positions maps cells 0 to 18 to their site centres, one for each unit.
+    """
+    factors = []
+    for cell in range(CELLS):
+        sites = np.asarray(positions.get(cell, ()), float).reshape(-1, 2)
+        if len(sites) != UNITS[cell]:
+            raise ModelError(f"cell {cell} has {len(sites)} sites, not {UNITS[cell]}")
+        factors.append(np.mean(1 + slope * shape(sites[:, 0], sites[:, 1])))
+    return np.array(factors)
+
+
+def gradient_inl(positions, slope, shape):
+    """(largest |INL| in LSB, its code) of ideal cells under the gradient, with the endpoints as the line."""
+    units = UNITS.astype(float)
+    cells = Model(units, units, 0.0, 0.0, 0.0).scaled(gradient_factors(positions, slope, shape))
+    size = np.abs(model_inl(cells, range(FULL_CODE + 1)))
+    return float(size.max()), int(size.argmax())
 
 
 # block and record arithmetic of the model bench

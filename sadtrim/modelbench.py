@@ -1,5 +1,6 @@
 """Command bench of the error model: block runs, one whole-circuit run in two parts, the model's figures."""
 
+import importlib.util
 import json
 import os
 import re
@@ -23,6 +24,8 @@ SHIFT = 0.1
 HELD_DROP = 0.26
 SAME_DIE_LSB = 0.05
 NOISE_BAND = (1e3, 5e6)
+# current change of a gradient at the matrix's side edge, against its centre
+GRADIENT = 0.01
 
 SAVED = ["v(outp)", "v(outn)", "v(clk)"] + [f"v(d{bit})" for bit in range(8)] + ["v(xdut.vbn)", "v(xdut.vbc)"] \
     + [f"v(xdut.on{cell})" for cell in range(model.CELLS)] + [f"v(xdut.onb{cell})" for cell in range(model.CELLS)]
@@ -176,7 +179,7 @@ print {currents} v(vbn) v(vbc)
 def unit_block(env):
     """sigma / mean of the unit current over UNIT_SAMPLES sources drawn in one run."""
     cells = "\n".join(f"xu{index} src{index} vbn 0 sadtrim_unit\n"
-                      f"xs{index} held sink{index} avdd 0 vbc src{index} 0 sadtrim_steer weight=1\n"
+                      f"xs{index} held sink{index} avdd vl vbc src{index} 0 sadtrim_steer weight=1\n"
                       f"vsense{index} held sink{index} 0" for index in range(UNIT_SAMPLES))
     currents = [f"i(vsense{index})" for index in range(UNIT_SAMPLES)]
     text = UNIT_MC.format(count=UNIT_SAMPLES, header=env.head(), includes=env.includes("benches/reference_chain.spice"),
@@ -403,6 +406,26 @@ def centre_die(die, fitted):
     return replace(fitted, delay_on=die.delay_on, delay_off=die.delay_off)
 
 
+def array_positions(root):
+    """Each cell's site centres from the array's own netlist script, in half-widths of the matrix."""
+    path = Path(root) / "scripts" / "array_netlist.py"
+    try:
+        spec = importlib.util.spec_from_file_location("array_netlist", path)
+        script = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(script)
+        return script.positions()
+    except (OSError, SystemExit) as error:
+        raise BenchError(f"no placement from {path}: {error}") from None
+
+
+def gradient_figures(positions):
+    """Largest INL of ideal cells under a linear gradient along the matrix's width and under a radial bow."""
+    found = {}
+    for name, shape in (("linear", model.linear), ("bow", model.bow)):
+        found[name] = model.gradient_inl(positions, GRADIENT, shape)
+    return found
+
+
 def log_cells(die, centre, crossings, lsb):
     units = (die.on_weights + die.off_weights) / lsb
     centred = (centre.on_weights + centre.off_weights) / lsb
@@ -449,6 +472,7 @@ def keep(env, run, lsb, sigma, noise, figures, tone_model):
 def main():
     try:
         env = Environment()
+        gradients = gradient_figures(array_positions(env.root))
         conductance, noise = array_block(env)
         sigma = unit_block(env)
         run, lsb, moved = whole_circuit(env, conductance)
@@ -485,6 +509,9 @@ def main():
     print(f"unit_sigma_pct = {100 * sigma:.4g}")
     print(f"conductance_ppm_per_v = {1e6 * conductance:.4g}")
     print(f"noise_lsb = {noise / lsb:.4g}")
+    for name, (inl, code) in gradients.items():
+        print(f"* {name} gradient of {100 * GRADIENT:g}% on ideal cells in the drawn placement: worst at code {code}")
+        print(f"gradient_{name}_inl_lsb = {inl:.4g}")
     skew = np.concatenate(run.crossings)
     print(f"skew_ps = {(skew.max() - skew.min()) * 1e12:.4g}")
     return 0

@@ -15,6 +15,8 @@ from . import measure, model, stimulus
 BITS = [f"d{bit}" for bit in range(8)]
 LATCH_INPUTS = [f"latch_b{bit}" for bit in range(4)] + [f"latch_t{bit}" for bit in range(15)]
 FINAL = 30e-6
+# rst_n is held low below this share of dvdd, and released above one less it
+RESET_LOW = 0.1
 
 # avdd feeds the whole full scale at every code, through one load or the other
 ANALOG_FLOOR_AMPS = measure.UNIT_NOMINAL * measure.FULL_CODE
@@ -133,11 +135,31 @@ def startup():
     ready = measure.crossings(time, supply, 0.9 * level("vdd"), True)
     if not ready.size:
         raise measure.MeasurementError("avdd never reaches 90% of its value")
+    # the pin buffer's output means nothing until the supplies are up
+    reset = measure.column(table, "rst_n")
+    if np.max(reset[time >= ready[0]]) < RESET_LOW * level("dvdd"):
+        return {"reset_error_lsb": reset_error_lsb(time, supply, output, measure.column(table, "outn"),
+                                                   level("trim"))}
+    if not reset[-1] > (1 - RESET_LOW) * level("dvdd"):
+        raise measure.MeasurementError("rst_n is neither held low through the run nor released at its end")
     settled = measure.last_exit(time, output, 0.01, FINAL)
     # at code 255 all of the full scale flows through the outn load
     final = measure.at(time, output, [FINAL])[0]
     return {"time_us": max(settled - ready[0], 0.0) * 1e6,
             "final_error_pct": measure.trim_error_pct(final, level("trim"), measure.LOAD_OHMS)}
+
+
+def reset_error_lsb(time, supply, output, outn, trim):
+    """Distance in LSB of the output from code 0 at FINAL, as the share of the full scale that reaches outn.
+
+    Code 0 steers every cell to outp, so outn sits at avdd. The full scale is checked against the trim
+    code first, because a dead bias would also leave outn at avdd.
+    """
+    avdd, vdiff, negative = (measure.at(time, value, [FINAL])[0] for value in (supply, output, outn))
+    into_outn = avdd - negative
+    total = 2 * into_outn - vdiff
+    measure.check_full_scale(total, trim, measure.LOAD_OHMS)
+    return abs(into_outn) / total * measure.FULL_CODE
 
 
 def loop():
@@ -186,8 +208,18 @@ def unit():
     return {"i_unit_na": measure.unit_current_na(currents[0], currents[1], currents[measure.FULL_CODE])}
 
 
+
+def trim_steps():
+    path = folder() / "trim_steps.txt"
+    rows = numbers(path, 4)
+    if [int(row[0]) for row in rows] != list(range(32)):
+        raise measure.MeasurementError(f"{path} needs one row for each trim code from 0 to 31, in order")
+    measure.check_bias([row[2] for row in rows], [row[3] for row in rows])
+    steps = measure.trim_steps([row[1] for row in rows])
+    return {"step_min": float(steps.min()), "step_max": float(steps.max())}
+
 BENCHES = {"function": function, "ramp": ramp, "step": step, "power": power, "startup": startup, "loop": loop,
-           "unit": unit}
+           "unit": unit, "trim_steps": trim_steps}
 
 
 def main(argv):

@@ -22,7 +22,7 @@ INPUT_CODES = (0, measure.FULL_CODE)
 COLUMNS = ["trim", "code", "current", "vbn", "vbc"]
 LEGS = 5
 DIES = 200
-LIMIT_PCT = 2
+LIMIT_PCT = trim.LIMIT_PCT
 
 
 class SpreadError(ValueError):
@@ -101,12 +101,12 @@ def model_dies(laws, count=DIES, seed=1):
 
 
 def trim_die(law):
-    """(code, full scale after trim, in range) of one die; a die out of range keeps its closest code."""
+    """(code, full scale after trim, accepted) of one die; a rejected die keeps its best measured code."""
     try:
         code, value = trim.trim(lambda code: law_full_scale(law, code))
         return code, value, True
-    except trim.OutOfRange as error:
-        return error.closest, law_full_scale(law, error.closest), False
+    except trim.Rejected as error:
+        return error.code, error.full_scale, False
 
 
 def closest_code(law, target=trim.TARGET):
@@ -117,19 +117,22 @@ def closest_code(law, target=trim.TARGET):
 def summary(results, laws=None):
     """Codes used and post-trim error figures of a list of trim_die results, with the dies' laws if given.
 
-    missed counts the dies on which another code lands nearer the target, and missed_by_pct is the largest
-    such loss, in % of the target.
+    worst_pct is the error of largest magnitude, the positive one where two tie, so that the order of the
+    dies cannot change it. missed counts the dies on which another code lands nearer the target, and
+    missed_by_pct is the largest such loss, in % of the target.
     """
     if not results:
         raise SpreadError("no dies to summarise")
     codes = Counter(code for code, _, _ in results)
     errors = np.array([trim.error_pct(value) for _, value, _ in results])
-    worst = errors[np.argmax(np.abs(errors))]
+    worst = max(errors, key=lambda error: (abs(error), error))
     figures = {"codes": dict(sorted(codes.items())), "errors": errors, "mean_pct": float(errors.mean()),
                "sigma_pct": float(errors.std(ddof=1)) if len(errors) > 1 else 0.0, "worst_pct": float(worst),
                "within": int(np.sum(np.abs(errors) <= LIMIT_PCT)),
-               "out_of_range": sum(not inside for _, _, inside in results)}
+               "rejected": sum(not accepted for _, _, accepted in results)}
     if laws is not None:
+        if len(laws) != len(results):
+            raise SpreadError(f"{len(results)} dies need as many trim laws, not {len(laws)}")
         best = np.array([abs(trim.error_pct(law_full_scale(law, closest_code(law)))) for law in laws])
         loss = np.abs(errors) - best
         figures["missed"] = int(np.sum(loss > 1e-9))
@@ -140,7 +143,7 @@ def summary(results, laws=None):
 def main():
     try:
         full_scales = read_record(Path(os.environ.get("SIGNOFF_DIR", ".")) / "spread.txt")
-        code, value, inside = trim_die(trim_law(full_scales))
+        code, value, accepted = trim_die(trim_law(full_scales))
     except (SpreadError, trim.TrimError) as error:
         print(f"Error: {error}")
         return 1
@@ -149,7 +152,7 @@ def main():
     print(f"superposition_pct = {superposition_pct(full_scales):.4g}")
     print(f"trim_code = {code}")
     print(f"trim_error_pct = {trim.error_pct(value):.4g}")
-    print(f"out_of_range = {int(not inside)}")
+    print(f"rejected = {int(not accepted)}")
     return 0
 
 

@@ -1,36 +1,46 @@
-"""Production trim of the full scale: two measurements, a straight-line solve, then a check of the code.
+"""Production trim of the full scale: two measurements, a straight-line solve, then measured steps to the best code.
 
 The tester can only reach the pins, so full scale is taken there: outn is held at avdd through an
 ammeter, which then carries all the array current into outn, and full scale is the ammeter current at
 code 255 less that at code 0. The on-macro load sees no voltage and drops out of the result.
 """
 
+import math
+import numbers
 import sys
 
 TARGET = 127.5e-6
 CODES = range(32)
 FIRST, SECOND = 8, 24
+LIMIT_PCT = 2
 
 
 class TrimError(ValueError):
     """The measurements cannot give a trim code."""
 
 
-class OutOfRange(TrimError):
-    """The target lies outside the trim range; closest names the nearest code."""
+class Rejected(TrimError):
+    """No measured code lands within LIMIT_PCT of the target; code and full_scale name the best one."""
 
-    def __init__(self, message, closest):
+    def __init__(self, message, code, full_scale):
         super().__init__(message)
-        self.closest = closest
+        self.code = code
+        self.full_scale = full_scale
+
+
+def check(code, value):
+    """A reading must be a finite, positive current: NaN, a dead ammeter or an overload rejects the die."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not (math.isfinite(value) and value > 0):
+        raise TrimError(f"the full-scale reading of {value!r} A at trim code {code} is not a positive current")
+    return value
 
 
 def step(first_code, first_fs, second_code, second_fs):
     """Full-scale change of one trim step, from two measurements."""
     if first_code == second_code:
         raise TrimError("the two measurements need two different trim codes")
-    for value in (first_fs, second_fs):
-        if not value > 0:
-            raise TrimError(f"a full-scale measurement of {value!r} A is not a positive current")
+    check(first_code, first_fs)
+    check(second_code, second_fs)
     slope = (second_fs - first_fs) / (second_code - first_code)
     if slope <= 0:
         raise TrimError(f"full scale falls as the trim code rises ({slope:.3g} A a step): a swapped trim bus")
@@ -38,16 +48,10 @@ def step(first_code, first_fs, second_code, second_fs):
 
 
 def solve(first_code, first_fs, second_code, second_fs, target=TARGET):
-    """The code whose full scale lies nearest the target on the line through two measurements."""
+    """The code nearest the target on the line through two measurements, clamped to the trim range."""
     slope = step(first_code, first_fs, second_code, second_fs)
     exact = first_code + (target - first_fs) / slope
-    code = round(exact)
-    if code not in CODES:
-        closest = min(max(code, CODES[0]), CODES[-1])
-        reach = first_fs + slope * (closest - first_code)
-        raise OutOfRange(f"the target {target * 1e6:.2f} uA needs trim code {exact:.1f}, outside 0 to 31; "
-                         f"the closest code is {closest}, at about {reach * 1e6:.2f} uA", closest)
-    return code
+    return min(max(round(exact), CODES[0]), CODES[-1])
 
 
 def error_pct(full_scale, target=TARGET):
@@ -57,23 +61,44 @@ def error_pct(full_scale, target=TARGET):
 def trim(measure, target=TARGET):
     """Run the procedure with measure(code) -> full scale in A. Returns (code, its measured full scale).
 
-    The line through two codes misses the bends of the binary legs, so where the chosen code lands more
-    than half a step from the target we also measure its neighbour towards the target and keep the closer.
+    The line misses the bends of the binary legs, so from the solved code we step one code at a time
+    towards the target while the measured error falls. Stepping stops once the kept code lies within half
+    a step of the line, or once a step crosses the target, because the code on the far side has then
+    been measured already.
     """
-    first, second = measure(FIRST), measure(SECOND)
+    readings = {}
+
+    def read(code):
+        if code not in readings:
+            readings[code] = check(code, measure(code))
+        return readings[code]
+
+    first, second = read(FIRST), read(SECOND)
     half_step = step(FIRST, first, SECOND, second) / 2
     code = solve(FIRST, first, SECOND, second, target)
-    value = measure(code)
-    neighbour = code + (1 if value < target else -1)
-    if abs(value - target) > half_step and neighbour in CODES:
-        other = measure(neighbour)
-        if abs(other - target) < abs(value - target):
-            return neighbour, other
+    value = read(code)
+
+    # walk towards the target
+    while abs(value - target) > half_step:
+        towards = 1 if value < target else -1
+        neighbour = code + towards
+        if neighbour not in CODES or neighbour in readings:
+            break
+        other = read(neighbour)
+        if abs(other - target) >= abs(value - target):
+            break
+        code, value = neighbour, other
+        if (other < target) != (towards > 0):
+            break
+
+    if abs(error_pct(value, target)) > LIMIT_PCT:
+        raise Rejected(f"the best measured trim code {code} gives {value * 1e6:.3f} uA, "
+                       f"{error_pct(value, target):+.2f}% from the target, beyond {LIMIT_PCT}%", code, value)
     return code, value
 
 
 def main(argv):
-    """python3 -m sadtrim.trim FIRST_FS SECOND_FS: the code for full scales measured at codes 8 and 24, in uA."""
+    """python3 -m sadtrim.trim FIRST_FS SECOND_FS: the code to verify for full scales at codes 8 and 24, in uA."""
     if len(argv) != 2:
         print("usage: python3 -m sadtrim.trim FS_AT_CODE_8_UA FS_AT_CODE_24_UA", file=sys.stderr)
         return 2

@@ -11,47 +11,61 @@ WEIGHTS = [1, 2, 4, 8] + [16] * 15
 SPARE = -1
 
 
-def quadrant_plan():
-    """Cells of the 64 sites of one quadrant, listed from the matrix centre outwards, for each quadrant.
+# Site pitch in um (columns, rows), as drawn by layout/sadtrim_array.tcl, which checks it
+PITCH = (16.43, 5.32)
 
-    Every unary cell and the 8-unit cell take the same sites in all four quadrants, mirrored about both
-    centre lines, so their centroids meet at the centre. The 4-unit cell does too, the 2-unit cell sits in
-    two opposite quadrants, and the 1-unit cell and the spare take the last site of the other two.
+# Distances 0 to 7 of a site from the centre lines, split into two halves with equal sums and equal
+# sums of squares (0 + 3 + 5 + 6 = 1 + 2 + 4 + 7, and the same for the squares)
+HALVES = ((0, 3, 5, 6), (1, 2, 4, 7))
+
+
+def site_sets(rows, columns):
+    """The four ways of taking one site in each of the given rows and columns, as (row, column) distances.
+
+    Together they cover the rows' and columns' 16 sites once each.
     """
-    shared = [cell for cell in range(4, 19) for _ in range(4)] + [3, 3, 2]
+    return [[(rows[k], columns[(3 - k + shift) % 4]) for k in range(4)] for shift in range(4)]
+
+
+def quadrant_plan():
+    """{(row, column) distance from the centre lines: cell} of one quadrant, for each quadrant.
+
+    Every cell but the last site's takes the same sites in all four quadrants, mirrored about both centre
+    lines, so its centroid lies at the centre. Each unary cell takes one row and one column of each half,
+    so all of them share their mean x squared and y squared, and a quadratic gradient of any aspect
+    leaves them equal. The 8-unit cell takes two opposite sites of the set that is left, which gives it
+    the same moments, and the 4-unit cell a third. The 2-unit cell sits on the last site in two opposite
+    quadrants, and the 1-unit cell and the spare take it in the other two.
+
+    The halves differ in their fourth powers, so we alternate the unary cells between the column halves
+    (and the row halves within those): a quartic gradient then moves the thermometer code's running sum
+    by about one cell's error.
+    """
+    low, high = HALVES
+    binary = site_sets(low, low)[0]
+    by_columns = [interleave(site_sets(low, high), site_sets(high, high)),
+                  interleave(site_sets(low, low)[1:], site_sets(high, low))]
+    unary = interleave(*by_columns)
+    shared = {site: cell for cell, sites in zip(range(4, 19), unary) for site in sites}
+    shared.update({binary[0]: 3, binary[3]: 3, binary[1]: 2})
     last = {0: 1, 1: 0, 2: SPARE, 3: 1}
-    plans = []
-    for quadrant in range(4):
-        order = interleave(shared)
-        order.append(last[quadrant])
-        plans.append(order)
-    return plans
+    return [{**shared, binary[2]: last[quadrant]} for quadrant in range(4)]
 
 
-def interleave(cells):
-    """Spread each cell's sites through the quadrant instead of clustering them."""
-    groups = {}
-    for cell in cells:
-        groups.setdefault(cell, 0)
-        groups[cell] += 1
-    order = []
-    while any(groups.values()):
-        for cell in list(groups):
-            if groups[cell]:
-                order.append(cell)
-                groups[cell] -= 1
-    return order
-
-
-def sites_by_distance():
-    """Sites (row, column) of the upper-left quadrant, nearest the centre first."""
-    centre = SIDE / 2 - 0.5
-    sites = [(row, column) for row in range(SIDE // 2) for column in range(SIDE // 2)]
-    return sorted(sites, key=lambda site: ((site[0] - centre) ** 2 + (site[1] - centre) ** 2, site))
+def interleave(first, second):
+    """first[0], second[0], first[1], ... and the rest of the longer list."""
+    merged = []
+    for index in range(max(len(first), len(second))):
+        merged += [items[index] for items in (first, second) if index < len(items)]
+    return merged
 
 
 def mirror(site, quadrant):
-    row, column = site
+    """Matrix (row, column) of a site given by its distances from the centre lines, in a quadrant.
+
+    Quadrant 0 is the upper left, 1 the upper right, 2 the lower left and 3 the lower right.
+    """
+    row, column = (SIDE // 2 - 1 - distance for distance in site)
     if quadrant in (1, 3):
         column = SIDE - 1 - column
     if quadrant in (2, 3):
@@ -59,15 +73,31 @@ def mirror(site, quadrant):
     return row, column
 
 
-def matrix():
+def matrix(plans=None):
+    """{(row, column): cell} of the whole matrix from the quadrant plans, by default the array's own."""
     cells = {}
-    for quadrant, plan in enumerate(quadrant_plan()):
-        for site, cell in zip(sites_by_distance(), plan):
+    for quadrant, plan in enumerate(plans or quadrant_plan()):
+        for site, cell in plan.items():
             cells[mirror(site, quadrant)] = cell
     counts = [sum(1 for cell in cells.values() if cell == index) for index in range(len(WEIGHTS))]
     if len(cells) != SIDE * SIDE or counts != WEIGHTS:
         raise SystemExit(f"array_netlist: the plan gives {counts} units, not {WEIGHTS}")
     return cells
+
+
+def positions(cells=None):
+    """Each cell's site centres as (x, y) from the matrix centre, in half-widths of the matrix.
+
+    They follow the drawn pitch, so a gradient in these units has the layout's aspect (the matrix is
+    about three times as wide as it is tall). Row 0 is at the top.
+    """
+    half_width = SIDE / 2 * PITCH[0]
+    centre = SIDE / 2 - 0.5
+    found = {}
+    for (row, column), cell in sorted((cells or matrix()).items()):
+        found.setdefault(cell, []).append(((column - centre) * PITCH[0] / half_width,
+                                           (centre - row) * PITCH[1] / half_width))
+    return found
 
 
 def netlist(name="sadtrim_array"):
@@ -96,7 +126,7 @@ def netlist(name="sadtrim_array"):
 
 
 def placement():
-    lines = [f"steer {cell} {weight}" for cell, weight in enumerate(WEIGHTS)]
+    lines = [f"pitch {PITCH[0]} {PITCH[1]}"] + [f"steer {cell} {weight}" for cell, weight in enumerate(WEIGHTS)]
     for (row, column), cell in sorted(matrix().items()):
         lines.append(f"site {row} {column} {'spare' if cell == SPARE else cell}")
     return "\n".join(lines) + "\n"

@@ -27,16 +27,23 @@ CROSSINGS = [
     ("ff_hot_1v62", "ff, 85 C, 1.62 V, res and cap typical"),
     ("ff_cold_1v98_rc_high", "ff, -20 C, 1.98 V, res and cap high"),
     ("ss_hot_1v98", "ss, 85 C, 1.98 V, res and cap typical"),
+    ("ss_hot_split_fast_logic", "ss, 85 C, avdd 1.62 V, dvdd 1.98 V, res and cap typical"),
+    ("ff_cold_split_slow_logic", "ff, -20 C, avdd 1.98 V, dvdd 1.62 V, res and cap high"),
 ]
-TEMPERATURES = {"ss_cold_1v62_rc_low": -20, "ff_hot_1v62": 85, "ff_cold_1v98_rc_high": -20, "ss_hot_1v98": 85}
+TEMPERATURES = {"ss_cold_1v62_rc_low": -20, "ff_hot_1v62": 85, "ff_cold_1v98_rc_high": -20, "ss_hot_1v98": 85,
+                "ss_hot_split_fast_logic": 85, "ff_cold_split_slow_logic": -20}
 
 # the shortest bench of each block, and whether the trim code bears on it
 BENCHES = [
     ("loop", "V-I converter loop", False, []),
+    ("trim_steps", "trim mirror output at every trim code", False, []),
     ("unit", "reference chain, bias and array at DC, two mismatch samples", True, ["--samples", "2"]),
     ("step", "latches, drivers, array and loads", False, []),
     ("startup", "whole macro from a supply ramp", True, []),
 ]
+
+# Where the supplies are split, the code sequence runs too, for the latches' hold between the two.
+SPLIT_BENCHES = [("function", "code sequence through the whole macro", False, [])]
 
 SEEDS = 10
 
@@ -81,7 +88,8 @@ def crossing_run(corner, bench, trims, extra):
 
 def crossings(jobs):
     cases = [(corner, about, bench, block, "0,31" if trimmed else "16", extra)
-             for corner, about in CROSSINGS for bench, block, trimmed, extra in BENCHES]
+             for corner, about in CROSSINGS
+             for bench, block, trimmed, extra in BENCHES + (SPLIT_BENCHES if "split" in corner else [])]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda case: crossing_run(case[0], case[2], case[4], case[5]), cases))
     lines = ["| Crossing | Bench | Trim | Figures | Rows |", "|---|---|---|---|---|"]
@@ -97,7 +105,8 @@ def crossings(jobs):
         lines.append(f"| {about} | {bench} ({block}) | {trims} | {shown} | {result} |")
         print(f"{corner} {bench}: {result} ({seconds:.0f} s)", flush=True)
     body = [f"Made by `python3 scripts/sweeps.py crossings -j {jobs}` (through `make crossings`) on "
-            f"{time.strftime('%Y-%m-%d')}. Each block's shortest bench ran once at each crossing, on the netlists "
+            f"{time.strftime('%Y-%m-%d')}. Each block's shortest bench ran once at each crossing, and the code "
+            f"sequence at the two split pairings, on the netlists "
             f"that the configuration names (the extracted array); the logs are in build/crossings/. "
             f"{failures} of {len(cases)} bench runs did not meet every row.", ""] + lines
     write_section("Crossings", body)

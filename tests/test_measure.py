@@ -496,3 +496,25 @@ def test_slave_close_needs_a_latch_clock():
     ck, ckb = latch_clocks(time)
     with pytest.raises(measure.MeasurementError, match="no rising clk edge"):
         measure.slave_close(time, clock, np.zeros_like(time), ckb, AVDD, DVDD)
+
+
+def test_trim_steps_of_a_uniform_mirror_are_one():
+    currents = 8e-6 + 0.1e-6 * np.arange(32)
+    assert np.allclose(measure.trim_steps(currents), 1)
+
+
+def test_trim_steps_show_a_leaking_off_leg():
+    # every off leg still passes 0.128 of a unit, as an L 0.15 switch did at ff and 85 C
+    codes = np.arange(32)
+    off_legs = sum(1 - ((codes >> bit) & 1) for bit in range(5))
+    steps = measure.trim_steps(62 + codes + 0.128 * off_legs)
+    mean = (31 - 0.128 * 5) / 31
+    assert steps[15] == pytest.approx((1 + 3 * 0.128) / mean)
+    assert steps[0] == pytest.approx((1 - 0.128) / mean)
+    assert steps.max() > 1.4
+
+
+@pytest.mark.parametrize("currents", [np.arange(31.0), np.r_[np.arange(31.0), np.nan], -np.arange(32.0)])
+def test_trim_steps_refuse_a_short_a_broken_or_a_falling_sweep(currents):
+    with pytest.raises(measure.MeasurementError):
+        measure.trim_steps(currents)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from sadtrim import model, modelbench
+from test_placement import ROOT, array_netlist, old_plans
 
 LSB = 2e-3
 
@@ -474,3 +475,121 @@ def test_header_without_a_mismatch_switch_fails(monkeypatch, tmp_path):
         modelbench.Environment()
     header.write_text("* header\n.param MC_MM_SWITCH=1\n")
     assert modelbench.Environment().mismatch
+
+
+# known answers for the delay, sigma and noise terms
+
+def test_a_late_turn_off_keeps_its_share_of_the_period():
+    # the record wraps, so cell 0 turns on in the first period and off, 10 ns late, in the second
+    late = replace(ideal(), delay_on=np.zeros(model.CELLS), delay_off=np.full(model.CELLS, 10e-9))
+    values = model.record(late, [1, 0])
+    swing = 2 * LSB
+    assert values[0] == pytest.approx(late.transfer([1])[0])
+    assert values[1] - late.transfer([0])[0] == pytest.approx(0.1 * swing)
+
+
+def test_late_turn_on_and_turn_off_of_one_cell_cancel_over_a_record():
+    late = replace(ideal(), delay_on=np.full(model.CELLS, 4e-9), delay_off=np.full(model.CELLS, 4e-9))
+    codes = [0, 16, 0, 16]
+    assert model.record(late, codes).sum() == pytest.approx(late.transfer(codes).sum(), abs=1e-12)
+
+
+def test_instances_of_the_sfdr_spread_by_the_unit_sigma(monkeypatch):
+    drawn, record = [], model.record
+
+    def kept(die, *args, **options):
+        drawn.append(die.on_weights / ideal().on_weights)
+        return record(die, *args, **options)
+
+    monkeypatch.setattr(model, "record", kept)
+    model.sfdr_met_by(ideal(), 0.01, 0.0, seed=3)
+    unary = np.array(drawn)[:, 4:]
+    assert unary.shape == (model.INSTANCES, 15)
+    assert unary.std(ddof=1) == pytest.approx(0.01 / 4, rel=0.08)
+    assert abs(unary.mean() - 1) < 3e-4
+
+
+def test_record_noise_has_its_rms():
+    codes = model.sine_codes()
+    noisy = model.record(ideal(), codes, 0.5 * LSB, np.random.default_rng(4))
+    assert np.std(noisy - model.record(ideal(), codes)) == pytest.approx(0.5 * LSB, rel=0.05)
+
+
+def test_noise_sets_the_sfdr_of_ideal_cells():
+    # Each bin's power of white noise of rms s is N s^2 times a unit exponential, so the largest of M
+    # bins stays below x N s^2 in 90% of records where (1 - exp(-x))^M = 0.9. The tone bin holds
+    # A N / 2 for an amplitude A, here 127.5 code steps, with noise of 4 code steps.
+    bins = model.RECORD // 2 - 1
+    largest = -math.log(1 - 0.9 ** (1 / bins))
+    expected = 20 * math.log10(127.5 * math.sqrt(model.RECORD) / (2 * 4 * math.sqrt(largest)))
+    level, _ = model.sfdr_met_by(ideal(), 0.0, 4 * 2 * LSB, seed=2)
+    assert expected == pytest.approx(50.23, abs=0.01)
+    assert level == pytest.approx(expected, abs=0.5)
+
+
+def test_noise_band_is_that_of_a_period_mean():
+    # the mean over a period T passes white noise as a brick-wall band to 1 / (2 T)
+    assert modelbench.NOISE_BAND[1] == pytest.approx(1 / (2 * model.PERIOD))
+
+
+def test_array_block_returns_the_printed_noise(monkeypatch, tmp_path):
+    printed = "near = 1.275e-4\nnear_drop = 0.51\nvbn0 = 0.7\nvbc0 = 1.2\nfar = 1.27497e-4\nfar_drop = 0.61\n" \
+              "onoise_total = 3.2e-5\n"
+    monkeypatch.setattr(modelbench, "batch", lambda env, name, text: printed)
+    env = SimpleNamespace(folder=tmp_path, vdd=1.8, head=lambda **options: "", includes=lambda *files: "")
+    conductance, noise = modelbench.array_block(env)
+    assert noise == 3.2e-5
+    assert conductance == pytest.approx(model.output_conductance(1.275e-4, 0.51, 1.27497e-4, 0.61))
+
+
+# gradients across the array
+
+def one_cell_at(cell, site):
+    """Every unit at the matrix centre except the cell's, which all sit at site."""
+    return {index: [site if index == cell else (0.0, 0.0)] * int(units) for index, units in enumerate(model.UNITS)}
+
+
+@pytest.mark.parametrize("shape, site", [(model.linear, (1.0, 0.3)), (model.bow, (0.6, 0.8))])
+def test_a_gradient_on_one_displaced_cell(shape, site):
+    # cell 4 (t0) carries 16.16 units, so the INL is largest where it first turns on
+    positions = one_cell_at(4, site)
+    expected = np.ones(model.CELLS)
+    expected[4] = 1.01
+    assert model.gradient_factors(positions, 0.01, shape) == pytest.approx(expected)
+    inl, code = model.gradient_inl(positions, 0.01, shape)
+    assert code == 16 and inl == pytest.approx(0.16 * 239 / 255.16, rel=1e-9)
+
+
+def test_a_gradient_on_cells_that_share_one_site_moves_only_the_gain():
+    positions = {cell: [(0.9, -0.2)] * int(units) for cell, units in enumerate(model.UNITS)}
+    assert model.gradient_factors(positions, 0.05, model.bow) == pytest.approx(np.full(model.CELLS, 1.0425))
+    assert model.gradient_inl(positions, 0.05, model.bow)[0] < 1e-12
+
+
+def test_a_gradient_needs_every_unit_of_every_cell():
+    positions = one_cell_at(4, (1.0, 0.0))
+    positions[7] = positions[7][:-1]
+    with pytest.raises(model.ModelError, match="cell 7 has 15 sites"):
+        model.gradient_factors(positions, 0.01, model.linear)
+    del positions[0]
+    with pytest.raises(model.ModelError, match="cell 0"):
+        model.gradient_factors(positions, 0.01, model.linear)
+
+
+def test_the_placement_cancels_a_bow_that_the_old_order_did_not():
+    # The old order gave cell 17 the most distant sites: a 1% bow is 0.098 LSB at code 156.
+    old = array_netlist.positions(array_netlist.matrix(old_plans()))
+    new = modelbench.array_positions(ROOT)
+    before, code = model.gradient_inl(old, 0.01, model.bow)
+    after, _ = model.gradient_inl(new, 0.01, model.bow)
+    assert code == 156 and before == pytest.approx(0.098, abs=0.001)
+    assert after < 0.01 and before > 10 * after
+    assert model.gradient_inl(new, 0.01, model.linear)[0] < 0.005
+
+
+def test_the_bench_reads_the_placement_from_its_script(tmp_path):
+    assert modelbench.array_positions(ROOT) == array_netlist.positions()
+    figures = modelbench.gradient_figures(array_netlist.positions())
+    assert set(figures) == {"linear", "bow"} and figures["bow"][0] < 0.01
+    with pytest.raises(modelbench.BenchError, match="no placement"):
+        modelbench.array_positions(tmp_path)

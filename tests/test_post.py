@@ -168,13 +168,17 @@ def test_step_rising_only(tmp_path):
 
 # start-up bench
 
+STARTUP_COLUMNS = ("time", "vdiff", "avdd", "vbn", "vbc", "outn", "rst_n")
+
+
 def startup_file(folder, final):
     time = np.arange(15001) * 2e-9
     supply = np.interp(time, [1e-6, 2e-6], [0.0, 1.8])
     output = final * (1 - np.exp(-np.maximum(time - 2e-6, 0) / 1e-6))
     bias = np.full(time.shape, 0.78)
     write_table(folder / "startup.txt", {"time": time, "vdiff": output, "avdd": supply, "vbn": bias,
-                                         "vbc": bias + 0.4}, ("time", "vdiff", "avdd", "vbn", "vbc"))
+                                         "vbc": bias + 0.4, "outn": supply - output, "rst_n": supply},
+                STARTUP_COLUMNS)
 
 
 # full scale at trim 16 is 127.5 uA x 78 / 77.5, all of it through one 4 kOhm load at code 255
@@ -190,6 +194,51 @@ def test_startup_trim_code(tmp_path):
     startup_file(tmp_path, 127.5e-6 * 93 / 77.5 * 4e3)
     assert figures(post("startup", tmp_path, SIGNOFF_TRIM="31"))["final_error_pct"] == pytest.approx(0, abs=0.01)
     assert figures(post("startup", tmp_path, SIGNOFF_TRIM="0"))["final_error_pct"] == pytest.approx(50, abs=0.01)
+
+
+# Reset held through the ramp: share of the full scale into outn, as codes. The run is 30 us at 2 ns.
+def reset_file(folder, codes, scale=1.0, reset=None, columns=STARTUP_COLUMNS):
+    time = np.arange(15001) * 2e-9
+    supply = np.interp(time, [1e-6, 2e-6], [0.0, 1.8])
+    ramp = 1 - np.exp(-np.maximum(time - 2e-6, 0) / 1e-6)
+    full = scale * FULL_SCALE_16 * 4e3 * ramp
+    outn = supply - full * codes / 255
+    outp = supply - full * (1 - codes / 255)
+    bias = np.full(time.shape, 0.78)
+    write_table(folder / "startup.txt", {"time": time, "vdiff": outp - outn, "avdd": supply, "vbn": bias,
+                                         "vbc": bias + 0.4, "outn": outn,
+                                         "rst_n": np.zeros(time.shape) if reset is None else reset(time)},
+                columns)
+
+
+FULL_SCALE_16 = 127.5e-6 * 78 / 77.5
+
+
+@pytest.mark.parametrize("codes, scale", [(0, 1.0), (1, 1.0), (16, 1.2), (3.5, 0.8), (255, 1.0)])
+def test_startup_reset(tmp_path, codes, scale):
+    reset_file(tmp_path, codes, scale)
+    assert figures(post("startup", tmp_path)) == {"reset_error_lsb": pytest.approx(codes, abs=0.002)}
+
+
+def test_startup_reset_pin_before_supply(tmp_path):
+    # the kit buffer's output floats up to 0.24 V while its supply is near 0.5 V
+    reset_file(tmp_path, 1, reset=lambda time: np.where(time < 1.5e-6, 0.24, 0.0))
+    assert figures(post("startup", tmp_path)) == {"reset_error_lsb": pytest.approx(1, abs=0.002)}
+
+
+def test_startup_reset_dead_bias(tmp_path):
+    reset_file(tmp_path, 0, scale=0.05)
+    failed(post("startup", tmp_path), "not in its working state")
+
+
+def test_startup_reset_released_midway(tmp_path):
+    reset_file(tmp_path, 0, reset=lambda time: np.where(time > 20e-6, 0.9, 0.0))
+    failed(post("startup", tmp_path), "neither held low")
+
+
+def test_startup_reset_without_outn(tmp_path):
+    reset_file(tmp_path, 0, columns=("time", "vdiff", "avdd", "vbn", "vbc", "rst_n"))
+    failed(post("startup", tmp_path), "no column outn")
 
 
 # unit current
@@ -363,3 +412,27 @@ def test_loop_sign(tmp_path, text, message):
         assert figures(result) == {}
     else:
         failed(result, message)
+
+
+# trim steps
+
+def trim_steps_file(folder, currents, codes=range(32), vbn=VBN):
+    rows = [f"{code} {current:.6e} {vbn} {VBC}" for code, current in zip(codes, currents)]
+    (folder / "trim_steps.txt").write_text("\n" + "\n".join(rows) + "\n")
+
+
+def test_trim_steps(tmp_path):
+    # code 16 one unit heavy: the step into it is 2 units and the one out of it none
+    currents = [100e-9 * (62 + code + (code == 16)) for code in range(32)]
+    trim_steps_file(tmp_path, currents)
+    assert figures(post("trim_steps", tmp_path)) == {"step_min": pytest.approx(0, abs=1e-6),
+                                                     "step_max": pytest.approx(2, abs=1e-6)}
+
+
+@pytest.mark.parametrize("case, message", [
+    (dict(codes=[code for code in range(32) if code != 7] + [32]), "one row for each trim code"),
+    (dict(vbn=1.64), "working window"),
+])
+def test_trim_steps_refused(tmp_path, case, message):
+    trim_steps_file(tmp_path, [100e-9 * (62 + code) for code in range(32)], **case)
+    failed(post("trim_steps", tmp_path), message)

@@ -61,13 +61,61 @@ def test_missed_closer_code_is_counted():
 
 
 @pytest.mark.parametrize("offset, closest", [(30, 0), (-25, 31)])
-def test_die_outside_the_range_is_reported(offset, closest):
-    code, value, inside = spread.trim_die(law(offset))
-    assert (code, inside) == (closest, False)
+def test_die_outside_the_range_is_rejected(offset, closest):
+    code, value, accepted = spread.trim_die(law(offset))
+    assert (code, accepted) == (closest, False)
     assert value == pytest.approx(spread.law_full_scale(law(offset), closest))
-    figures = spread.summary([spread.trim_die(law(1)), (code, value, inside)])
-    assert figures["out_of_range"] == 1 and figures["within"] == 1
+    figures = spread.summary([spread.trim_die(law(1)), (code, value, accepted)])
+    assert figures["rejected"] == 1 and figures["within"] == 1
     assert figures["codes"] == {min(15, closest): 1, max(15, closest): 1}
+
+
+# Steps of 1% of the target: a die with base b reads b + code - 100 % at each code.
+KNOWN_DIES = [
+    # base, chosen code, accepted
+    (84.3, 16, True),   # +0.3, closest 16
+    (86.6, 12, True),   # -1.4, closest 13 at -0.4
+    (70.8, 31, True),   # +1.8, closest 29 at -0.2
+    (66.0, 31, False),  # -3.0, closest 31
+    (82.2, 16, True),   # -1.8, closest 18 at +0.2
+    (72.0, 31, False),  # +3.0, closest 28 at 0.0
+]
+
+
+def percent_law(base):
+    unit = trim.TARGET / 100
+    return np.array([base * unit] + [(1 << leg) * unit for leg in range(spread.LEGS)])
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_summary_known_answer(order):
+    laws = [percent_law(base) for base, _, _ in KNOWN_DIES]
+    results = [(code, spread.law_full_scale(die, code), accepted) for die, (_, code, accepted) in zip(laws, KNOWN_DIES)]
+    if order == "reversed":
+        laws, results = laws[::-1], results[::-1]
+    figures = spread.summary(results, laws)
+    assert figures["codes"] == {12: 1, 16: 2, 31: 3}
+    assert sorted(figures["errors"]) == pytest.approx([-3.0, -1.8, -1.4, 0.3, 1.8, 3.0])
+    assert figures["mean_pct"] == pytest.approx(-1.1 / 6)
+    assert figures["sigma_pct"] == pytest.approx(2.294704, abs=1e-6)
+    # -3.0 and +3.0 tie, and the positive one is reported in either order
+    assert figures["worst_pct"] == pytest.approx(3.0)
+    assert figures["within"] == 4 and figures["rejected"] == 2
+    assert figures["missed"] == 4
+    assert figures["missed_by_pct"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_summary_worst_keeps_its_sign(order):
+    results = [(16, trim.TARGET * 0.975, False), (15, trim.TARGET * 1.01, True), (17, trim.TARGET * 1.015, True)]
+    figures = spread.summary(results if order == "forward" else results[::-1])
+    assert figures["worst_pct"] == pytest.approx(-2.5)
+    assert figures["within"] == 2 and figures["rejected"] == 1
+
+
+def test_summary_needs_a_law_for_each_die():
+    with pytest.raises(spread.SpreadError, match="6 dies need as many trim laws, not 1"):
+        spread.summary([(16, trim.TARGET, True)] * 6, [percent_law(84)])
 
 
 def test_model_dies_repeat_with_their_seed():

@@ -76,8 +76,77 @@ def test_solve_bad(first, second, message):
         trim.solve(8, first, 24, second)
 
 
-def test_out_of_range_names_the_closest_code():
+def test_solve_clamps_to_the_trim_range():
     part = linear(-30)
-    with pytest.raises(trim.OutOfRange) as error:
-        trim.solve(8, part(8), 24, part(24))
-    assert error.value.closest == 31
+    assert trim.solve(8, part(8), 24, part(24)) == 31
+    assert trim.solve(8, linear(30)(8), 24, linear(30)(24)) == 0
+
+
+def test_die_beyond_the_range_is_rejected_at_its_best_code():
+    part = Part(linear(-30))
+    with pytest.raises(trim.Rejected, match="trim code 31 gives") as error:
+        trim.trim(part)
+    assert error.value.code == 31 and part.codes == [8, 24, 31]
+    assert trim.error_pct(error.value.full_scale) == pytest.approx(100 * (0.7 * 93 / 77.5 - 1))
+
+
+# bad readings at a line point and at the verify step of a part solved to code 16
+def reading_at(code, bad):
+    return lambda measured: bad if measured == code else bent(15.6, {})(measured)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, float("inf"), -1e-6], ids=["nan", "dead", "inf", "negative"])
+@pytest.mark.parametrize("code", [8, 24, 16])
+def test_bad_reading_rejects_the_die(code, bad):
+    with pytest.raises(trim.TrimError, match=f"at trim code {code} is not a positive current"):
+        trim.trim(Part(reading_at(code, bad)))
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")], ids=["nan", "inf"])
+def test_bad_reading_on_a_step_rejects_the_die(bad):
+    # code 16 lands 0.7 of a step high, so the trim measures 15
+    part = bent(15.6, {16: 0.3})
+    with pytest.raises(trim.TrimError, match="at trim code 15 is not a positive current"):
+        trim.trim(Part(lambda code: bad if code == 15 else part(code)))
+
+
+def test_half_weight_leg_is_walked_to_a_code_within_the_limit():
+    # leg 4 gives 8 steps, not 16, so the line through codes 8 and 24 solves to 16 at -5.2%; codes 12 and 20
+    # both read 0.0%, and the walk up from 16 reaches 20
+    part = Part(lambda code: STEP * (65.5 + code - 8 * (code >> 4 & 1)))
+    assert trim.error_pct(part.full_scale(12)) == pytest.approx(0, abs=1e-9)
+    code, value = trim.trim(part)
+    assert abs(trim.error_pct(value)) <= trim.LIMIT_PCT
+    assert (code, part.codes) == (20, [8, 24, 16, 17, 18, 19, 20])
+    assert trim.error_pct(value) == pytest.approx(0, abs=1e-9)
+
+
+def test_target_just_beyond_code_31_keeps_31():
+    # the line puts the target at 31.6, and code 31 reads -0.8%
+    part = Part(lambda code: trim.TARGET * (1 + (code - 31.6) * 0.008 / 0.6))
+    assert trim.error_pct(part.full_scale(31)) == pytest.approx(-0.8)
+    code, value = trim.trim(part)
+    assert code == 31 and part.codes == [8, 24, 31]
+    assert value == part.full_scale(31)
+
+
+def test_best_code_beyond_the_limit_is_rejected():
+    # leg 4 gives 22 steps, so codes 15 and 16 straddle the target 3.5 steps either side
+    part = Part(lambda code: trim.TARGET + STEP * (code - 18.5 + 6 * (code >> 4 & 1)))
+    with pytest.raises(trim.Rejected, match=r"trim code 16 gives .* \+4\.52% from the target") as error:
+        trim.trim(part)
+    assert error.value.code == 16 and part.codes == [8, 24, 16, 15]
+    assert error.value.full_scale == part.full_scale(16)
+
+
+def test_line_point_reused_as_the_solved_code():
+    part = Part(bent(24.2, {}))
+    assert trim.trim(part)[0] == 24 and part.codes == [8, 24]
+
+
+def test_main_prints_the_clamped_code(capsys):
+    part = linear(-30)
+    assert trim.main([str(part(8) * 1e6), str(part(24) * 1e6)]) == 0
+    assert capsys.readouterr().out == "trim_code = 31\n"
+    assert trim.main(["nan", "50"]) == 1
+    assert "not a positive current" in capsys.readouterr().out

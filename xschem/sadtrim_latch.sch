@@ -12,6 +12,7 @@ C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=ckb}
 C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=d}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=on}
 C {devices/opin.sym} -200 280 0 0 {name=p8 lab=onb}
+C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=clr}
 T {master input} 140 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=d}
@@ -152,3 +153,20 @@ C {devices/lab_pin.sym} 1460 420 0 0 {name=l101 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1500 390 0 1 {name=l102 sig_type=std_logic lab=onb}
 C {devices/lab_pin.sym} 1500 450 0 1 {name=l103 sig_type=std_logic lab=vl}
 C {devices/lab_pin.sym} 1500 420 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {clear} 1740 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l105 sig_type=std_logic lab=clr}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l106 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {Pulls sb down against the weak keeper while the slave is closed. Minimum width,
+because it loads sb and adds up to 13 ps to the onb fall at ss_cold.} 1860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 140 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 140 0 0 {name=l109 sig_type=std_logic lab=clr}
+C {devices/lab_pin.sym} 1820 110 0 1 {name=l110 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 1820 170 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 140 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {Clears the master as well, so that the slave shows code 0 when it opens after rst_n
+rises with the clock stopped. While the master holds, the clear wins through its own
+feedback. While it is open to a 1, mb only falls to 0.1 to 0.5 V, which is harmless because
+the slave is closed then. Loads mb alone, so it costs setup time only.} 1860 130 0 0 0.2 0.2 {}

@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 820 -230 0 0 {name=l204 lab=p0}
 C {devices/lab_pin.sym} 780 -200 0 1 {name=l205 lab=vcp}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l206 lab=q0}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l207 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M30 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M30 L=0.5 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l208 lab=q0}
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 1220 -230 0 0 {name=l220 lab=p1}
 C {devices/lab_pin.sym} 1180 -200 0 1 {name=l221 lab=vcp}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l222 lab=q1}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l223 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M31 L=0.5 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -130 0 0 {name=l224 lab=q1}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 1620 -230 0 0 {name=l244 lab=p2}
 C {devices/lab_pin.sym} 1580 -200 0 1 {name=l245 lab=vcp}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l246 lab=q2}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l247 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M32 L=0.5 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -130 0 0 {name=l248 lab=q2}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 2020 -230 0 0 {name=l284 lab=p3}
 C {devices/lab_pin.sym} 1980 -200 0 1 {name=l285 lab=vcp}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l286 lab=q3}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l287 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=M33 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=M33 L=0.5 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l288 lab=q3}
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 2420 -230 0 0 {name=l356 lab=p4}
 C {devices/lab_pin.sym} 2380 -200 0 1 {name=l357 lab=vcp}
 C {devices/lab_pin.sym} 2420 -170 0 0 {name=l358 lab=q4}
 C {devices/lab_pin.sym} 2420 -200 0 0 {name=l359 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=M34 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=M34 L=0.5 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -130 0 0 {name=l360 lab=q4}
@@ -432,4 +432,5 @@ C {devices/lab_pin.sym} 2380 150 0 1 {name=l537 lab=trim4}
 C {devices/lab_pin.sym} 2420 180 0 0 {name=l538 lab=vss}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l539 lab=vss}
 T {PMOS switches from inverted bits: an NMOS pass at VBN (about 0.8 V) stops conducting at 1.62 V, slow and cold} 800 -40 0 0 0.2 0.2 {}
+T {L 0.5: at L 0.15 an off switch leaked about 15 nA, 0.13 of a unit leg, at ff and 85 C} 800 -20 0 0 0.2 0.2 {}
 T {bit inverters at minimum size: static levels on avdd, no load but the switch gate} 800 200 0 0 0.2 0.2 {}

@@ -53,9 +53,38 @@ Full scale is taken at the pins, as a tester can: outn is held at avdd through a
 
 ### Array layout
 
-The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of scripts/array_netlist.py. It measures 322.7 um x 134.2 um (43,325 um2) and is built into build/layout by `make layout`.
+The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of scripts/array_netlist.py. It measures 322.7 um x 134.2 um (43,325 um2) and is built into build/layout by `make layout`. The picture below comes from `make layout layout-png`, run on 2026-12-24 on the build that passed signoff/sadtrim_array.toml the same day.
 
 ![Array layout](doc/array_layout.png)
+
+### Floorplan and wire loads
+
+The macro is planned as below. Until a block is drawn, the routes between blocks carry estimated capacitance to vss in spice/sadtrim.spice and spice/sadtrim_latchbank.spice, at 0.15 fF/um, which covers the area, fringe and neighbour coupling of a minimum-width met2 or met3 route in the kit's Magic extraction rules. The array's own nets are extracted from its layout.
+
+```
+ +-------------+--------------------------------------------+-------+
+ |  reference, |  array (drawn), 322.7 x 134.2 um           | loads |
+ |  trim, bias |  steering row along its south edge         |       |
+ |             +--------------------------------------------+-------+
+ |             |  latch bank: a latch under each steering cell,       |
+ |             |  16.43 um pitch, clock spine along the row            |
+ +-------------+------------------------------------------------------+
+ |  register and decoder (routed logic)                      pins     |
+ +--------------------------------------------------------------------+
+```
+
+| Net | Route | Length | Load |
+|---|---|---|---|
+| on0 to on18, onb0 to onb18 | latch driver up to its steering cell's pin | 40 um | 6 fF each |
+| ck, ckb | clock buffer at the middle of the row, spine through the 19 latches | 330 um | 50 fF each |
+| clk | pin, between the register and the clock buffer, to both | 50 um | 7.5 fF |
+| vl | bias to the latch bank and along its row | 420 um | 63 fF |
+| clr | reset level shifter along the latch row | 270 um | 40 fF |
+| vbn, vbc | bias to the array's west edge | 60 um | 9 fF each |
+| fb, gate, iin | between the OTA, follower and trim mirror | 30 um | 4.5 fF each |
+| outp, outn | array to the loads and pins | 150 um | 22.5 fF each |
+
+The register's outputs to the latches are left without a wire load: a later data edge only adds to the latches' hold margin, and the setup path has about 45 ns of slack.
 
 ### Crossings and mismatch
 
@@ -65,7 +94,7 @@ The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of
 
 The CI run of commit 3ad0cb1 took 178.4 CPU minutes. Summed from the run folders' file times, the model bench's eight runs took 54 minutes (37 for the six mismatch runs, 17 for the two tone runs), the six function runs 30, the 360 unit runs of both unit benches 21, start-up, step, trim, power and loop 39, and the six ramp runs 5. The planted faults reran two model runs, one after the other (14 minutes), and one function run (6). The function deck now takes trapezoidal steps, which took its six runs from 38 to 30 minutes against the run of commit ef14f79, but most other benches took up to a fifth longer than in that run with the same decks, so the whole came to 178.4 minutes against 178.5. The load on the machine moves the figure that much: three clean-clone runs of the same simulations before the change, of commits afc09fe, adc65b1 and ef14f79, took 187, 207 and 178.5 CPU minutes. The budget is met in the run of commit 3ad0cb1 with 21 minutes to spare, which is less than the widest spread seen between runs of the same simulations (178.5 to 207). Against the run of commit 2de5a3c (183), each mismatch model run now fits the die without mismatch as well, the two tone runs use a 32-sample record in place of 128, and a function run at the fast cold split was added. doc/failures.md has the profiles and savings.
 
-The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The specification allows no ideal source in place of or between the macro's blocks, so this is a waiver, and VL carries no driver load in the bench. Every function run guards it: the project's rows switch_gate_level hold each settled switch gate within 3 mV of avdd or VL at every corner, both split pairings and the fast cold split. The unit, unit_schematic and array_unit benches, the trim spread and the model bench's array and unit blocks also drive the switch gates from ideal sources (benches/code_gates.spice), with an off gate at 0 V in place of VL, so that they solve the array at DC alone. That is a waiver too, and no row guards it yet. It stands in signoff/pending, and no run has compared those benches with the drivers' levels. `make ramp-compare` ran both ramps on the nominal die at tt on 2026-12-24, and they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code, with the whole-macro ramp taking 27 minutes against under one (doc/crossings.md). The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and its six runs came to about 130 of the 294 CPU minutes of the CI run of commit 4cc9172 (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The function deck takes trapezoidal steps too, which took about 30% off each of its runs and, in hand runs of the fast cold split on 2026-12-24, read the hold margin of each clock edge within 10 ps of a run at a 0.02 ns step limit (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
+The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The specification allows no ideal source in place of or between the macro's blocks, so this is a waiver, and VL carries no driver load in the bench. Every function run guards it: the project's rows switch_gate_level hold each settled switch gate within 3 mV of avdd or VL at every corner, both split pairings and the fast cold split. The unit, unit_schematic and array_unit benches, the trim spread and the model bench's array and unit blocks also drive the switch gates from ideal sources (benches/code_gates.spice), at avdd or VL as the ramp bench does, so that they solve the array at DC alone. That is the same waiver, guarded by the same switch_gate_level rows. Hand runs of the unit decks at tt on 2026-12-24 gave the same unit currents, VBN and VBC to every printed digit with the off gates at 0 V and at VL. `make ramp-compare` ran both ramps on the nominal die at tt on 2026-12-24, and they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code, with the whole-macro ramp taking 27 minutes against under one (doc/crossings.md). The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and its six runs came to about 130 of the 294 CPU minutes of the CI run of commit 4cc9172 (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The function deck takes trapezoidal steps too, which took about 30% off each of its runs and, in hand runs of the fast cold split on 2026-12-24, read the hold margin of each clock edge within 10 ps of a run at a 0.02 ns step limit (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
 
 Every bench also checks that the bias sits in its working window (VBN from 0.45 to 1.2 V, VBC 0.2 to 0.8 V above VBN, and the full scale within 0.7 to 1.35 times the nominal of its trim code) and fails with an error outside it, because a DC solve can land the reference chain in a second state with VBN near 1.64 V.
 

@@ -48,11 +48,15 @@ Each latch opens its master and closes its slave on the rising edge, so a bit th
 
 ### Reset
 
-rst_n low clears the register to code 0 at once, without a clock, and the latches pass code 0 to the array on the next falling edge. All current then flows into outp. The first rising edge after rst_n returns high captures a new code.
+rst_n low clears the register to code 0 at once, without a clock. It also reaches the latch bank through a level shifter on avdd (sadtrim_rstshift) and clears the master and slave of every latch, so the output is code 0 from power-up, with the clock stopped or running, and all current flows into outp. rst_n is a dvdd-level pin that an avdd inverter reads directly, because the two supplies differ by at most 0.36 V, under the PMOS threshold, and while dvdd is down rst_n sits at 0 V and holds the clear. Hold rst_n low until both supplies are up. The first rising edge after rst_n returns high captures a new code.
 
 ### Trim
 
-The trim code sets the mirror ratio to (62 + trim) / 77.5 of nominal, in steps of 1.29%, from 0.80 at code 0 to 1.20 at code 31. Code 16 is the untrimmed default. The tester trims at 1.8 V with outn held at avdd through an ammeter, which then carries the whole array current, and full scale is the ammeter current at code 255 less that at code 0. It measures full scale at trim codes 8 and 24, solves the straight line for the code nearest 127.5 uA, measures that code, and where it lands more than half a step from the target also measures the neighbouring code towards it and keeps the closer one (sadtrim/trim.py).
+The trim code sets the mirror ratio to (62 + trim) / 77.5 of nominal, in steps of 1.29%, from 0.80 at code 0 to 1.20 at code 31. Code 16 is the untrimmed default. The tester trims at 1.8 V with outn held at avdd through an ammeter, which then carries the whole array current, and full scale is the ammeter current at code 255 less that at code 0. It measures full scale at trim codes 8 and 24, solves the straight line for the code nearest 127.5 uA, clamped to 0 to 31, and measures that code. While the reading lies more than half a step from the target, it measures the next code towards the target and moves there if the error falls (sadtrim/trim.py). Every reading must be a finite, positive current, or the die is rejected with the code that gave it, and a die is rejected for its trim only when its best measured code misses 2%.
+
+### Output load
+
+The settling row is met with the 1 pF bench load on each output. At ss_cold and 85 C, the slowest case, settling to 0.5 LSB takes 38.0 ns with 1 pF, 49.6 ns with 1.4 pF, 52.5 ns with 1.5 pF and 66.4 ns with 2 pF on each side (step bench, hand runs of 2026-12-24 with the estimated wire loads, made before the clock buffer was resized, which moves the clock path by under 0.3 ns), so the largest load that still settles within 50 ns is 1.4 pF on each of outp and outn, the next stage and its routing included.
 
 ### Supplies
 
@@ -143,7 +147,7 @@ The planted faults are all caught in that run. A latch that drives its switch ga
 
 ## Trim spread
 
-`make trim-spread` runs the production trim on 200 model dies at each corner, drawn from a 30-sample Monte Carlo of the reference chain, trim mirror, bias and array. Every die trimmed to within 2% and none fell outside the trim range. The worst residual was +1.0% at ff_hot, where the small legs come out short and the carry from code 7 to 8 is 1.3 steps. doc/trim_spread.md has the tables and the run that made them.
+`make trim-spread` runs the production trim on 200 model dies at each corner, drawn from a 30-sample Monte Carlo of the reference chain, trim mirror, bias and array, at 1.8 V and 27 C as production trims. In the run of 2026-12-24 every die trimmed to within 2% and none was rejected. The worst residual was +0.87% at ff_hot, about half a step there, and the legs came out at 1.01, 2.00, 3.99, 8.00 and 16.00 mean steps at every corner. doc/trim_spread.md has the tables and the run that made them.
 
 ![Trim codes and full-scale error after trim](trim_spread.png)
 
