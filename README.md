@@ -53,13 +53,13 @@ Full scale is taken at the pins, as a tester can: outn is held at avdd through a
 
 ### Array layout
 
-The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of scripts/array_netlist.py. It measures 322.7 um x 134.2 um (43,325 um2) and is built into build/layout by `make layout`. The picture below comes from `make layout layout-png`, run on 2026-12-24 on the build that passed signoff/sadtrim_array.toml the same day.
+The array is drawn by layout/sadtrim_array.tcl from the common-centroid order of scripts/array_netlist.py. It measures 322.7 um x 134.2 um (43,325 um2) and is built into build/layout by `make layout`. The distances of a site from the centre lines, 0 to 7 in each quadrant, split into the halves {0, 3, 5, 6} and {1, 2, 4, 7}, whose sums and sums of squares are equal, and every unary cell takes four sites a quadrant that cover one row and one column from each half, so every cell has the same centroid and the same second moments. A 1% linear gradient across the matrix then gives 0.0044 LSB of INL and a 1% bow 0.0050 LSB, where the order that gave every round's sites to the cells in the same order gave 0.098 LSB for the bow (tests/test_placement.py, and the model bench's gradient figures). The picture below comes from `make layout layout-png`, run on 2026-12-24 on the build that passed signoff/sadtrim_array.toml the same day.
 
 ![Array layout](doc/array_layout.png)
 
 ### Floorplan and wire loads
 
-The macro is planned as below. Until a block is drawn, the routes between blocks carry estimated capacitance to vss in spice/sadtrim.spice and spice/sadtrim_latchbank.spice, at 0.15 fF/um, which covers the area, fringe and neighbour coupling of a minimum-width met2 or met3 route in the kit's Magic extraction rules. The array's own nets are extracted from its layout.
+The macro is planned as below. Until a block is drawn, the routes between blocks carry estimated capacitance to vss in spice/sadtrim.spice and spice/sadtrim_latchbank.spice, at 0.15 fF/um. That is about twice the 0.08 fF/um to substrate that the kit's Magic technology file gives a minimum-width met2 route (17.5 aF/um2 of area and 37.8 aF/um of each edge), the rest being left for coupling to its neighbours. The array's own nets are extracted from its layout.
 
 ```
  +-------------+--------------------------------------------+-------+
@@ -67,9 +67,10 @@ The macro is planned as below. Until a block is drawn, the routes between blocks
  |  trim, bias |  steering row along its south edge         |       |
  |             +--------------------------------------------+-------+
  |             |  latch bank: a latch under each steering cell,       |
- |             |  16.43 um pitch, clock spine along the row            |
- +-------------+------------------------------------------------------+
- |  register and decoder (routed logic)                      pins     |
+ |             |  16.43 um pitch, clock spine from the middle         |
+ |             |                 [clock buffer]                       |
+ +-------------+------------------- clk pin ------------------------+
+ |  register and decoder (routed logic)          d, rst_n, trim pins  |
  +--------------------------------------------------------------------+
 ```
 
@@ -88,7 +89,7 @@ The register's outputs to the latches are left without a wire load: a later data
 
 ### Crossings and mismatch
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make mismatch` runs the ramp bench at tt with ten seeds. Both write doc/crossings.md. Every crossing met every row. The crossings were run on commit fbb0277, with the synthesised logic netlist that the routed one has since replaced, and were not rerun. The mismatch record was rerun on 2026-12-23 with the ramp bench of the next section, on the extracted array: over the ten seeds the worst DNL was 0.055 LSB (seed 6) and the worst INL 0.091 LSB (seed 5).
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges and at two split supply pairings (ss, 85 C, avdd 1.62 V with dvdd 1.98 V, and ff, -20 C, avdd 1.98 V with dvdd 1.62 V), where the code sequence runs too, and `make mismatch` runs the ramp bench at tt with ten seeds. Both write doc/crossings.md. Both were run on 2026-12-24 on the circuits and benches of commit 5e77787, with the routed logic, the latch clear, the wire loads and the redrawn array. Every one of the 32 crossing runs met every row. The least hold margin there was 0.547 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V, res and cap high), the slaves' latest closing 0.261 ns (ss, 85 C, dvdd 1.62 V) and the largest settled error of the code sequence 0.025 LSB (ff, -20 C, res high). Over the ten mismatch seeds the worst DNL was 0.057 LSB (seeds 2 and 6) and the worst INL 0.098 LSB (seed 2).
 
 ### Simulation time
 
@@ -110,7 +111,7 @@ Pass the tests:
 
     python3 -m pytest -q tests
 
-Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 45 CPU minutes), `make mismatch` (ten ramp runs, about 10 CPU minutes), `make ramp-compare` (the ramp bench beside a ramp through the whole macro on the nominal die at tt, about 28 CPU minutes) and `make trim-spread` (90 Monte Carlo runs, about 14 minutes on 3 cores). `make datasheet` redraws the datasheet's curves from the spec folder of a whole sign-off run.
+Draw the array and extract it (`make layout extract`), redraw its picture with `make layout-png` (needs $PYTHON_EXE with the klayout module), and rerun the sweeps beyond CI with `make crossings` (about 125 CPU minutes), `make mismatch` (ten ramp runs, about 10 CPU minutes), `make ramp-compare` (the ramp bench beside a ramp through the whole macro on the nominal die at tt, about 28 CPU minutes) and `make trim-spread` (90 Monte Carlo runs, about 14 minutes on 3 cores). `make datasheet` redraws the datasheet's curves from the spec folder of a whole sign-off run.
 
 ## Tools
 

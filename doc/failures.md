@@ -195,7 +195,7 @@ The drain switches of the five binary trim legs were PMOS of W 4 and L 0.15. Wit
 The production trim solved a straight line through codes 8 and 24, measured the solved code and at most one neighbour, and returned a code without comparing it with anything. A NaN, a dead ammeter (0 A) or an infinite reading at that step still gave a code. A die with leg 4 worth half its weight was left at code 17 (-3.9%) while codes 12 and 20 read 0.0%, and a die whose line put the target at code 31.6 was rejected although code 31 read -0.8%. Now every reading must be a finite, positive current, the solved code is clamped to 0 to 31 and measured, the trim steps one code at a time towards the target while the measured error falls, and a die is rejected (trim.Rejected, naming its best code and error) only when its best measured code misses 2%. The half-weight die ends at code 20 after seven measurements. The trim spread summary also reported the worst error by whichever of two equal magnitudes came first, so reversing the dies could flip its sign; it now reports the positive one.
 
 ## Trim spread trimmed at the corner's temperature
-scripts/trim_spread.py set the trim supply but not the temperature, so ss_cold trimmed at -20 C and ff_hot at 85 C, while production trims at 27 C. It now passes temp=27 with the supply and checks that every run deck holds `.temp 27`. doc/trim_spread.md still holds the old run until the spread is run again.
+scripts/trim_spread.py set the trim supply but not the temperature, so ss_cold trimmed at -20 C and ff_hot at 85 C, while production trims at 27 C. It now passes temp=27 with the supply and checks that every run deck holds `.temp 27`. doc/trim_spread.md was written again from `make trim-spread` at 27 C on 2026-12-24, with the L 0.5 trim-leg switches: every die trimmed within 2%, worst +0.87% at ff_hot, where the run at 85 C had given +1.0%.
 
 ## Unit decks with the off gates at VL
 Moving the off level of the block benches' switch gates from 0 V to VL left every unit, unit-block and array-block figure unchanged within the printed digits (hand runs on the same array and seeds at tt, 2026-12-24), but the schematic unit deck then failed gmin stepping in 40 of 60 runs at tt and fell back to source stepping, up to 88 s a run, past the bench's one-minute bound. The unit decks now start outp and outn at vdd - 0.25 V, and unit_schematic keeps ngspice's default operating-point steps (worst 10 s a run), while unit keeps the fast gmin steps, which fail nowhere there.
@@ -206,4 +206,4 @@ rst_n reset only the input register, so the 19 retiming latches kept whatever st
 Fix: rst_n now reaches the latch bank through sadtrim_rstshift, an avdd inverter that reads the dvdd-level pin (the supplies differ by at most 0.36 V, under the PMOS threshold), and a clear line pulls sb and mb of every latch low while rst_n is low. A first version cleared only the slave. It held code 0 while rst_n was low, but in the function run rst_n rises at 25 ns and the clock first at 50 ns, so the slave opened onto the master's random state and the output went back to +0.31 V until the first falling edge. With the master cleared too, the same run starts at code 0 and stays there. A clear on the slave alone would also have needed a PMOS of W 1.5 to hold s against the open slave's write path (20 to 35 ps on the gate edges in a one-latch deck); with the master cleared, the write path agrees with the clear and two minimum NMOS do, for at most 13 ps on the onb fall at ss_cold. The startup_reset_level row holds the output at code 0 with rst_n low through the supply ramp and the pins at 255.
 
 ## Clock buffer slowed by its wire loads
-With the estimated wire loads of the first floorplan (77 fF on each of ck and ckb for a 510 um spine with stubs, and 30 fF on clk for a 200 um route from the pin), the slaves' latest closing after the clk pin rose from 0.275 to 0.533 ns at ss_cold, against the 0.3 ns that the SDC's output delay rests on (`signoff sim ... function --corner ss_cold`, 2026-12-24, on the clock buffer of commit f75e9b2). Short runs of the first 360 ns at ss_cold, measured at the second rising edge, took the delay apart: 0.211 ns without wire loads, 0.313 ns with the clk load alone, because the pin's buf_2 edge slows by about 3 ps/fF, and 0.427 ns with both. A clock buffer three times as wide brought it to 0.364 ns, its pass gate then driving a final stage from the pin. Fix: the floorplan puts the clk pin between the register and the clock buffer (50 um, 7.5 fF) and runs the spine through the latches from the middle of the row (330 um, 50 fF), and the buffer is two inverters for ck and three for ckb, 5 um of gate on the pin and final stages of W 12 and 14 um. The same short run then reads 0.206 ns (ck) and 0.215 ns (ckb), within 5 ps of the old buffer without wire loads.
+With the estimated wire loads of the first floorplan (77 fF on each of ck and ckb for a 510 um spine with stubs, and 30 fF on clk for a 200 um route from the pin), the slaves' latest closing after the clk pin rose from 0.275 to 0.533 ns at ss_cold, against the 0.3 ns that the SDC's output delay rests on (`signoff sim ... function --corner ss_cold`, 2026-12-24, on the latch bank and clock buffer of commit f75e9b2). Short runs of the first 360 ns at ss_cold, measured at the second rising edge, took the delay apart: 0.211 ns without wire loads, 0.313 ns with the clk load alone, because the pin's buf_2 edge slows by about 3 ps/fF, and 0.427 ns with both. A clock buffer three times as wide brought it to 0.364 ns, its pass gate then driving a final stage from the pin. Fix: the floorplan puts the clk pin between the register and the clock buffer (50 um, 7.5 fF) and runs the spine through the latches from the middle of the row (330 um, 50 fF), and the buffer is two inverters for ck and three for ckb, 5 um of gate on the pin and final stages of W 12 and 14 um. The same short run then reads 0.206 ns (ck) and 0.215 ns (ckb), within 5 ps of the old buffer without wire loads.
