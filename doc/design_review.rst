@@ -120,17 +120,17 @@ The plan was reviewed before design work. This table keeps each finding with the
      - one driver size drives switch gates of 1 to 14 fF, so the binary cells switch about 0.13 ns before the unary ones; spread 120 to 293 ps
      - serious
      - the latch bank tops each binary on and onb line up with a dummy NMOS gate to a unary switch's width, drain and source on avdd
-     - the project's row switch_skew (spread of gate crossings at most 100 ps, every corner, both seeds; 92.0 ps worst, ss_cold, in the CI run of commit 2de5a3c, against 14 to 25 ps on the nominal die, so the rest is the latch drivers' mismatch)
+     - the project's row switch_skew (spread of gate crossings at most 100 ps, every corner, both seeds; 92.0 ps worst, ss_cold, in the CI run of commit 2de5a3c, against 14 to 25 ps on the nominal die, so the rest is the latch drivers' mismatch); missed at 118.7 ps (ss_cold, seed 2) in the CI run of commit 5e77787, after the latch clear, the resized clock buffer and the wire loads, and open in signoff/pending
    * - RV17 smaller repairs
      - a negative analog power and a loop of inverted sign pass their rows; the flow passes a constraint that failed to apply, counts no antenna violation and sets no driving cell; latches hold random states after power-up; block benches drive switch gates from ideal sources; twelve of sixteen deliberate code changes pass pytest; the layout script fits only 16 x 16 sites
      - minor
      - done: the power post fails unless analog power exceeds full scale times avdd and logic power is at least zero, the loop post fails unless the phase at 1 Hz lies within 45 deg of zero and the margin below 180 deg, and the flow fails unless its final SDC holds exactly one clock, no STA warning was logged, and both slacks are finite and under 100 ns; it adds the antenna violations to route_violations, and the SDC sets a buf_2 driving cell with 1 ns input edges. Later: rst_n reaches the latch bank through sadtrim_rstshift, an avdd inverter that reads the dvdd-level pin, and one clear line pulls the master and slave of every latch to code 0 while rst_n is low; the block benches drive the off switch gates to VL; known-answer tests catch a flipped turn-off delay, a wrong instance sigma, a noise term ten times too large, and a trim-spread summary computed wrongly in either order. The layout script's numbers for other matrix sizes stay open for the 10-bit mode; the script now checks its pitch against the netlist script's
-     - test_post (test_power_sign, test_loop_sign) and test_flow (clock count, constraint warnings, slack range, antenna count, missing and garbled reports); benches power and loop and the flow in the CI run of commit a160586; the project's row startup_reset_level (rst_n held low through the supply ramp with the clock running and code 255 on the pins, at most 0.5 LSB from code 0) {RESET}, test_post (start-up with rst_n held and released, a dead bias, a missing outn), function runs that start at code 0 (doc/failures.md); test_model and test_spread (the deliberate changes tried, each failing a test)
+     - test_post (test_power_sign, test_loop_sign) and test_flow (clock count, constraint warnings, slack range, antenna count, missing and garbled reports); benches power and loop and the flow in the CI run of commit a160586; the project's row startup_reset_level (rst_n held low through the supply ramp with the clock running and code 255 on the pins, at most 0.5 LSB from code 0) 6.96e-05 LSB in the CI run of commit 5e77787, test_post (start-up with rst_n held and released, a dead bias, a missing outn), function runs that start at code 0 (doc/failures.md); test_model and test_spread (the deliberate changes tried, each failing a test)
    * - F2 simulation budget could not close
      - the six ramp runs alone take 120 of 150 CPU minutes, the new rows add 90 to 110, and delay gates cost more than their share of devices
      - serious
      - a profile of the function run (doc/failures.md) found the extraction's default drain and source resistance and the logic's slow edges as the largest costs; the hold is met by the clock tree, the extraction is simulated with nrd = nrs = 0, the model fault reruns two model runs, the unit decks load once, and the step, start-up, trim and function decks have explicit step limits; the ramp bench, whose logic and latch edges took four fifths of a whole-circuit ramp's time points, now simulates the reference chain, bias, extracted array and loads with the switch gates driven from the pins, and agrees with the whole-circuit ramp within 0.003 LSB of INL at every code and corner with mismatch off (doc/failures.md); the function deck takes trapezoidal steps, which took its six runs from 38 to 30 minutes
-     - the CI run of commit 2de5a3c took 183 CPU minutes, against 294 for commit 4cc9172 and 221 for commit a160586, and the run of commit 3ad0cb1, with the model's fit without mismatch and the fast cold split added, 178.4, where runs of the same simulations before the function deck's change took 178.5 to 207 (README, simulation time); test_measure (slot samples) and test_post (ramp)
+     - the CI run of commit 2de5a3c took 183 CPU minutes, against 294 for commit 4cc9172 and 221 for commit a160586, and the run of commit 3ad0cb1, with the model's fit without mismatch and the fast cold split added, 178.4, where runs of the same simulations before the function deck's change took 178.5 to 207 (README, simulation time); test_measure (slot samples) and test_post (ramp); the run of commit 5e77787, with the latch clear, the resized clock buffer, the wire loads and one more start-up case, took 218 CPU minutes with its fault reruns cut short, and the budget is open again in signoff/pending
    * - RV18 ramp puts ideal sources in place of the latch drivers
      - benches/ramp.sp drives the 38 switch gates from behavioural sources at avdd or VL behind a behavioural decoder, and the static equivalence rested on one run by hand
      - serious
@@ -155,27 +155,27 @@ The plan was reviewed before design work. This table keeps each finding with the
      - a NaN, a dead ammeter or an infinite reading at the verify step returns a code, and nothing compares the kept value with 2%
      - serious
      - every reading must be a finite, positive current or the die is rejected with the code that gave it; the solved code is clamped to 0 to 31 and measured; the procedure steps one code at a time towards the target while the error falls and the reading lies more than half a step away, keeps the best measured code, and rejects a die only when that code misses 2%
-     - test_trim (a NaN, 0 A, an infinite and a negative reading at codes 8 and 24 and at the verify step, a leg worth half its weight found at 0.0%, a line that puts the target at code 31.6 trimmed to code 31, a die beyond reach and a best code at +4.52% rejected); the trim bench and the trim spread {TRIMRUN}
+     - test_trim (a NaN, 0 A, an infinite and a negative reading at codes 8 and 24 and at the verify step, a leg worth half its weight found at 0.0%, a line that puts the target at code 31.6 trimmed to code 31, a die beyond reach and a best code at +4.52% rejected); the trim bench and the trim spread in the CI run of commit 5e77787 (full_scale_trimmed 0.26%, trim_at_pins_res_high 0.22%)
    * - RV12 trim spread ran at the wrong temperature
      - scripts/trim_spread.py overrides only the supply, so the corners trim at -20 C and 85 C
      - serious
      - scripts/trim_spread.py passes temp=27 with the supply and fails unless every run deck holds .temp 27; doc/trim_spread.md and its plot are rewritten from that run
-     - `make trim-spread` on 2026-12-24 {SPREAD}
+     - `make trim-spread` on 2026-12-24 (every die within 2%, worst +0.87% at ff_hot, none rejected; doc/trim_spread.md)
    * - RV13 PMOS trim-leg switches leak at ff_hot
      - the off W 4, L 0.15 switches lose about 15 nA a leg, and the carries from 7 to 8 and 15 to 16 are 1.34 and 1.49 steps
      - serious
      - the five drain switches of the trim legs have L 0.5, which blocks an off leg; the trim_steps bench solves the reference chain and bias at every trim code in one run a corner
-     - the project's rows trim_step_min and trim_step_max (every step within 0.5 to 1.5 mean steps of codes 0 to 31, every corner) {STEPS}; the L 0.15 switches read 0.79 to 1.80 mean steps at ff, 85 C and 1.98 V (doc/failures.md); test_measure and test_post (known steps of a leaking leg, a short, broken or falling sweep)
+     - the project's rows trim_step_min and trim_step_max (every step within 0.5 to 1.5 mean steps of codes 0 to 31, every corner) , 0.983 to 1.005 in the CI run of commit 5e77787 and 0.982 to 1.006 at the six crossings (doc/crossings.md); the L 0.15 switches read 0.79 to 1.80 mean steps at ff, 85 C and 1.98 V (doc/failures.md); test_measure and test_post (known steps of a leaking leg, a short, broken or falling sweep)
    * - RV14 schematic parts carry no estimated wire loads
      - the latch bank and the top-level nets are schematic without wire loads, and the simulated logic netlist carries no routed wire capacitance
      - serious
      - every route between blocks that is still schematic carries an estimated load at 0.15 fF/um over the lengths of the README's floorplan: the 38 gate lines, ck and ckb, clk, the clear line, VBN, VBC and VL, the reference chain's nets and outp and outn; the register's outputs carry none, because a later data edge only adds hold margin and their setup slack is about 45 ns; the clock buffer was widened to keep the slaves' closing under 0.3 ns with its 50 fF spine (doc/failures.md); the datasheet states 1.4 pF a side as the largest output load that settles within 50 ns at ss_cold and 85 C
-     - every whole-circuit row {WIRES}; step bench hand runs at ss_cold and 85 C with 1.4, 1.5 and 2 pF a side, 49.6, 52.5 and 66.4 ns (datasheet)
+     - every whole-circuit row in the CI run of commit 5e77787, among them latch_slave_close 0.261 ns and settling 37.8 ns (ss_cold, 85 C); switch_skew read 118.7 ps there, over its 100 ps, and stands in signoff/pending; step bench hand runs at ss_cold and 85 C with 1.4, 1.5 and 2 pF a side, 49.6, 52.5 and 66.4 ns (datasheet)
    * - RV16 unary cells do not cancel a quadratic gradient
      - every round of the placement gives its sites to cells 4 to 18 in the same order
      - serious
      - each unary cell takes, in every quadrant, four sites that cover one row and one column from each of the two halves {0, 3, 5, 6} and {1, 2, 4, 7} of the distances from the centre lines, whose sums and sums of squares are equal, so every unary cell has the same mean x^2 and y^2; the array is redrawn from that order; the error model takes a linear and a quadratic gradient over the sites, and the model bench prints their INL for a 1% gradient
-     - test_placement (every centroid within 0.01 site of the centre, cell 0 aside; second moments of the unary cells and cell 3 equal, where the old order spread them by 23 site^2); test_model (a 1% bow gives 0.098 LSB with the old order and 0.0050 LSB with the new, a 1% linear gradient 0.0044 LSB); `signoff run signoff/sadtrim_array.toml` SIGNOFF PASS on the redrawn array {ARRAY}
+     - test_placement (every centroid within 0.01 site of the centre, cell 0 aside; second moments of the unary cells and cell 3 equal, where the old order spread them by 23 site^2); test_model (a 1% bow gives 0.098 LSB with the old order and 0.0050 LSB with the new, a 1% linear gradient 0.0044 LSB); `signoff run signoff/sadtrim_array.toml` SIGNOFF PASS on the redrawn array in the CI run of commit 5e77787
    * - F1 row-column rule off by one
      - cell (r, c) on when R[r+1] or (R[r] and C[c]) turns on a cell at code 0
      - serious

@@ -11,28 +11,28 @@ sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 3ad0cb1 (2026-12-24, CI=true, empty HOME), whose figures are below: pytest gave 285 passed and 1 expected failure, and both configurations ended SIGNOFF PASS, with every row met and every planted fault caught, in 57 min 53 s wall and 178.4 CPU minutes (user 10,326 s and system 379 s under /usr/bin/time -v) on 8 cores with four simulation jobs, against the 200 CPU minutes that a two-core machine allows. Runs of the same simulations before the function deck's change took from 178.5 to 207 CPU minutes (see Simulation time). The transistor rows simulate the extracted array. doc/datasheet.md has every row.
+The figures below come from `.ci/run` on a clean clone of commit 5e77787 (2026-12-24, CI=true, empty HOME). Every row was met but switch_skew, which read 118.7 ps against 100 ps, and the run took 218 CPU minutes (user 12,717 s and system 362 s under /usr/bin/time -v, 61 min wall on 8 cores with four simulation jobs) against the 200 that a two-core machine allows, with its two planted-fault reruns of the macro stopped by hand part way. Both stand in signoff/pending. A second clean-clone run, of commit fb61c69, the same simulations with both items in signoff/pending, gave the same figures and its spec check ended OPEN with 41 of 42 rows met; its planted-fault reruns were still running when this page was written, so no verdict of that run is given here. The transistor rows simulate the extracted array. doc/datasheet.md has every row.
 
 | Row | Limit | Worst | Margin | Source |
 |---|---|---|---|---|
-| sfdr (90 of 100 instances around the corner's die without mismatch) | at least 50 dB | 66.57 dB (ss_cold) | 33% | model |
-| die_sfdr (project row, the fitted die itself) | at least 50 dB | 66.65 dB (ss_cold) | 33% | model |
-| model_inl | 0.25 LSB | 0.0074 LSB (ss_cold) | 97% | model against transistors |
-| model_agreement_against_ideal (project row) | at most 0.333 | 0.213 (ff_hot) | 36% | model against ideal cells |
-| switch_skew (project row) | at most 100 ps | 92.0 ps (ss_cold) | 8% | transistors |
-| tone_model_error (project row, 32-sample tone) | at most -65 dBc | -68.9 dBc (tt) | 3.9 dB | model against transistors |
-| tone_added_spur (project row, 32-sample tone) | at most -70 dBc | -72.7 dBc (ss_cold) | 2.7 dB | transistors |
-| dnl | at most 0.7 LSB | 0.038 LSB (ss_cold) | 95% | transistors |
-| inl | at most 0.8 LSB | 0.074 LSB (ss_cold) | 91% | transistors |
+| sfdr (90 of 100 instances around the corner's die without mismatch) | at least 50 dB | 66.55 dB (ss_cold) | 33% | model |
+| die_sfdr (project row, the fitted die itself) | at least 50 dB | 66.66 dB (ss_cold) | 33% | model |
+| model_inl | 0.25 LSB | 0.0098 LSB (ss_cold) | 96% | model against transistors |
+| model_agreement_against_ideal (project row) | at most 0.333 | 0.157 (ff_hot) | 53% | model against ideal cells |
+| switch_skew (project row) | at most 100 ps | 118.7 ps (ss_cold), missed | -19% | transistors |
+| tone_model_error (project row, 32-sample tone) | at most -65 dBc | -73.0 dBc (tt) | 8.0 dB | model against transistors |
+| tone_added_spur (project row, 32-sample tone) | at most -70 dBc | -72.0 dBc (ss_cold) | 2.0 dB | transistors |
+| dnl | at most 0.7 LSB | 0.067 LSB (ss_cold) | 90% | transistors |
+| inl | at most 0.8 LSB | 0.114 LSB (ss_cold) | 86% | transistors |
 
 The tone rows ran on the nominal die at tt and ss_cold. The model error is the largest bin of the transistors' period means less the model's record of the same codes and die, and the added spur is the largest bin of the period means less the straight line through their codes, tone bin left out. The SFDR columns are printed beside them, and the ideal codes of 32 samples reach only 51.95 dB.
 
 | Corner | Model error | Its tone bin | Added spur | Transistor SFDR | Ideal codes |
 |---|---|---|---|---|---|
-| tt | -68.9 dBc (third harmonic) | -73.2 dBc | -72.9 dBc | 51.47 dB | 51.95 dB |
-| ss_cold | -75.7 dBc (tone bin) | -75.7 dBc | -72.7 dBc | 51.41 dB | 51.95 dB |
+| tt | -73.0 dBc | -78.5 dBc | -73.2 dBc | 51.47 dB | 51.95 dB |
+| ss_cold | -74.9 dBc | -80.1 dBc | -72.0 dBc | 51.40 dB | 51.95 dB |
 
-The other rows were met in the same run, among them function_typical at 0.0076 LSB, function_corners 0.0093 LSB, latch_hold 0.594 ns (ff_hot), latch_hold_fast_cold_split 0.552 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V), latch_slave_close 0.275 ns (ss_cold), switch_gate_level 0.018 mV (ff_hot), unit_sigma 0.39%, full_scale_trimmed 0.26%, settling 37.2 ns (ss_cold, 85 C), power_analog 0.407 mW, startup 13.4 us and hold_slack 0.115 ns.
+The other rows were met in the same run, among them function_typical at 0.0107 LSB, function_corners 0.0130 LSB, latch_hold 0.583 ns (ff_hot), latch_hold_fast_cold_split 0.553 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V), latch_slave_close 0.261 ns (ss_cold), switch_gate_level 0.045 mV (ff_hot), trim_step_min and trim_step_max 0.983 and 1.005 (ss_cold), startup_reset_level 7e-5 LSB, unit_sigma 0.57%, full_scale_trimmed 0.26%, settling 37.8 ns (ss_cold, 85 C), power_analog 0.413 mW, startup 13.3 us and hold_slack 0.115 ns. The model bench prints the INL that a 1% gradient across the matrix gives in the drawn placement: 0.0044 LSB for a linear gradient and 0.0050 LSB for a bow.
 
 ## Ports
 
@@ -93,9 +93,9 @@ The register's outputs to the latches are left without a wire load: a later data
 
 ### Simulation time
 
-The CI run of commit 3ad0cb1 took 178.4 CPU minutes. Summed from the run folders' file times, the model bench's eight runs took 54 minutes (37 for the six mismatch runs, 17 for the two tone runs), the six function runs 30, the 360 unit runs of both unit benches 21, start-up, step, trim, power and loop 39, and the six ramp runs 5. The planted faults reran two model runs, one after the other (14 minutes), and one function run (6). The function deck now takes trapezoidal steps, which took its six runs from 38 to 30 minutes against the run of commit ef14f79, but most other benches took up to a fifth longer than in that run with the same decks, so the whole came to 178.4 minutes against 178.5. The load on the machine moves the figure that much: three clean-clone runs of the same simulations before the change, of commits afc09fe, adc65b1 and ef14f79, took 187, 207 and 178.5 CPU minutes. The budget is met in the run of commit 3ad0cb1 with 21 minutes to spare, which is less than the widest spread seen between runs of the same simulations (178.5 to 207). Against the run of commit 2de5a3c (183), each mismatch model run now fits the die without mismatch as well, the two tone runs use a 32-sample record in place of 128, and a function run at the fast cold split was added. doc/failures.md has the profiles and savings.
+The CI run of commit 5e77787 took 218 CPU minutes, over the 200 that a two-core machine allows, and would have taken more, because its two planted-fault reruns of the macro were stopped by hand part way. Summed from the run folders' file times, the model bench's eight runs took 75 minutes, the six function runs 37, unit_schematic 24 and unit 12, start-up 21 (with the reset case), step 15, trim 15, power 6, ramp 5, and flow, loop and trim_steps 2 together. Against the run of commit 3ad0cb1 (178.4 CPU minutes), the whole-circuit benches took a fifth to a third longer with the latch clear, the larger clock buffer and the wire loads, and unit_schematic more than doubled with ngspice's default operating-point steps, which it needs since its off gates sit at VL. The budget stands in signoff/pending, and doc/failures.md has the figures. Earlier clean-clone runs of unchanged simulations spread from 178.5 to 207 CPU minutes with the load on the machine.
 
-The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The specification allows no ideal source in place of or between the macro's blocks, so this is a waiver, and VL carries no driver load in the bench. Every function run guards it: the project's rows switch_gate_level hold each settled switch gate within 3 mV of avdd or VL at every corner, both split pairings and the fast cold split. The unit, unit_schematic and array_unit benches, the trim spread and the model bench's array and unit blocks also drive the switch gates from ideal sources (benches/code_gates.spice), at avdd or VL as the ramp bench does, so that they solve the array at DC alone. That is the same waiver, guarded by the same switch_gate_level rows. Hand runs of the unit decks at tt on 2026-12-24 gave the same unit currents, VBN and VBC to every printed digit with the off gates at 0 V and at VL. `make ramp-compare` ran both ramps on the nominal die at tt on 2026-12-24, and they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code, with the whole-macro ramp taking 27 minutes against under one (doc/crossings.md). The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and its six runs came to about 130 of the 294 CPU minutes of the CI run of commit 4cc9172 (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The function deck takes trapezoidal steps too, which took about 30% off each of its runs and, in hand runs of the fast cold split on 2026-12-24, read the hold margin of each clock edge within 10 ps of a run at a 0.02 ns step limit (doc/failures.md). The unit decks take gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations.
+The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The specification allows no ideal source in place of or between the macro's blocks, so this is a waiver, and VL carries no driver load in the bench. Every function run guards it: the project's rows switch_gate_level hold each settled switch gate within 3 mV of avdd or VL at every corner, both split pairings and the fast cold split. The unit, unit_schematic and array_unit benches, the trim spread and the model bench's array and unit blocks also drive the switch gates from ideal sources (benches/code_gates.spice), at avdd or VL as the ramp bench does, so that they solve the array at DC alone. That is the same waiver, guarded by the same switch_gate_level rows. Hand runs of the unit decks at tt on 2026-12-24 gave the same unit currents, VBN and VBC to every printed digit with the off gates at 0 V and at VL. `make ramp-compare` ran both ramps on the nominal die at tt on 2026-12-24, and they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code, with the whole-macro ramp taking 27 minutes against under one (doc/crossings.md). The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and its six runs came to about 130 of the 294 CPU minutes of the CI run of commit 4cc9172 (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The function deck takes trapezoidal steps too, which took about 30% off each of its runs and, in hand runs of the fast cold split on 2026-12-24, read the hold margin of each clock edge within 10 ps of a run at a 0.02 ns step limit (doc/failures.md). The unit deck takes gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations, while unit_schematic keeps ngspice's default steps, under which its array schematic converges with the off gates at VL (doc/failures.md).
 
 Every bench also checks that the bias sits in its working window (VBN from 0.45 to 1.2 V, VBC 0.2 to 0.8 V above VBN, and the full scale within 0.7 to 1.35 times the nominal of its trim code) and fails with an error outside it, because a DC solve can land the reference chain in a second state with VBN near 1.64 V.
 

@@ -207,3 +207,8 @@ Fix: rst_n now reaches the latch bank through sadtrim_rstshift, an avdd inverter
 
 ## Clock buffer slowed by its wire loads
 With the estimated wire loads of the first floorplan (77 fF on each of ck and ckb for a 510 um spine with stubs, and 30 fF on clk for a 200 um route from the pin), the slaves' latest closing after the clk pin rose from 0.275 to 0.533 ns at ss_cold, against the 0.3 ns that the SDC's output delay rests on (`signoff sim ... function --corner ss_cold`, 2026-12-24, on the latch bank and clock buffer of commit f75e9b2). Short runs of the first 360 ns at ss_cold, measured at the second rising edge, took the delay apart: 0.211 ns without wire loads, 0.313 ns with the clk load alone, because the pin's buf_2 edge slows by about 3 ps/fF, and 0.427 ns with both. A clock buffer three times as wide brought it to 0.364 ns, its pass gate then driving a final stage from the pin. Fix: the floorplan puts the clk pin between the register and the clock buffer (50 um, 7.5 fF) and runs the spine through the latches from the middle of the row (330 um, 50 fF), and the buffer is two inverters for ck and three for ckb, 5 um of gate on the pin and final stages of W 12 and 14 um. The same short run then reads 0.206 ns (ck) and 0.215 ns (ckb), within 5 ps of the old buffer without wire loads.
+
+## Switch skew and CPU budget missed after the latch clear
+The clean-clone CI run of commit 5e77787 met every row but one: switch_skew read 118.7 ps at ss_cold, seed 2, against 100 ps, where the run of commit 3ad0cb1 had read 92.0 ps. On that die the turn-on crossings came 1.018 to 1.094 ns after the falling clk edge and the turn-off crossings 1.045 to 1.137 ns, so each direction alone spreads by 76 and 91 ps, and the two directions now sit about 30 ps apart. The nominal dies of the tone runs read 16 ps (tt) and 27 ps (ss_cold), so most of the spread is still the latch drivers' mismatch, The added loads may have widened it; that was not checked. The commit added three things on that path at once: the clear devices on sb and mb of every latch (at most 13 ps on the onb fall at ss_cold in one-latch decks), the resized clock buffer with its 50 fF spine, and the 6 fF gate-line loads. Which of them moved the directions apart was not found this session. A dummy device on s to match the clear device on sb is the first thing to try.
+
+The same run took 218 CPU minutes (user 12,717 s, system 362 s, 61 min wall on 8 cores), and would have taken more, because its two planted-fault reruns of the macro were stopped by hand part way. By the run folders' file times, against the run of commit 3ad0cb1: model 74.9 minutes (54.3), function 36.5 (30.3), unit_schematic 24.0 and unit 11.6 (21 together), start-up 20.9 (11.3, with one more case), step 15.0 (11.5), trim 14.7 (11.0), power 6.2 (4.7), ramp 4.7, flow 1.0, loop 0.8 and trim_steps 0.1. The whole-circuit benches took a fifth to a third longer with the latch clear, the larger clock buffer and the wire loads, and unit_schematic more than doubled with ngspice's default operating-point steps. Both items stand in signoff/pending.
