@@ -11,7 +11,7 @@ sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5e77787 (2026-12-24, CI=true, empty HOME). Every row was met but switch_skew, which read 118.7 ps against 100 ps, and the run took 218 CPU minutes (user 12,717 s and system 362 s under /usr/bin/time -v, 61 min wall on 8 cores with four simulation jobs) against the 200 that a two-core machine allows, with its two planted-fault reruns of the macro stopped by hand part way. Both stand in signoff/pending. A second clean-clone run, of commit fb61c69, the same simulations with both items in signoff/pending, gave the same figures and its spec check ended OPEN with 41 of 42 rows met; its planted-fault reruns were still running when this page was written, so no verdict of that run is given here. The transistor rows simulate the extracted array. doc/datasheet.md has every row.
+The figures below come from `.ci/run` on a clean clone of commit 5e77787 (2026-12-24, CI=true, empty HOME). Every row was met but switch_skew, which read 118.7 ps against 100 ps, and the run took 218 CPU minutes (user 12,717 s and system 362 s under /usr/bin/time -v, 61 min wall on 8 cores with four simulation jobs) against the 200 that a two-core machine allows, with its two planted-fault reruns of the macro stopped by hand part way. Both stand in signoff/pending. A second clean-clone run, of commit fb61c69, the same simulations with both items in signoff/pending, gave the same figures and its spec check ended OPEN with 41 of 42 rows met; it caught 3 of 3 planted faults, ended SIGNOFF OPEN for sadtrim and SIGNOFF PASS for sadtrim_array, exited 0, and took 255 CPU minutes (user 14,909 s, system 404 s, 76 min 49 s wall on 8 cores). The transistor rows simulate the extracted array. doc/datasheet.md has every row.
 
 | Row | Limit | Worst | Margin | Source |
 |---|---|---|---|---|

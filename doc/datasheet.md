@@ -91,7 +91,7 @@ The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock Open
 
 ## Characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit 5e77787, run on 2026-12-24, in which every row was met but switch_skew, which stands in signoff/pending with the CPU budget of that run. A second clean-clone run, of commit fb61c69, the same simulations with both items in signoff/pending, gave the same figures and its spec check ended OPEN with 41 of 42 rows met; its planted-fault reruns were still running when this page was written, so no verdict of that run is given here. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
+Every figure below comes from `.ci/run` on a clean clone of commit 5e77787, run on 2026-12-24, in which every row was met but switch_skew, which stands in signoff/pending with the CPU budget of that run. A second clean-clone run, of commit fb61c69, the same simulations with both items in signoff/pending, gave the same figures and its spec check ended OPEN with 41 of 42 rows met; it caught 3 of 3 planted faults, ended SIGNOFF OPEN for sadtrim and SIGNOFF PASS for sadtrim_array, exited 0, and took 255 CPU minutes (user 14,909 s, system 404 s, 76 min 49 s wall on 8 cores). The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
 
 DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. The specification allows no ideal source in place of or between the macro's blocks, so this bench is a waiver, kept because a ramp through the whole macro took 27 minutes at tt against under one minute for this bench (`make ramp-compare`, 2026-12-24, beside other runs), and six of them would not fit the two-core budget. VL carries no driver load in it. Every function run checks the stand-in: the project's rows switch_gate_level, at every corner and at both split pairings and the fast cold split, hold each settled switch gate within 3 mV of avdd or VL, and the drivers settle within 0.045 mV of them in the CI run of commit 5e77787. The unit-sigma benches, the trim spread and the model bench's array and unit blocks drive the switch gates from ideal sources too, at avdd or VL, so that they solve the array at DC alone. That is the same waiver, guarded by the same rows. `make ramp-compare` runs both ramps on the nominal die, and at tt they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code (doc/crossings.md, 2026-12-24). The function rows run the whole signal path, register, decoder and latches included.
 
@@ -145,7 +145,7 @@ Both stretch rows are met. switch_skew is missed at 118.7 ps on the second misma
 
 The same run gives the model's other parameters at each corner and seed. The unit sigma from the 30-source block run ranged from 0.26% to 0.47%, lambda from 18.8 to 31.2 ppm/V (ss_cold to ff_hot), the noise estimate from 0.0196 to 0.0198 LSB rms, and the spread of switch-gate crossings over cells and directions from 32 to 119 ps on the mismatch dies and 16 and 27 ps on the nominal dies of the tone runs (tt and ss_cold). On the six mismatch dies the SFDR of the die without mismatch read 66.66 to 66.85 dB, against 66.66 to 66.88 dB for the fitted dies themselves.
 
-The planted faults were not all judged in that run, because its two macro fault reruns were stopped by hand part way. The run of commit fb61c69 reruns them, and its fault results were not in when this page was written.
+The planted faults were not all judged in that run, because its two macro fault reruns were stopped by hand part way. The run of commit fb61c69 reran them in full and caught all three.
 
 ## Trim spread
 
