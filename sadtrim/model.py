@@ -219,15 +219,17 @@ def difference_dbc(values, reference, tone_bin):
 
 
 def spur_dbc(values, codes, tone_bin=TONE_CYCLES):
-    """Largest bin of what the record adds to a straight line through its codes, against its tone.
+    """Largest bin of the record's distortion, against its tone: what no linear response to its codes holds.
 
-    The line takes the record's gain and offset, so only what is not a scaled code shows. The tone
-    bin is left out too, because a delay that is the same for every code only turns the tone.
+    The fit takes a gain, an offset and a share of each code change, so a settling delay that is the
+    same for every code reads as linear, however long. A period mean that settles late by tau holds
+    tau / period of the previous code, and the record repeats, so the first change is from the last
+    code. The tone bin is left out as well, because the change term also turns the tone.
     """
     values, codes = np.asarray(values, float), np.asarray(codes, float)
     if values.shape != codes.shape:
         raise ModelError("the record and its codes differ in length")
-    basis = np.column_stack([codes, np.ones_like(codes)])
+    basis = np.column_stack([codes, codes - np.roll(codes, 1), np.ones_like(codes)])
     line = basis @ np.linalg.lstsq(basis, values, rcond=None)[0]
     tone = spectrum(values, tone_bin)[tone_bin]
     error = np.delete(np.abs(np.fft.rfft(values - line)), [0, tone_bin])

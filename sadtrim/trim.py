@@ -62,9 +62,9 @@ def trim(measure, target=TARGET):
     """Run the procedure with measure(code) -> full scale in A. Returns (code, its measured full scale).
 
     The line misses the bends of the binary legs, so from the solved code we step one code at a time
-    towards the target while the measured error falls. Stepping stops once the kept code lies within half
-    a step of the line, or once a step crosses the target, because the code on the far side has then
-    been measured already.
+    towards the target while the measured error falls, and stop once a code lies within half a step of
+    the line or a step crosses the target. A neighbour may be one of the two codes of the line, read
+    already, so the walk compares it like any other, and the code kept is the best of every reading.
     """
     readings = {}
 
@@ -82,7 +82,7 @@ def trim(measure, target=TARGET):
     while abs(value - target) > half_step:
         towards = 1 if value < target else -1
         neighbour = code + towards
-        if neighbour not in CODES or neighbour in readings:
+        if neighbour not in CODES:
             break
         other = read(neighbour)
         if abs(other - target) >= abs(value - target):
@@ -91,6 +91,8 @@ def trim(measure, target=TARGET):
         if (other < target) != (towards > 0):
             break
 
+    code = min(readings, key=lambda read_code: abs(readings[read_code] - target))
+    value = readings[code]
     if abs(error_pct(value, target)) > LIMIT_PCT:
         raise Rejected(f"the best measured trim code {code} gives {value * 1e6:.3f} uA, "
                        f"{error_pct(value, target):+.2f}% from the target, beyond {LIMIT_PCT}%", code, value)

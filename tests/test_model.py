@@ -400,12 +400,25 @@ def test_tone_difference_needs_matching_lengths():
 
 
 def test_added_spur_of_a_linear_delay_is_small():
-    # The same delay in every cell mostly turns the tone, which the added spur leaves out, but it also
-    # delays the rounding error, which the straight line through the codes does not hold.
+    # A delay that is the same for every cell is linear in the codes and their changes, however long.
     codes = model.short_codes()
-    record = model.record(late(ideal()), codes)
-    assert -80 < model.spur_dbc(record, codes, model.SHORT_CYCLES) < -70
-    assert model.spur_dbc(third_harmonic(record, -62), codes, model.SHORT_CYCLES) == pytest.approx(-62, abs=0.5)
+    for delay in (5.8e-9, 0.09 * model.PERIOD):
+        record = model.record(late(ideal(), delay), codes)
+        assert model.spur_dbc(record, codes, model.SHORT_CYCLES) < -90
+
+
+def test_added_spur_reads_a_third_harmonic_behind_a_delay():
+    codes = model.short_codes()
+    record = model.record(late(ideal(), 0.09 * model.PERIOD), codes)
+    assert model.spur_dbc(third_harmonic(record, -65), codes, model.SHORT_CYCLES) == pytest.approx(-65, abs=2)
+    assert model.spur_dbc(third_harmonic(record, -62), codes, model.SHORT_CYCLES) == pytest.approx(-62, abs=2)
+    assert model.spur_dbc(third_harmonic(record, -65), codes, model.SHORT_CYCLES) > -70
+
+
+def test_added_spur_reads_a_mismatched_cell():
+    codes = model.short_codes()
+    record = model.record(late(with_cell(ideal(), 18, 1.02)), codes)
+    assert model.spur_dbc(record, codes, model.SHORT_CYCLES) > -70
 
 
 # delays from the missing charge

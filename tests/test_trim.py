@@ -55,6 +55,16 @@ def test_trim_keeps_its_code_when_the_neighbour_is_worse():
     assert part.codes == [8, 24, 16, 15] and code == 16
 
 
+@pytest.mark.parametrize("centre, errors, solved, expected", [(23.4, {23: -0.5}, 23, 24), (8.6, {9: 0.5}, 9, 8)])
+def test_trim_compares_a_code_of_the_line(centre, errors, solved, expected):
+    # the solved code reads half a step off, and its better neighbour is 8 or 24, read for the line
+    part = Part(bent(centre, errors))
+    code, value = trim.trim(part)
+    assert part.codes == [8, 24, solved]
+    assert code == expected and value == part.full_scale(expected)
+    assert abs(trim.error_pct(part.full_scale(solved))) > 1.1 and abs(trim.error_pct(value)) < 0.8
+
+
 def test_trim_within_half_a_step_measures_no_neighbour():
     part = Part(bent(15.6, {16: 0.05}))
     assert trim.trim(part)[0] == 16 and part.codes == [8, 24, 16]
