@@ -1,8 +1,6 @@
 sadtrim startup: both supplies ramped from 0 V in 10 us, code 255, clock at 1 MHz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 dvdd=1.8 vref=0.5 trim=16 period=1u
-* reset=1 holds rst_n low through the whole run
-.param reset=0
 .include ../spice/sadtrim.spice
 
 * supplies and the chip's clock and logic levels ramp together; vref is already up
@@ -29,8 +27,7 @@ rtrim4 tsrc4 trim4 10k
 * clock gated by the ramping buffer supply, rst_n and code 255 from kit buffers
 vclk clksrc 0 pulse(0 {dvdd} {period/2} 1n 1n {period/2-1n} {period})
 xclkbuf clksrc 0 0 bufvdd bufvdd clk sky130_fd_sc_hd__buf_2
-erst rstsrc 0 bufvdd 0 {1-reset}
-xrstbuf rstsrc 0 0 bufvdd bufvdd rst_n sky130_fd_sc_hd__buf_2
+xrstbuf bufvdd 0 0 bufvdd bufvdd rst_n sky130_fd_sc_hd__buf_2
 xdbuf7 bufvdd 0 0 bufvdd bufvdd d7 sky130_fd_sc_hd__buf_2
 xdbuf6 bufvdd 0 0 bufvdd bufvdd d6 sky130_fd_sc_hd__buf_2
 xdbuf5 bufvdd 0 0 bufvdd bufvdd d5 sky130_fd_sc_hd__buf_2

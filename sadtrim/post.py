@@ -17,6 +17,9 @@ LATCH_INPUTS = [f"latch_b{bit}" for bit in range(4)] + [f"latch_t{bit}" for bit 
 FINAL = 30e-6
 # rst_n is held low below this share of dvdd, and released above one less it
 RESET_LOW = 0.1
+# the reset run reads the output from this long after rst_n falls, and its starting code this long before
+RESET_CLEARED = 0.5e-6
+RESET_START_READ = 50e-9
 
 # avdd feeds the whole full scale at every code, through one load or the other
 ANALOG_FLOOR_AMPS = measure.UNIT_NOMINAL * measure.FULL_CODE
@@ -135,13 +138,8 @@ def startup():
     ready = measure.crossings(time, supply, 0.9 * level("vdd"), True)
     if not ready.size:
         raise measure.MeasurementError("avdd never reaches 90% of its value")
-    # the pin buffer's output means nothing until the supplies are up
-    reset = measure.column(table, "rst_n")
-    if np.max(reset[time >= ready[0]]) < RESET_LOW * level("dvdd"):
-        return {"reset_error_lsb": reset_error_lsb(time, supply, output, measure.column(table, "outn"),
-                                                   level("trim"))}
-    if not reset[-1] > (1 - RESET_LOW) * level("dvdd"):
-        raise measure.MeasurementError("rst_n is neither held low through the run nor released at its end")
+    if not measure.column(table, "rst_n")[-1] > (1 - RESET_LOW) * level("dvdd"):
+        raise measure.MeasurementError("rst_n is not released at the end of the run")
     settled = measure.last_exit(time, output, 0.01, FINAL)
     # at code 255 all of the full scale flows through the outn load
     final = measure.at(time, output, [FINAL])[0]
@@ -149,17 +147,35 @@ def startup():
             "final_error_pct": measure.trim_error_pct(final, level("trim"), measure.LOAD_OHMS)}
 
 
-def reset_error_lsb(time, supply, output, outn, trim):
-    """Distance in LSB of the output from code 0 at FINAL, as the share of the full scale that reaches outn.
+def reset():
+    """Largest distance from code 0 once the clear has acted, through the release of rst_n, clock stopped.
 
-    Code 0 steers every cell to outp, so outn sits at avdd. The full scale is checked against the trim
-    code first, because a dead bias would also leave outn at avdd.
+    The run starts with every latch at full scale and rst_n high, and must show that state before rst_n
+    falls, or it says nothing of the clear. Code 0 steers every cell to outp, so outn sits at avdd, and the
+    share of the full scale that reaches outn is the distance in LSB. The full scale is checked against the
+    trim code first, because a dead bias would also leave outn at avdd.
     """
-    avdd, vdiff, negative = (measure.at(time, value, [FINAL])[0] for value in (supply, output, outn))
-    into_outn = avdd - negative
-    total = 2 * into_outn - vdiff
-    measure.check_full_scale(total, trim, measure.LOAD_OHMS)
-    return abs(into_outn) / total * measure.FULL_CODE
+    table = measure.read_table(folder() / "reset.txt")
+    time, supply, output, outn, clock, reset_pin = (measure.column(table, name) for name in
+                                                     ("time", "avdd", "vdiff", "outn", "clk", "rst_n"))
+    measure.check_bias(measure.column(table, "vbn")[-1], measure.column(table, "vbc")[-1])
+    dvdd = level("dvdd")
+    if any(measure.crossings(time, clock, dvdd / 2, rising).size for rising in (True, False)):
+        raise measure.MeasurementError("the clock moved, so the run does not show the clear alone")
+    falls, rises = (measure.crossings(time, reset_pin, dvdd / 2, rising) for rising in (False, True))
+    if falls.size != 1 or rises.size != 1 or not falls[0] + RESET_CLEARED < rises[0] < time[-1] - RESET_CLEARED:
+        raise measure.MeasurementError(f"rst_n must fall once and rise once, each {RESET_CLEARED * 1e6:g} us "
+                                       f"apart from the other and from the end of the run")
+
+    into_outn = supply - outn
+    total = 2 * into_outn - output
+    measure.check_full_scale(total[-1], level("trim"), measure.LOAD_OHMS)
+    codes = into_outn / total * measure.FULL_CODE
+    start = measure.at(time, codes, [falls[0] - RESET_START_READ])[0]
+    if not abs(start - measure.FULL_CODE) < 0.5:
+        raise measure.MeasurementError(f"the latches start at code {start:.2f}, not at full scale")
+    window = time >= falls[0] + RESET_CLEARED
+    return {"error_lsb": float(np.max(np.abs(codes[window])))}
 
 
 def loop():
@@ -218,7 +234,7 @@ def trim_steps():
     steps = measure.trim_steps([row[1] for row in rows])
     return {"step_min": float(steps.min()), "step_max": float(steps.max())}
 
-BENCHES = {"function": function, "ramp": ramp, "step": step, "power": power, "startup": startup, "loop": loop,
+BENCHES = {"function": function, "ramp": ramp, "step": step, "power": power, "startup": startup, "reset": reset, "loop": loop,
            "unit": unit, "trim_steps": trim_steps}
 
 

@@ -196,49 +196,71 @@ def test_startup_trim_code(tmp_path):
     assert figures(post("startup", tmp_path, SIGNOFF_TRIM="0"))["final_error_pct"] == pytest.approx(50, abs=0.01)
 
 
-# Reset held through the ramp: share of the full scale into outn, as codes. The run is 30 us at 2 ns.
-def reset_file(folder, codes, scale=1.0, reset=None, columns=STARTUP_COLUMNS):
-    time = np.arange(15001) * 2e-9
-    supply = np.interp(time, [1e-6, 2e-6], [0.0, 1.8])
-    ramp = 1 - np.exp(-np.maximum(time - 2e-6, 0) / 1e-6)
-    full = scale * FULL_SCALE_16 * 4e3 * ramp
-    outn = supply - full * codes / 255
-    outp = supply - full * (1 - codes / 255)
-    bias = np.full(time.shape, 0.78)
-    write_table(folder / "startup.txt", {"time": time, "vdiff": outp - outn, "avdd": supply, "vbn": bias,
-                                         "vbc": bias + 0.4, "outn": outn,
-                                         "rst_n": np.zeros(time.shape) if reset is None else reset(time)},
-                columns)
-
-
+# Reset with the clock stopped: code 255 until rst_n falls at 0.2 us, then the code that the clear leaves,
+# rst_n released at 1.5 us. The run is 3 us at 2 ns, with code the output's code after the fall.
+RESET_COLUMNS = ("time", "vdiff", "avdd", "vbn", "vbc", "outn", "clk", "rst_n")
 FULL_SCALE_16 = 127.5e-6 * 78 / 77.5
 
 
+def reset_file(folder, codes, start=255, scale=1.0, clock=None, pulse=(0.2e-6, 1.5e-6), columns=RESET_COLUMNS):
+    time = np.arange(1501) * 2e-9
+    level = np.where(time < pulse[0] + 20e-9, start, codes)
+    full = scale * FULL_SCALE_16 * 4e3
+    outn = 1.8 - full * level / 255
+    outp = 1.8 - full * (1 - level / 255)
+    reset = np.where((time > pulse[0]) & (time < pulse[1]), 0.0, 1.8)
+    bias = np.full(time.shape, 0.78)
+    write_table(folder / "reset.txt", {"time": time, "vdiff": outp - outn, "avdd": np.full(time.shape, 1.8),
+                                       "vbn": bias, "vbc": bias + 0.4, "outn": outn,
+                                       "clk": np.zeros(time.shape) if clock is None else clock(time), "rst_n": reset},
+                columns)
+
+
 @pytest.mark.parametrize("codes, scale", [(0, 1.0), (1, 1.0), (16, 1.2), (3.5, 0.8), (255, 1.0)])
-def test_startup_reset(tmp_path, codes, scale):
-    reset_file(tmp_path, codes, scale)
-    assert figures(post("startup", tmp_path)) == {"reset_error_lsb": pytest.approx(codes, abs=0.002)}
+def test_reset(tmp_path, codes, scale):
+    reset_file(tmp_path, codes, scale=scale)
+    assert figures(post("reset", tmp_path)) == {"error_lsb": pytest.approx(codes, abs=0.002)}
 
 
-def test_startup_reset_pin_before_supply(tmp_path):
-    # the kit buffer's output floats up to 0.24 V while its supply is near 0.5 V
-    reset_file(tmp_path, 1, reset=lambda time: np.where(time < 1.5e-6, 0.24, 0.0))
-    assert figures(post("startup", tmp_path)) == {"reset_error_lsb": pytest.approx(1, abs=0.002)}
+def test_reset_clock_stopped_high(tmp_path):
+    reset_file(tmp_path, 0, clock=lambda time: np.full(time.shape, 1.8))
+    assert figures(post("reset", tmp_path)) == {"error_lsb": pytest.approx(0, abs=0.002)}
 
 
-def test_startup_reset_dead_bias(tmp_path):
+def test_reset_late_code_after_release(tmp_path):
+    # the output leaves code 0 after rst_n rises, which the row must see
+    reset_file(tmp_path, 0)
+    table = np.loadtxt(tmp_path / "reset.txt", skiprows=1)
+    late = table[:, 0] > 2e-6
+    table[late, 5] = 1.8 - FULL_SCALE_16 * 4e3 * 2 / 255
+    table[late, 1] = (1.8 - FULL_SCALE_16 * 4e3 * 253 / 255) - table[late, 5]
+    np.savetxt(tmp_path / "reset.txt", table, fmt="%.9e", header=" ".join(RESET_COLUMNS), comments="")
+    assert figures(post("reset", tmp_path)) == {"error_lsb": pytest.approx(2, abs=0.002)}
+
+
+def test_reset_latches_not_at_full_scale(tmp_path):
+    reset_file(tmp_path, 0, start=120)
+    failed(post("reset", tmp_path), "not at full scale")
+
+
+def test_reset_clock_moved(tmp_path):
+    reset_file(tmp_path, 0, clock=lambda time: np.where(time > 1e-6, 1.8, 0.0))
+    failed(post("reset", tmp_path), "the clock moved")
+
+
+def test_reset_never_released(tmp_path):
+    reset_file(tmp_path, 0, pulse=(0.2e-6, 4e-6))
+    failed(post("reset", tmp_path), "fall once and rise once")
+
+
+def test_reset_dead_bias(tmp_path):
     reset_file(tmp_path, 0, scale=0.05)
-    failed(post("startup", tmp_path), "not in its working state")
+    failed(post("reset", tmp_path), "not in its working state")
 
 
-def test_startup_reset_released_midway(tmp_path):
-    reset_file(tmp_path, 0, reset=lambda time: np.where(time > 20e-6, 0.9, 0.0))
-    failed(post("startup", tmp_path), "neither held low")
-
-
-def test_startup_reset_without_outn(tmp_path):
-    reset_file(tmp_path, 0, columns=("time", "vdiff", "avdd", "vbn", "vbc", "rst_n"))
-    failed(post("startup", tmp_path), "no column outn")
+def test_reset_without_outn(tmp_path):
+    reset_file(tmp_path, 0, columns=("time", "vdiff", "avdd", "vbn", "vbc", "clk", "rst_n"))
+    failed(post("reset", tmp_path), "no column outn")
 
 
 # unit current
