@@ -20,10 +20,11 @@ save v(xdut.xlatches.ck) v(xdut.xlatches.ckb)
 save v(xdut.vl)
 + v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on5) v(xdut.on6) v(xdut.on7) v(xdut.on8) v(xdut.on9) v(xdut.on10) v(xdut.on11) v(xdut.on12) v(xdut.on13) v(xdut.on14) v(xdut.on15) v(xdut.on16) v(xdut.on17) v(xdut.on18)
 + v(xdut.onb0) v(xdut.onb1) v(xdut.onb2) v(xdut.onb3) v(xdut.onb4) v(xdut.onb5) v(xdut.onb6) v(xdut.onb7) v(xdut.onb8) v(xdut.onb9) v(xdut.onb10) v(xdut.onb11) v(xdut.onb12) v(xdut.onb13) v(xdut.onb14) v(xdut.onb15) v(xdut.onb16) v(xdut.onb17) v(xdut.onb18)
-op
 * A 10 ns step limit in place of the 2 ns that tstep would set takes an eighth off the run. At tt the
 * settled samples moved by 0.0006 LSB and the hold margin by under 1 ps.
-tran 2n 5.15u 0 10n
+* The run ends 5 ns after the last code's settled sample. tran solves its own operating point, so the
+* deck asks for no op of its own.
+tran 2n 4.9u 0 10n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
 let d0 = v(d0)

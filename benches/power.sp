@@ -4,13 +4,15 @@ sadtrim power: 32 periods of a full-scale sine near Nyquist at 10 MS/s
 .model codesource d_source(input_file="$ROOT/build/stimulus/power.vec")
 .include macro_bench.spice
 .include code_vectors.spice
+* trapezoidal steps under a 10 ns limit, as in the function deck
+.option method=trap trtol=1
 
 .control
 set num_threads=1
 save v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(xdut.vbn) v(xdut.vbc)
-op
-tran 2n 3.6u
+* the sine's 32 periods end 3.3 us in
+tran 2n 3.305u 0 10n
 let avdd_power = -v(avdd)*i(vavdd)
 let dvdd_power = -v(dvdd)*i(vdvdd)
 let vdiff = v(outp) - v(outn)

@@ -8,9 +8,9 @@ sadtrim step: rising and falling full-scale steps into 4 kOhm and 1 pF
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdut.vbn) v(xdut.vbc)
-op
-* The step limit stays at 0.5 ns, because 1 ns steps read the settling time 0.4 ns short.
-tran 0.25n 1.2u 0 0.5n
+* The step limit stays at 0.5 ns, because 1 ns steps read the settling time 0.4 ns short. The run
+* ends 5 ns after the falling step's settled sample, since the codes after it are never read.
+tran 0.25n 0.8u 0 0.5n
 let vdiff = v(outp) - v(outn)
 let clk = v(clk)
 let d0 = v(d0)

@@ -14,11 +14,13 @@ import numpy as np
 from . import measure, model
 
 PERIOD = model.PERIOD
-PREROLL = 2
+# Each part starts from an operating point with rst_n low, which clears the latches to code 0, so the fit
+# and check parts start at once. The tone is preceded by its own last two codes.
+TONE_PREROLL = 2
 FIT_SEQUENCE = list(model.FIT_CODES) + [0]
 CHECK_LENGTH = 2 + len(model.FIXED_CHECK_CODES) + model.WORST_COUNT
 # one more slot than the longest part, so that its last code holds for a whole period
-SLOTS = PREROLL + max(len(FIT_SEQUENCE), CHECK_LENGTH, model.SHORT_RECORD) + 1
+SLOTS = max(len(FIT_SEQUENCE), CHECK_LENGTH, TONE_PREROLL + model.SHORT_RECORD) + 1
 UNIT_SAMPLES = 30
 SHIFT = 0.1
 HELD_DROP = 0.26
@@ -220,7 +222,7 @@ def bit_source(bit, dvdd):
     return f"vs{bit} s{bit} 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def slot_values(sequence, preroll=(0,) * PREROLL):
+def slot_values(sequence, preroll=()):
     codes = list(preroll) + list(sequence)
     return codes + [codes[-1]] * (SLOTS - len(codes))
 
@@ -259,22 +261,22 @@ class Session:
         self.log.close()
 
 
-def part(session, name, sequence, preroll=(0,) * PREROLL, first=()):
+def part(session, name, sequence, preroll=(), first=()):
     """One part of the whole-circuit run: first commands, slots set, reset, transient, table written.
 
     The run goes on to the end of the last code's period, so that every period can be averaged. A
     10 ns step limit in place of the 2 ns of tstep takes an eighth off a trapezoidal run, and the period
     means of a 128-sample tone stayed within 0.0084 LSB of a run at 1 ns and reltol 1e-4.
     """
-    stop = (PREROLL + len(sequence) + 1) * PERIOD + 5e-9
+    stop = (len(preroll) + len(sequence) + 1) * PERIOD + 5e-9
     commands = list(first) + [f"alterparam c{slot}={code}" for slot, code in enumerate(slot_values(sequence, preroll))]
     commands += ["reset", "set num_threads=1", "save " + " ".join(SAVED), f"tran 2n {stop:.4e} 0 10n",
                  "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(SAVED)]
     session.run(commands, f"@@{name}")
-    return settled(session.env, name, sequence)
+    return settled(session.env, name, sequence, len(preroll))
 
 
-def settled(env, name, sequence):
+def settled(env, name, sequence, skipped=0):
     """(table, falling edges, settled vdiff, on-side drop, off-side drop) of each code of the sequence."""
     try:
         table = measure.read_table(env.folder / f"{name}.txt")
@@ -282,7 +284,7 @@ def settled(env, name, sequence):
         outp, outn = measure.column(table, "v(outp)"), measure.column(table, "v(outn)")
         bits = [measure.column(table, f"v(d{bit})") for bit in range(8)]
         found = measure.static_samples(time, outp - outn, measure.column(table, "v(clk)"), bits, env.dvdd / 2)
-        found = found[PREROLL:PREROLL + len(sequence)]
+        found = found[skipped:skipped + len(sequence)]
         codes = [code for _, code, _ in found]
         if codes != list(sequence):
             raise BenchError(f"{name}: the settled samples show codes {codes}, not {list(sequence)}")
@@ -309,8 +311,11 @@ def period_means(table, edges):
 
 
 def transitions(sequence, preroll, table, edges, vdiff):
-    """(code before, code after, charge) of every period: its output less its settled value, integrated."""
-    before = [preroll[-1]] + list(sequence[:-1])
+    """(code before, code after, charge) of every period: its output less its settled value, integrated.
+
+    Without a preroll the first code follows the cleared latches' code 0.
+    """
+    before = [preroll[-1] if preroll else 0] + list(sequence[:-1])
     charges = (period_means(table, edges) - vdiff) * PERIOD
     return list(zip(before, sequence, charges))
 
@@ -359,23 +364,22 @@ def whole_circuit(env, conductance):
     slots = " ".join(f"c{slot}={code}" for slot, code in enumerate(slot_values(FIT_SEQUENCE)))
     sources = "\n".join(bit_source(bit, env.dvdd) for bit in range(8))
     text = WHOLE.format(header=env.head(), includes=includes, period=PERIOD, slots=slots, sources=sources)
-    zeros = (0,) * PREROLL
     session = Session(env, "whole", text)
     try:
         table, edges, vdiff, on_drop, off_drop = part(session, "fit", FIT_SEQUENCE)
         die = model.fit(FIT_SEQUENCE, on_drop, off_drop, conductance)
         crossings = switch_delays(table, edges)
-        changes = transitions(FIT_SEQUENCE, zeros, table, edges, vdiff)
+        changes = transitions(FIT_SEQUENCE, (), table, edges, vdiff)
         fitted = dict(zip(FIT_SEQUENCE, vdiff))
         sequence = [0, model.FULL_CODE] + model.check_codes(die)
         table, edges, seen, _, _ = part(session, "check", sequence)
-        changes += transitions(sequence, zeros, table, edges, seen)
+        changes += transitions(sequence, (), table, edges, seen)
         delay_on, delay_off = model.transfer_delays(die, changes)
         die = replace(die, delay_on=delay_on, delay_off=delay_off)
         tone = None
         if env.tone:
             codes = list(model.short_codes())
-            table, edges, settled_tone, _, _ = part(session, "tone", codes, codes[-PREROLL:])
+            table, edges, settled_tone, _, _ = part(session, "tone", codes, codes[-TONE_PREROLL:])
             tone = (np.array(codes), period_means(table, edges), settled_tone)
         centre = die
         if env.mismatch:

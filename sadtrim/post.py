@@ -113,8 +113,8 @@ def step():
 def power():
     table, _ = samples(folder() / "power.txt")
     time = measure.column(table, "time")
-    # the sine's first code shows after the falling edge that ends the preroll
-    start = (stimulus.PREROLL + 1) * stimulus.PERIOD
+    # the sine's first code shows from the first falling edge after the preroll
+    start = (stimulus.PREROLLS["power"] + 1) * stimulus.PERIOD
     stop = start + len(stimulus.power_codes()) * stimulus.PERIOD
     analog_mw = measure.average(time, measure.column(table, "avdd_power"), start, stop) * 1e3
     logic_uw = measure.average(time, measure.column(table, "dvdd_power"), start, stop) * 1e6

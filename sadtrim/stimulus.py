@@ -34,6 +34,10 @@ def power_codes():
 
 SEQUENCES = {"function": function_codes, "ramp": ramp_codes, "step": step_codes, "power": power_codes}
 
+# The macro decks start from an operating point with rst_n low, so the latches already hold code 0 and
+# each of their sequences can start at once. The ramp keeps its two periods of code 0.
+PREROLLS = {"function": 0, "ramp": PREROLL, "step": 0, "power": 0}
+
 
 def vectors(codes, preroll=PREROLL):
     """d_source lines: d7 first. Code k of the list is on the pins from (preroll + k) periods on."""
@@ -50,7 +54,7 @@ def main(argv):
     if len(argv) != 2 or argv[0] not in SEQUENCES:
         raise SystemExit(f"usage: python3 -m sadtrim.stimulus {{{','.join(SEQUENCES)}}} OUT")
     Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[1]).write_text(vectors(SEQUENCES[argv[0]]()))
+    Path(argv[1]).write_text(vectors(SEQUENCES[argv[0]](), PREROLLS[argv[0]]))
 
 
 if __name__ == "__main__":

@@ -204,8 +204,20 @@ def test_a_missing_printed_number_fails():
 
 
 def test_slots_hold_the_preroll_and_the_last_code():
+    values = modelbench.slot_values([5, 9], (3, 7))
+    assert values[:4] == [3, 7, 5, 9] and set(values[4:]) == {9} and len(values) == modelbench.SLOTS
     values = modelbench.slot_values([5, 9])
-    assert values[:4] == [0, 0, 5, 9] and set(values[4:]) == {9} and len(values) == modelbench.SLOTS
+    assert values[:2] == [5, 9] and set(values[2:]) == {9}
+
+
+def test_first_code_follows_the_cleared_latches():
+    edges = np.array([100e-9, 200e-9])
+    table = {"time": np.linspace(0, 300e-9, 301)}
+    table["v(outp)"], table["v(outn)"] = np.zeros(301), np.zeros(301)
+    changes = modelbench.transitions([255, 3], (), table, edges, np.zeros(2))
+    assert [(before, after) for before, after, _ in changes] == [(0, 255), (255, 3)]
+    changes = modelbench.transitions([255, 3], (9, 17), table, edges, np.zeros(2))
+    assert changes[0][:2] == (17, 255)
 
 
 def test_switch_delays_follow_the_latches_that_switch():

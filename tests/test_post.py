@@ -85,10 +85,10 @@ def with_latches(table, toggling, delay):
 
 @pytest.mark.parametrize("early, late, toggling", [(0.4, -0.25, "latch_b0"), (0.25, -0.4, "latch_t14")])
 def test_function(tmp_path, early, late, toggling):
-    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes(), stimulus.PREROLLS["function"])))
     errors = np.zeros(len(pins))
-    errors[stimulus.PREROLL + 3], errors[-1] = early, late
-    assert pins[stimulus.PREROLL + 3] == 16 and 0 < pins[-1] < 255
+    errors[3], errors[-1] = early, late
+    assert pins[3] == 16 and 0 < pins[-1] < 255
     # clk rises over 1 ns and crosses mid-rail 0.5 ns in; the input leaves its rail 0.1 ns into its 1 ns edge
     table = with_latches(bench(pins, ZERO + LSB * (pins + errors), step=0.5e-9), toggling, 3e-9)
     write_table(tmp_path / "function.txt", with_gates(table, pins), FUNCTION_COLUMNS)
@@ -101,7 +101,7 @@ def test_function(tmp_path, early, late, toggling):
 
 @pytest.mark.parametrize("cell, offset", [(0, 3e-3), (18, -5e-3)])
 def test_function_gate_off_its_level(tmp_path, cell, offset):
-    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes(), stimulus.PREROLLS["function"])))
     table = with_latches(bench(pins, step=0.5e-9), "latch_b0", 3e-9)
     write_table(tmp_path / "function.txt", with_gates(table, pins, cell, offset), FUNCTION_COLUMNS)
     assert figures(post("function", tmp_path))["gate_level_mv"] == pytest.approx(abs(offset) * 1e3, abs=1e-6)
@@ -109,14 +109,14 @@ def test_function_gate_off_its_level(tmp_path, cell, offset):
 
 def test_function_gate_of_the_wrong_state(tmp_path):
     # gates that follow the pins one period early are at the wrong rail after every code change
-    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes(), stimulus.PREROLLS["function"])))
     table = with_latches(bench(pins, step=0.5e-9), "latch_b0", 3e-9)
     write_table(tmp_path / "function.txt", with_gates(table, list(pins[1:]) + [pins[-1]]), FUNCTION_COLUMNS)
     assert figures(post("function", tmp_path))["gate_level_mv"] == pytest.approx((1.8 - VL) * 1e3, abs=1e-6)
 
 
 def test_function_without_latch_clocks(tmp_path):
-    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes(), stimulus.PREROLLS["function"])))
     table = with_gates(with_latches(bench(pins, step=0.5e-9), "latch_b0", 3e-9), pins)
     write_table(tmp_path / "function.txt", table, tuple(name for name in FUNCTION_COLUMNS if name != "ckb"))
     failed(post("function", tmp_path), "no column ckb")
@@ -258,7 +258,7 @@ def test_unit_missing_code(tmp_path):
 
 def test_power(tmp_path):
     # 0.4 mW of analog power with 0.1 us spikes to 1.4 mW once a period, and 12 uW of logic power
-    pins = pin_codes(stimulus.vectors(stimulus.power_codes()))
+    pins = pin_codes(stimulus.vectors(stimulus.power_codes(), stimulus.PREROLLS["power"]))
     table = bench(pins, step=2e-9)
     phase = np.mod(np.round(table["time"] / 2e-9), 50)
     table["avdd_power"] = np.where(phase == 10, 0.4e-3 + 1e-3 * 50, 0.4e-3)
@@ -279,13 +279,13 @@ def false_state(table):
 
 
 def test_function_false_state(tmp_path):
-    pins = pin_codes(stimulus.vectors(stimulus.function_codes()))
+    pins = pin_codes(stimulus.vectors(stimulus.function_codes(), stimulus.PREROLLS["function"]))
     write_table(tmp_path / "function.txt", false_state(bench(pins, step=2e-9)))
     failed(post("function", tmp_path), "VBN 1.640 V")
 
 
 def test_function_low_full_scale(tmp_path):
-    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes())))
+    pins = np.array(pin_codes(stimulus.vectors(stimulus.function_codes(), stimulus.PREROLLS["function"])))
     write_table(tmp_path / "function.txt", bench(pins, ZERO / 2 + LSB / 2 * pins, step=2e-9))
     failed(post("function", tmp_path), "not in its working state")
 
@@ -362,7 +362,7 @@ def test_unknown_bench(tmp_path):
 # power and loop sign checks
 
 def power_file(folder, analog, logic):
-    pins = pin_codes(stimulus.vectors(stimulus.power_codes()))
+    pins = pin_codes(stimulus.vectors(stimulus.power_codes(), stimulus.PREROLLS["power"]))
     table = bench(pins, step=2e-9)
     table["avdd_power"] = np.full(table["time"].shape, analog)
     table["dvdd_power"] = np.full(table["time"].shape, logic)

@@ -32,16 +32,21 @@ def test_sequences():
         assert all(0 <= code <= 255 for code in codes)
 
 
-def test_captured_codes():
+@pytest.mark.parametrize("preroll", [0, stimulus.PREROLL])
+def test_captured_codes(preroll):
     # every listed code reaches the output one falling edge after it is on the pins
     codes = stimulus.function_codes()
-    found = samples(bench(pin_codes(stimulus.vectors(codes)), step=2e-9))
-    assert [code for _, code, _ in found] == [0] * stimulus.PREROLL + codes
+    found = samples(bench(pin_codes(stimulus.vectors(codes, preroll)), step=2e-9))
+    assert [code for _, code, _ in found] == [0] * preroll + codes
+
+
+def test_only_the_ramp_keeps_a_preroll():
+    assert stimulus.PREROLLS == {"function": 0, "ramp": stimulus.PREROLL, "step": 0, "power": 0}
 
 
 def test_main(tmp_path):
     path = tmp_path / "stimulus" / "step.vec"
     stimulus.main(["step", str(path)])
-    assert path.read_text() == stimulus.vectors(stimulus.step_codes())
+    assert path.read_text() == stimulus.vectors(stimulus.step_codes(), preroll=0)
     with pytest.raises(SystemExit, match="usage"):
         stimulus.main(["sweep", str(path)])
