@@ -5,6 +5,10 @@ sadtrim step: rising and falling full-scale steps into 4 kOhm and 1 pF
 .include macro_bench.spice
 .include code_vectors.spice
 
+* A charge tolerance of 1e-13 in place of 1e-14 takes a quarter off the run. At ss_cold and 85 C the
+* settling time moved by 25 ps.
+.option chgtol=1e-13
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdut.vbn) v(xdut.vbc)

@@ -132,7 +132,7 @@ The plan was reviewed before design work. This table keeps each finding with the
      - a profile of the function run (doc/failures.md) found the extraction's default drain and source resistance and the logic's slow edges as the largest costs; the hold is met by the clock tree, the extraction is simulated with nrd = nrs = 0, the model fault reruns two model runs, the unit decks load once, and the step, start-up, trim and function decks have explicit step limits; the ramp bench, whose logic and latch edges took four fifths of a whole-circuit ramp's time points, now simulates the reference chain, bias, extracted array and loads with the switch gates driven from the pins, and agrees with the whole-circuit ramp within 0.003 LSB of INL at every code and corner with mismatch off (doc/failures.md); the function deck takes trapezoidal steps, which took its six runs from 38 to 30 minutes
      - the CI run of commit 2de5a3c took 183 CPU minutes, against 294 for commit 4cc9172 and 221 for commit a160586, and the run of commit 3ad0cb1, with the model's fit without mismatch and the fast cold split added, 178.4, where runs of the same simulations before the function deck's change took 178.5 to 207 (README, simulation time); test_measure (slot samples) and test_post (ramp); the run of commit 5e77787, with the latch clear, the resized clock buffer, the wire loads and one more start-up case, took 218 CPU minutes with its fault reruns cut short, and the budget is open again in signoff/pending
    * - RV18 ramp puts ideal sources in place of the latch drivers
-     - benches/ramp.sp drives the 38 switch gates from behavioural sources at avdd or VL behind a behavioural decoder, and the static equivalence rested on one run by hand
+     - benches/ramp.sp drives the 38 switch gates from behavioural sources at avdd or VL behind a behavioural decoder, and the static equivalence rested on one run outside CI
      - serious
      - kept as a waiver of the specification's rule against ideal sources in place of or between the macro's blocks, written down in the deck, the README and the datasheet, because a ramp through the whole macro took 27 minutes at tt against under one; the function bench saves the 38 switch gates and VL and prints the largest distance of a settled gate from avdd or VL
      - the project's rows switch_gate_level (every corner), switch_gate_level_split_fast_logic, switch_gate_level_split_slow_logic and switch_gate_level_fast_cold_split, at most 3 mV, 0.018 mV worst (ff_hot) in the CI run of commit 3ad0cb1; `make ramp-compare` on the nominal die at tt, 0.0027 LSB of INL and 0.0006 LSB of DNL between the two ramps at every code (doc/crossings.md, 2026-12-24)
@@ -170,7 +170,7 @@ The plan was reviewed before design work. This table keeps each finding with the
      - the latch bank and the top-level nets are schematic without wire loads, and the simulated logic netlist carries no routed wire capacitance
      - serious
      - every route between blocks that is still schematic carries an estimated load at 0.15 fF/um over the lengths of the README's floorplan: the 38 gate lines, ck and ckb, clk, the clear line, VBN, VBC and VL, the reference chain's nets and outp and outn; the register's outputs carry none, because a later data edge only adds hold margin and their setup slack is about 45 ns; the clock buffer was widened to keep the slaves' closing under 0.3 ns with its 50 fF spine (doc/failures.md); the datasheet states 1.4 pF a side as the largest output load that settles within 50 ns at ss_cold and 85 C
-     - every whole-circuit row in the CI run of commit 5e77787, among them latch_slave_close 0.261 ns and settling 37.8 ns (ss_cold, 85 C); switch_skew read 118.7 ps there, over its 100 ps, and stands in signoff/pending; step bench hand runs at ss_cold and 85 C with 1.4, 1.5 and 2 pF a side, 49.6, 52.5 and 66.4 ns (datasheet)
+     - every whole-circuit row in the CI run of commit 5e77787, among them latch_slave_close 0.261 ns and settling 37.8 ns (ss_cold, 85 C); switch_skew read 118.7 ps there, over its 100 ps, and stands in signoff/pending; step bench runs outside CI at ss_cold and 85 C with 1.4, 1.5 and 2 pF a side, 49.6, 52.5 and 66.4 ns (datasheet)
    * - RV16 unary cells do not cancel a quadratic gradient
      - every round of the placement gives its sites to cells 4 to 18 in the same order
      - serious

@@ -39,7 +39,7 @@ With the simulator setup repaired, the unit read 0.93% at ss_cold and trim 0. We
 Fix: two devices of W = 1.4, L = 15 in series (42 um2). That gives 0.59% at ss_cold and trim 0, and start-up at ss_cold takes 11.5 us at -20 C and 12.8 us at 85 C (`signoff sim signoff/sadtrim.toml unit --corner ss_cold --samples 30 --at trim=0` and `startup --corner ss_cold` on commit 7dced8d's tree). The VL sink went from 20 to 10 single devices, which keeps its current near 10 uA at the higher VBN.
 
 ## Extracted array slowed the whole-circuit runs
-Magic's extraction of the drawn array holds about 3,000 coupling capacitors under 0.1 fF, 34 fF of its 8.9 pF. With it, a 15-period function run at tt took 114 s of CPU against 97 s with the schematic array and estimated wire loads, and the first function run on it at tt ran past its 7 minutes. The tiny couplings make stiff nodes, and the run needed 24% more Newton iterations. Fix: scripts/lump_caps.py grounds each coupling under 0.1 fF from both of its nets, so every net keeps its total capacitance, and the macro benches simulate that netlist. With the ramp's tolerance below, the same 15-period run took 92 s with every coupling and 58 s without the small ones, and its settled samples moved by 0.0011 LSB (hand runs of the deck that `signoff sim` wrote, on the tree of commit fbb0277).
+Magic's extraction of the drawn array holds about 3,000 coupling capacitors under 0.1 fF, 34 fF of its 8.9 pF. With it, a 15-period function run at tt took 114 s of CPU against 97 s with the schematic array and estimated wire loads, and the first function run on it at tt ran past its 7 minutes. The tiny couplings make stiff nodes, and the run needed 24% more Newton iterations. Fix: scripts/lump_caps.py grounds each coupling under 0.1 fF from both of its nets, so every net keeps its total capacitance, and the macro benches simulate that netlist. With the ramp's tolerance below, the same 15-period run took 92 s with every coupling and 58 s without the small ones, and its settled samples moved by 0.0011 LSB (runs outside CI of the deck that `signoff sim` wrote, on the tree of commit fbb0277).
 
 ## Ramp runs overran the time budget
 Once the unit became a series pair, the six ramp runs took 114 minutes in the spec check on the schematic (summed run times with every core busy), and an estimate from those run times put the whole sign-off with the extracted array near 250 CPU minutes against 200. Fix: the ramp deck alone sets reltol = 2e-3 and a 10 ns step limit, which took a fifth off a 15-period run. Its settled samples moved by 0.00003 LSB at tt, 0.0045 LSB at ss_cold and 0.0005 LSB at ff_hot against the default tolerance, while reltol = 5e-3 broke the run (15 LSB of error), so we went no further. With this and the grounded couplings below, the whole CI run of commit e9fd98f took 176 minutes of user CPU time.
@@ -80,7 +80,7 @@ In the profile of the function run below, the same run with the array's schemati
 With the new clock tree, the trim bench at ff_hot read full scale 6.2% low at 1.98 V (trim code 5, 27 C). At code 0 the ammeter read 8.0 uA, 16 units, because the master of latch 14 jumped from one state to the other within a single 0.15 ns step just before the rising clk edge at 250 ns, with its clock, input and neighbours all still. The same deck with a 0.02 ns step limit, or with trtol = 1 or 3, kept the latch (code 0 read 0.38 nA), while trapezoidal steps at the default trtol flipped every latch. It is the solver landing in the latch's other state, as in the model bench before, and the default solver in place of KLU and the array netlist without the change above flipped it too. Fix: the trim decks set trtol = 3, which costs about 40% more time points in those short decks and gave the same figures as before at tt (0.2607%) and ss_cold (0.2248%), and 0.079% at ff_hot (`signoff sim signoff/sadtrim.toml trim` on the tree of commit a160586). The other whole-circuit benches keep the default trtol, to keep the sign-off within its CPU time. A flip there shows as one cell of error in the settled samples of the function and ramp benches, while the step, power and start-up benches would not show it as plainly.
 
 ## Sign-off did not fit a two-core machine
-The CI run of commit e5419a2 took 263 CPU minutes, and a two-core machine has at most 240 in the 120 minutes that CI may take. We profiled the function run at tt to see where the time goes. Each variant below is the deck that `signoff sim signoff/sadtrim.toml function --corner tt` wrote, cut to 15 periods (1.55 us) with `rusage all` added, and rerun by hand under signoff's start-up file (SPICE_USERINIT_DIR at its spice folder). Time points, iterations and equations are exact, but the analysis time moves by up to a third with the load on the machine, so only runs made side by side are compared (each group below ran together).
+The CI run of commit e5419a2 took 263 CPU minutes, and a two-core machine has at most 240 in the 120 minutes that CI may take. We profiled the function run at tt to see where the time goes. Each variant below is the deck that `signoff sim signoff/sadtrim.toml function --corner tt` wrote, cut to 15 periods (1.55 us) with `rusage all` added, and rerun outside CI under signoff's start-up file (SPICE_USERINIT_DIR at its spice folder). Time points, iterations and equations are exact, but the analysis time moves by up to a third with the load on the machine, so only runs made side by side are compared (each group below ran together).
 
 | Variant | Analysis | Time points (rejected) | Newton iterations | Equations |
 |---|---|---|---|---|
@@ -124,11 +124,11 @@ The ideal codes of so short a record have an SFDR of only 59 to 62 dB, depending
 The CI run of commit 4cc9172, which adds the two 128-sample tone runs, took 294 CPU minutes and 81 min wall on 8 cores with four simulation jobs. The tone runs account for about 30 CPU minutes of the rise over 221, and the unit decks' gmin steps (27% of each unit run, outputs byte-identical over 36 runs) and the model deck's 10 ns step limit should have saved about 12. The run folders put each ramp run near 21 minutes against 14 before, which is not explained yet.
 
 ## Ramp spent its time on logic edges
-The CI run of commit 4cc9172 took 294 CPU minutes, and the six runs of the whole-circuit ramp were the largest part. Run by hand on 2026-12-23 (`signoff sim signoff/sadtrim.toml ramp --corner tt --samples 2`, tree of commit 2942688, with other runs beside it), a ramp run took 1,326 CPU seconds, so the six came to about 130 CPU minutes. A 40-period cut of that deck with `rusage all` took 7,045 time points (1,811 of them rejected) and 31,324 Newton iterations in 231 s. Of the 127 accepted points a period, 81% fell within 2 ns after a clk edge, where the clock tree, register, decoder and latches switch, while the output only has to settle once a period. The same cut without the dummy gates of the latch bank took 7,009 points, so that change of commit 4cc9172 did not make the ramp slower. Trapezoidal steps took 4,728 points and a quarter off the time, but were not kept, because trapezoidal steps at the default trtol flipped latches in the trim bench.
+The CI run of commit 4cc9172 took 294 CPU minutes, and the six runs of the whole-circuit ramp were the largest part. Run outside CI on 2026-12-23 (`signoff sim signoff/sadtrim.toml ramp --corner tt --samples 2`, tree of commit 2942688, with other runs beside it), a ramp run took 1,326 CPU seconds, so the six came to about 130 CPU minutes. A 40-period cut of that deck with `rusage all` took 7,045 time points (1,811 of them rejected) and 31,324 Newton iterations in 231 s. Of the 127 accepted points a period, 81% fell within 2 ns after a clk edge, where the clock tree, register, decoder and latches switch, while the output only has to settle once a period. The same cut without the dummy gates of the latch bank took 7,009 points, so that change of commit 4cc9172 did not make the ramp slower. Trapezoidal steps took 4,728 points and a quarter off the time, but were not kept, because trapezoidal steps at the default trtol flipped latches in the trim bench.
 
 We first tried a DC sweep of the code. Every point of it fell back to gmin stepping, even a sweep that kept the same code, so that deck took 446 s a sample, and the sweep was dropped.
 
-Fix: the ramp bench now simulates the reference chain, bias, extracted array and loads, with the switch gates driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold them once settled (benches/switch_gates.spice). It keeps the 10 MS/s codes, the 1 pF loads and the sample 95 ns into each period, and takes about 60 s a run. The function bench still runs the whole signal path at every corner, and the model bench does so on the ramp's corners and seeds. Two checks were made by hand on 2026-12-23. With mismatch off, the old whole-circuit ramp (tree of commit 2942688) and the new bench agree code by code within 0.0027 LSB of INL and 0.0007 LSB of DNL at tt, ss_cold and ff_hot, against a tenth of the rows' margins of 0.065 LSB. With mismatch on, the two decks draw different dies, because the draws follow the order of the netlist's devices. On the new deck's own die (tt, seed 1), a DC sweep and the transient's settled samples give DNL 0.0293 and 0.0294 LSB and INL 0.0628 and 0.0632 LSB.
+Fix: the ramp bench now simulates the reference chain, bias, extracted array and loads, with the switch gates driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold them once settled (benches/switch_gates.spice). It keeps the 10 MS/s codes, the 1 pF loads and the sample 95 ns into each period, and takes about 60 s a run. The function bench still runs the whole signal path at every corner, and the model bench does so on the ramp's corners and seeds. Two checks were run outside CI on 2026-12-23. With mismatch off, the old whole-circuit ramp (tree of commit 2942688) and the new bench agree code by code within 0.0027 LSB of INL and 0.0007 LSB of DNL at tt, ss_cold and ff_hot, against a tenth of the rows' margins of 0.065 LSB. With mismatch on, the two decks draw different dies, because the draws follow the order of the netlist's devices. On the new deck's own die (tt, seed 1), a DC sweep and the transient's settled samples give DNL 0.0293 and 0.0294 LSB and INL 0.0628 and 0.0632 LSB.
 
 The CI run of commit 2de5a3c, the first with this bench, took 183 CPU minutes and 54 min 14 s wall on 8 cores, against 294 for commit 4cc9172. Its six ramp runs took about 6 CPU minutes in all, and its worst DNL and INL were 0.038 and 0.074 LSB (ss_cold).
 
@@ -172,7 +172,7 @@ The first clean-clone CI run with the switch_gate_level rows (commit afc09fe) fa
 ## Sign-off back over 200 CPU minutes
 The CI run of commit adc65b1 took 207 CPU minutes, and the run of commit afc09fe before it, with the same simulations and figures, took 187. Against the run of commit 2de5a3c (183), the six mismatch model runs grew from 31 to 46 minutes with the fit of the die without mismatch, the function runs from 34 to 40 with the fast cold split, and the two tone runs fell from 25 to 14 with the 32-sample record. A third run, of commit ef14f79 with the same simulations, took 178.5. The budget was met there, but by less than the spread between runs, so it stood in signoff/pending until the run below. The die without mismatch is the same for both seeds of a corner and for the tone run, so the plainest saving would be one such fit a corner, but the benches share no results, and we have not found another yet.
 
-Fix: the function deck now takes trapezoidal steps, with trtol=1 as in the model deck. We reran by hand, side by side, the decks that `signoff sim signoff/sadtrim.toml function` wrote on the tree of commit 62c9b7a (2026-12-24), with and without the option:
+Fix: the function deck now takes trapezoidal steps, with trtol=1 as in the model deck. We reran outside CI, side by side, the decks that `signoff sim signoff/sadtrim.toml function` wrote on the tree of commit 62c9b7a (2026-12-24), with and without the option:
 
 | Run | Gear (CPU s) | Trapezoidal (CPU s) | Largest error | Hold margin |
 |---|---|---|---|---|
@@ -189,7 +189,7 @@ Tried and not kept: the same option in the start-up deck took about 40% longer (
 Once the fast cold split rows bound temperature and avdd as well as dvdd, `signoff sim signoff/sadtrim.toml function --corner tt --at dvdd=1.8` made two runs, the second at -20 C and 1.62 V (2026-12-24). `make run` now gives dvdd, avdd and the temperature, and makes exactly one run.
 
 ## Trim legs leaked through their off switches at ff
-The drain switches of the five binary trim legs were PMOS of W 4 and L 0.15. With the gate at avdd an off switch still passed about 15 nA at ff and 85 C, 0.13 of a unit leg, so every off leg added to the trim output and the carries were too large. The new trim_steps bench, which solves the reference chain and bias at every trim code, read the carry from 15 to 16 as 1.80 mean steps and the step from 0 to 1 as 0.79 at ff, 85 C, 1.98 V and typical resistors (hand run, 2026-12-24). The switches now have L 0.5, and the same run reads every step from 0.989 to 1.004 mean steps. With the sign-off corners the rows trim_step_min and trim_step_max read 0.983 to 1.005 at tt, ss_cold and ff_hot (`signoff sim ... trim_steps`, 2026-12-24). A first try swept the trim code inside the loop bench, by an op a code after alterparam and reset and then by a DC sweep, but the loop bench's operating points fell into gmin and source stepping and one run took 3.5 minutes, so the bench is a deck of its own on the unit decks' solver settings, 32 operating points in about 4 s.
+The drain switches of the five binary trim legs were PMOS of W 4 and L 0.15. With the gate at avdd an off switch still passed about 15 nA at ff and 85 C, 0.13 of a unit leg, so every off leg added to the trim output and the carries were too large. The new trim_steps bench, which solves the reference chain and bias at every trim code, read the carry from 15 to 16 as 1.80 mean steps and the step from 0 to 1 as 0.79 at ff, 85 C, 1.98 V and typical resistors (a `signoff sim` run outside CI, 2026-12-24). The switches now have L 0.5, and the same run reads every step from 0.989 to 1.004 mean steps. With the sign-off corners the rows trim_step_min and trim_step_max read 0.983 to 1.005 at tt, ss_cold and ff_hot (`signoff sim ... trim_steps`, 2026-12-24). A first try swept the trim code inside the loop bench, by an op a code after alterparam and reset and then by a DC sweep, but the loop bench's operating points fell into gmin and source stepping and one run took 3.5 minutes, so the bench is a deck of its own on the unit decks' solver settings, 32 operating points in about 4 s.
 
 ## Trim kept codes it never checked
 The production trim solved a straight line through codes 8 and 24, measured the solved code and at most one neighbour, and returned a code without comparing it with anything. A NaN, a dead ammeter (0 A) or an infinite reading at that step still gave a code. A die with leg 4 worth half its weight was left at code 17 (-3.9%) while codes 12 and 20 read 0.0%, and a die whose line put the target at code 31.6 was rejected although code 31 read -0.8%. Now every reading must be a finite, positive current, the solved code is clamped to 0 to 31 and measured, the trim steps one code at a time towards the target while the measured error falls, and a die is rejected (trim.Rejected, naming its best code and error) only when its best measured code misses 2%. The half-weight die ends at code 20 after seven measurements. The trim spread summary also reported the worst error by whichever of two equal magnitudes came first, so reversing the dies could flip its sign; it now reports the positive one.
@@ -198,7 +198,7 @@ The production trim solved a straight line through codes 8 and 24, measured the 
 scripts/trim_spread.py set the trim supply but not the temperature, so ss_cold trimmed at -20 C and ff_hot at 85 C, while production trims at 27 C. It now passes temp=27 with the supply and checks that every run deck holds `.temp 27`. doc/trim_spread.md was written again from `make trim-spread` at 27 C on 2026-12-24, with the L 0.5 trim-leg switches: every die trimmed within 2%, worst +0.87% at ff_hot, where the run at 85 C had given +1.0%.
 
 ## Unit decks with the off gates at VL
-Moving the off level of the block benches' switch gates from 0 V to VL left every unit, unit-block and array-block figure unchanged within the printed digits (hand runs on the same array and seeds at tt, 2026-12-24), but the schematic unit deck then failed gmin stepping in 40 of 60 runs at tt and fell back to source stepping, up to 88 s a run, past the bench's one-minute bound. The unit decks now start outp and outn at vdd - 0.25 V, and unit_schematic keeps ngspice's default operating-point steps (worst 10 s a run), while unit keeps the fast gmin steps, which fail nowhere there.
+Moving the off level of the block benches' switch gates from 0 V to VL left every unit, unit-block and array-block figure unchanged within the printed digits (runs outside CI on the same array and seeds at tt, 2026-12-24), but the schematic unit deck then failed gmin stepping in 40 of 60 runs at tt and fell back to source stepping, up to 88 s a run, past the bench's one-minute bound. The unit decks now start outp and outn at vdd - 0.25 V, and unit_schematic keeps ngspice's default operating-point steps (worst 10 s a run), while unit keeps the fast gmin steps, which fail nowhere there.
 
 ## Latches held a random code until the first clock
 rst_n reset only the input register, so the 19 retiming latches kept whatever state the operating point or the supply ramp gave them until the first falling clk edge. In the function run at tt the operating point left 13 of the 19 cells on, and the output sat at +0.32 V instead of code 0's -0.51 V for the first 100 ns (`signoff sim signoff/sadtrim.toml function --corner tt`, 2026-12-24).
@@ -211,4 +211,4 @@ With the estimated wire loads of the first floorplan (77 fF on each of ck and ck
 ## Switch skew and CPU budget missed after the latch clear
 The clean-clone CI run of commit 5e77787 met every row but one: switch_skew read 118.7 ps at ss_cold, seed 2, against 100 ps, where the run of commit 3ad0cb1 had read 92.0 ps. On that die the turn-on crossings came 1.018 to 1.094 ns after the falling clk edge and the turn-off crossings 1.045 to 1.137 ns, so each direction alone spreads by 76 and 91 ps, and the two directions now sit about 30 ps apart. The nominal dies of the tone runs read 16 ps (tt) and 27 ps (ss_cold), so most of the spread is still the latch drivers' mismatch, The added loads may have widened it; that was not checked. The commit added three things on that path at once: the clear devices on sb and mb of every latch (at most 13 ps on the onb fall at ss_cold in one-latch decks), the resized clock buffer with its 50 fF spine, and the 6 fF gate-line loads. Which of them moved the directions apart was not found this session. A dummy device on s to match the clear device on sb is the first thing to try.
 
-The same run took 218 CPU minutes (user 12,717 s, system 362 s, 61 min wall on 8 cores), and would have taken more, because its two planted-fault reruns of the macro were stopped by hand part way. By the run folders' file times, against the run of commit 3ad0cb1: model 74.9 minutes (54.3), function 36.5 (30.3), unit_schematic 24.0 and unit 11.6 (21 together), start-up 20.9 (11.3, with one more case), step 15.0 (11.5), trim 14.7 (11.0), power 6.2 (4.7), ramp 4.7, flow 1.0, loop 0.8 and trim_steps 0.1. The whole-circuit benches took a fifth to a third longer with the latch clear, the larger clock buffer and the wire loads, and unit_schematic more than doubled with ngspice's default operating-point steps. Both items stand in signoff/pending.
+The same run took 218 CPU minutes (user 12,717 s, system 362 s, 61 min wall on 8 cores), and would have taken more, because its two planted-fault reruns of the macro were stopped part way, and the clean-clone run of commit fb61c69 ran them in full. By the run folders' file times, against the run of commit 3ad0cb1: model 74.9 minutes (54.3), function 36.5 (30.3), unit_schematic 24.0 and unit 11.6 (21 together), start-up 20.9 (11.3, with one more case), step 15.0 (11.5), trim 14.7 (11.0), power 6.2 (4.7), ramp 4.7, flow 1.0, loop 0.8 and trim_steps 0.1. The whole-circuit benches took a fifth to a third longer with the latch clear, the larger clock buffer and the wire loads, and unit_schematic more than doubled with ngspice's default operating-point steps. Both items stand in signoff/pending.
