@@ -5,9 +5,4 @@ sadtrim unit: unit-cell current at codes 0, 1 and 255, one mismatch sample, arra
 xarray outp outnarray vbn vbc 0 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18 sadtrim_array
 .include unit_core.spice
-
-* The first Newton attempt from the starting values failed in every run we read, so go straight to gmin stepping.
-* Gmin stepping by the default factor of 10 failed one step in six here, each after the default 50 iterations.
-* Steps by a factor of 3 that stop at 10 iterations seldom fail, and reach the same points in a third of the iterations.
-.option noopiter itl2=10 gminfactor=3
 .end

@@ -7,7 +7,4 @@ sadtrim unit_schematic: array schematic, unit-cell current at codes 0, 1 and 255
 xarray outp outnarray vbn vbc 0 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 onb8 onb9 onb10 onb11 onb12 onb13 onb14 onb15 onb16 onb17 onb18 sadtrim_array_schematic
 .include unit_core.spice
-
-* The schematic array keeps ngspice's own operating-point steps. With the fast gmin steps of the unit deck, gmin
-* stepping failed in 13 of 60 runs at tt with the off gates at VL and took up to 42 s a run, against 10 s here.
 .end
