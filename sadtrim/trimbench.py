@@ -2,6 +2,8 @@
 
 It trims at 1.8 V and the corner's temperature, then holds the code at 1.62, 1.8 and 1.98 V, and at
 1.8 V at -20 and 85 C. It prints fs_error_pct and fs_error_temp_pct, the largest error magnitudes.
+All readings of a corner run in one ngspice session, which keeps the macro loaded and sets each
+reading's trim pins, supplies and temperature by alter and option.
 """
 
 import os
@@ -18,7 +20,7 @@ SUPPLIES = (1.62, 1.8, 1.98)
 TEMPERATURES = (-20, 85)
 TRIM_SUPPLY = 1.8
 
-DECK = """* sadtrim trim bench: code {code}, {supply} V, {temperature} C
+DECK = """* sadtrim trim bench: one session, trim code, supply and temperature set before each reading
 {header}
 * ngspice keeps the first definition of a subcircuit, so the configured (extracted) array of the
 * sign-off netlist stands and the schematic copy that sadtrim.spice includes is ignored
@@ -48,34 +50,80 @@ xrstbuf rstsrc 0 0 bufvdd bufvdd rst_n sky130_fd_sc_hd__buf_2
 vcode codesrc 0 pwl(0 0 {{2*period}} 0 {{2*period+1n}} {{supply}})
 {code_buffers}
 xdut avdd dvdd 0 vref clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 outp outn sadtrim
-
-.control
-set num_threads=1
-save i(vammeter) v(xdut.vbn) v(xdut.vbc)
-op
-tran 2n {stop} 0 {max_step}
-meas tran zero find i(vammeter) at={zero_at}
-meas tran full find i(vammeter) at={full_at}
-meas tran vbn find v(xdut.vbn) at={full_at}
-meas tran vbc find v(xdut.vbc) at={full_at}
-let full_scale = full - zero
-print full_scale vbn vbc
-.endc
 .end
 """
 
+# what ngspice prints when a command or an analysis fails; failed gmin or source steps are notes
+ERROR = re.compile(r"(?im)^\s*error|aborted|timestep too small|^(?!.*stepping failed).*failed")
 
-def deck(code, supply, temperature, header, netlist, root):
-    header = re.sub(r"(?m)^\.temp .*$", f".temp {temperature}", header)
-    if f".temp {temperature}" not in header:
-        header += f"\n.temp {temperature}"
-    pins = "\n".join(f"vtrim{bit} trimsrc{bit} 0 {{{(code >> bit) & 1}*supply}}\nrtrim{bit} trimsrc{bit} trim{bit} 10k"
-                     for bit in range(5))
+
+def deck(header, netlist, root):
+    pins = "\n".join(f"vtrim{bit} trimsrc{bit} 0 0\nrtrim{bit} trimsrc{bit} trim{bit} 10k" for bit in range(5))
     buffers = "\n".join(f"xdbuf{bit} codesrc 0 0 bufvdd bufvdd d{bit} sky130_fd_sc_hd__buf_2" for bit in range(8))
-    # code 0 shows after the falling edge at 2 periods, code 255 after the one at 3
-    return DECK.format(code=code, supply=supply, temperature=temperature, header=header, netlist=netlist, root=root,
-                       period=PERIOD, trim_pins=pins, code_buffers=buffers, stop=4 * PERIOD, max_step=MAX_STEP,
-                       zero_at=2.95 * PERIOD, full_at=3.95 * PERIOD)
+    return DECK.format(header=header, netlist=netlist, root=root, supply=TRIM_SUPPLY, period=PERIOD,
+                       trim_pins=pins, code_buffers=buffers)
+
+
+def reading(code, supply, temperature):
+    """Commands of one reading: the old plots go first, so that a failed run leaves nothing to read."""
+    # the deck's stimulus, at this supply
+    waves = {"vclk": ("pulse", [0, supply, PERIOD / 2, 1e-9, 1e-9, PERIOD / 2 - 1e-9, PERIOD]),
+             "vrst": ("pwl", [0, 0, PERIOD / 4, 0, PERIOD / 4 + 1e-9, supply]),
+             "vcode": ("pwl", [0, 0, 2 * PERIOD, 0, 2 * PERIOD + 1e-9, supply])}
+    commands = ["destroy all"]
+    commands += [f"alter {source} dc = {supply}" for source in ("vavdd", "vdvdd", "vbuffer")]
+    commands += [f"alter vtrim{bit} dc = {((code >> bit) & 1) * supply}" for bit in range(5)]
+    commands += [f"alter @{source}[{kind}] = [ " + " ".join(f"{value:.6g}" for value in values) + " ]"
+                 for source, (kind, values) in waves.items()]
+    commands += [f"option temp = {temperature:g}",
+                 # code 0 shows after the falling edge at 2 periods, code 255 after the one at 3
+                 f"tran 2n {4 * PERIOD:g} 0 {MAX_STEP:g}",
+                 f"meas tran zero find i(vammeter) at={2.95 * PERIOD:g}",
+                 f"meas tran full find i(vammeter) at={3.95 * PERIOD:g}",
+                 f"meas tran vbn find v(xdut.vbn) at={3.95 * PERIOD:g}",
+                 f"meas tran vbc find v(xdut.vbc) at={3.95 * PERIOD:g}",
+                 "let full_scale = full - zero",
+                 "print full_scale vbn vbc"]
+    return commands
+
+
+class Session:
+    """ngspice in pipe mode on the trim deck, one reading at a time."""
+
+    def __init__(self, folder, text):
+        self.path = folder / "trim.sp"
+        self.path.write_text(text)
+        self.log = open(folder / "trim.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.run(["set num_threads=1", "save i(vammeter) v(xdut.vbn) v(xdut.vbc)"], "@@loaded")
+
+    def run(self, commands, marker):
+        """Send the commands and return what ngspice printed up to the marker."""
+        self.log.write(f"* {marker}\n")
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise trim.TrimError(f"ngspice ended before {marker}; see {self.log.name}")
+        self.log.flush()
+        output = "".join(lines)
+        if ERROR.search(output):
+            raise trim.TrimError(f"ngspice failed in {marker}; see {self.log.name}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.log.write(self.process.stdout.read())
+            self.process.wait()
+        self.log.close()
 
 
 class Bench:
@@ -89,18 +137,23 @@ class Bench:
             raise trim.TrimError(f"the sign-off environment is incomplete: {error}") from None
         self.root = Path.cwd()
         self.runs = 0
+        self.session = None
+
+    def start(self):
+        self.session = Session(self.folder, deck(self.header, self.netlist, self.root))
+
+    def close(self):
+        if self.session:
+            self.session.close()
 
     def full_scale(self, code, supply=TRIM_SUPPLY, temperature=None):
         temperature = self.temperature if temperature is None else temperature
         self.runs += 1
         name = f"trim{self.runs:02d}_code{code}_{supply}V_{temperature:g}C"
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck(code, supply, temperature, self.header, self.netlist, self.root))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        found = {key: re.search(rf"(?m)^{key}\s*=\s*(\S+)", done.stdout) for key in ("full_scale", "vbn", "vbc")}
-        if done.returncode or not all(found.values()) or re.search(r"(?im)^\s*error|failed", done.stdout):
-            raise trim.TrimError(f"ngspice failed in {name}; see {path.with_suffix('.log')}")
+        output = self.session.run(reading(code, supply, temperature), f"@@{name}")
+        found = {key: re.search(rf"(?m)^{key}\s*=\s*(\S+)", output) for key in ("full_scale", "vbn", "vbc")}
+        if not all(found.values()):
+            raise trim.TrimError(f"ngspice printed no full scale or bias in {name}; see {self.session.log.name}")
         value, vbn, vbc = (float(found[key][1]) for key in ("full_scale", "vbn", "vbc"))
         try:
             measure.check_bias(vbn, vbc)
@@ -112,8 +165,10 @@ class Bench:
 
 
 def main():
+    bench = None
     try:
         bench = Bench()
+        bench.start()
         code, trimmed = trim.trim(bench.full_scale)
         print(f"* trimmed to code {code}: {trimmed * 1e6:.3f} uA ({trim.error_pct(trimmed):+.2f}%)")
         held = [trimmed if supply == TRIM_SUPPLY else bench.full_scale(code, supply) for supply in SUPPLIES]
@@ -121,6 +176,9 @@ def main():
     except trim.TrimError as error:
         print(f"Error: {error}")
         return 1
+    finally:
+        if bench:
+            bench.close()
     print(f"trim_code = {code}")
     print(f"fs_error_pct = {max(abs(trim.error_pct(value)) for value in held):.4g}")
     print(f"fs_error_temp_pct = {max(abs(trim.error_pct(value)) for value in heated + [trimmed]):.4g}")
