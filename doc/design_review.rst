@@ -120,12 +120,12 @@ The plan was reviewed before design work. This table keeps each finding with the
      - one driver size drives switch gates of 1 to 14 fF, so the binary cells switch about 0.13 ns before the unary ones; spread 120 to 293 ps
      - serious
      - the latch bank tops each binary on and onb line up with a dummy NMOS gate to a unary switch's width, drain and source on avdd
-     - the project's row switch_skew (spread of gate crossings at most 100 ps, every corner, both seeds; 92.0 ps worst, ss_cold, in the CI run of commit 2de5a3c, against 14 to 25 ps on the nominal die, so the rest is the latch drivers' mismatch); missed at 118.7 ps (ss_cold, seed 2) in the CI run of commit 5e77787, after the latch clear, the resized clock buffer and the wire loads, and open in signoff/pending
+     - the project's row switch_skew (spread of gate crossings at most 100 ps, every corner, both seeds; 92.0 ps worst, ss_cold, in the CI run of commit 2de5a3c, against 14 to 25 ps on the nominal die, so the rest is the latch drivers' mismatch); missed at 118.7 ps (ss_cold, seed 2) in the CI run of commit 5e77787, after the latch clear, the resized clock buffer and the wire loads, and repaired after RV24
    * - RV17 smaller repairs
      - a negative analog power and a loop of inverted sign pass their rows; the flow passes a constraint that failed to apply, counts no antenna violation and sets no driving cell; latches hold random states after power-up; block benches drive switch gates from ideal sources; twelve of sixteen deliberate code changes pass pytest; the layout script fits only 16 x 16 sites
      - minor
      - done: the power post fails unless analog power exceeds full scale times avdd and logic power is at least zero, the loop post fails unless the phase at 1 Hz lies within 45 deg of zero and the margin below 180 deg, and the flow fails unless its final SDC holds exactly one clock, no STA warning was logged, and both slacks are finite and under 100 ns; it adds the antenna violations to route_violations, and the SDC sets a buf_2 driving cell with 1 ns input edges. Later: rst_n reaches the latch bank through sadtrim_rstshift, an avdd inverter that reads the dvdd-level pin, and one clear line pulls the master and slave of every latch to code 0 while rst_n is low; the block benches drive the off switch gates to VL; known-answer tests catch a flipped turn-off delay, a wrong instance sigma, a noise term ten times too large, and a trim-spread summary computed wrongly in either order. The layout script's numbers for other matrix sizes stay open for the 10-bit mode; the script now checks its pitch against the netlist script's
-     - test_post (test_power_sign, test_loop_sign) and test_flow (clock count, constraint warnings, slack range, antenna count, missing and garbled reports); benches power and loop and the flow in the CI run of commit a160586; the project's row startup_reset_level (rst_n held low through the supply ramp with the clock running and code 255 on the pins, at most 0.5 LSB from code 0) 6.96e-05 LSB in the CI run of commit 5e77787, test_post (start-up with rst_n held and released, a dead bias, a missing outn), function runs that start at code 0 (doc/failures.md); test_model and test_spread (the deliberate changes tried, each failing a test)
+     - test_post (test_power_sign, test_loop_sign) and test_flow (clock count, constraint warnings, slack range, antenna count, missing and garbled reports); benches power and loop and the flow in the CI run of commit a160586; the project's row startup_reset_level (rst_n held low through the supply ramp with the clock running and code 255 on the pins) 6.96e-05 LSB in the CI run of commit 5e77787, which could not see the clear and was replaced after RV22 by the reset rows, and function runs that start at code 0 (doc/failures.md); test_model and test_spread (the deliberate changes tried, each failing a test)
    * - F2 simulation budget could not close
      - the six ramp runs alone take 120 of 150 CPU minutes, the new rows add 90 to 110, and delay gates cost more than their share of devices
      - serious
@@ -176,6 +176,26 @@ The plan was reviewed before design work. This table keeps each finding with the
      - serious
      - each unary cell takes, in every quadrant, four sites that cover one row and one column from each of the two halves {0, 3, 5, 6} and {1, 2, 4, 7} of the distances from the centre lines, whose sums and sums of squares are equal, so every unary cell has the same mean x^2 and y^2; the array is redrawn from that order; the error model takes a linear and a quadratic gradient over the sites, and the model bench prints their INL for a 1% gradient
      - test_placement (every centroid within 0.01 site of the centre, cell 0 aside; second moments of the unary cells and cell 3 equal, where the old order spread them by 23 site^2); test_model (a 1% bow gives 0.098 LSB with the old order and 0.0050 LSB with the new, a 1% linear gradient 0.0044 LSB); `signoff run signoff/sadtrim_array.toml` SIGNOFF PASS on the redrawn array in the CI run of commit 5e77787
+   * - RV22 reset row cannot show the latch clear
+     - rst_n also resets the input register and the clock ran, so the latches loaded code 0 through their normal path; with the clear line tied to vss the row still read under 0.001 LSB
+     - serious
+     - the reset bench stops the clock, low in one case and high in the other, starts every master and slave at full scale by initial conditions, pulses rst_n low and releases it before any clock edge; its post fails unless the output sits at full scale before rst_n falls and the clock never moves; the supply-ramp reset case of the start-up bench is gone
+     - the project's rows reset_level_clock_low and reset_level_clock_high (at most 0.5 LSB from code 0 from 0.5 us after rst_n falls to 1.5 us after it rises, tt), 0.0006 and 0.0018 LSB in `signoff sim signoff/sadtrim.toml reset --corner tt` on 2026-12-25; the planted fault clear_line_grounded.patch (clear line tied to vss) reads 255 LSB in both and is aimed at reset_level_clock_low; test_post (known codes, clock stopped high, a code after the release, latches not at full scale, a moving clock, rst_n never released, a dead bias, a missing outn)
+   * - RV23 added-spur row measures settling, not distortion
+     - a fit of gain and offset alone leaves a uniform settling delay's rounding error as a spur, so 9 ns of delay fails -70 dBc and a -75 dBc third harmonic is invisible
+     - moderate
+     - sadtrim.model.spur_dbc fits the gain, the offset and the first difference of the codes of the periodic record, so a uniform delay reads as linear; the datasheet says what the figure is
+     - test_model (a uniform delay of 5.8 ns and of 9 ns, 9% of a period, reads under -90 dBc; a -65 dBc and a -62 dBc third harmonic behind the 9 ns delay read within 2 dB, the -65 dBc one failing the limit; a unary cell 2% strong reads over -70 dBc); the project's rows tone_added_spur (tt, ss_cold) and tone_added_spur_typical (tt), where the crossed-bits fault read -38.8 dBc at tt in a `signoff sim` run of 2026-12-25
+   * - RV24 switch skew cannot be closed by a dummy device alone
+     - at ss_cold, seed 2, each switching direction alone spread by 76 to 91 ps after the 6 fF gate-line loads went in
+     - moderate
+     - fit-part reruns of that die read 91.1 ps without the gate-line loads and 116.9 ps without the clear devices, so the loads were the cause; the drivers are W 0.84 at the same lengths, the slave write stacks twice as wide, and a dummy of the clear device sits on s (doc/failures.md)
+     - the project's row switch_skew (every corner, both seeds), 38.5 and 42.1 ps at ss_cold in the model bench on the new latch and 12.1 to 21.2 ps at tt and ff_hot in fit-part runs, all outside CI on 2026-12-25, against 118.7 ps before; latch_hold, latch_slave_close and switch_gate_level in the function runs of the same latch
+   * - RV25 trim walk stops at a code it has read without comparing it
+     - with the target at code 23.4 and code 23 half a step low, the walk read 8, 24 and 23 and kept 23 at -1.2% while 24 read +0.8%
+     - moderate
+     - the walk compares a neighbour that was read already like any other, and the procedure keeps the best of every reading
+     - test_trim (the 23 and 24 case keeps 24, its mirror at 9 and 8 keeps 8, each after three readings; the old procedure fails both)
    * - F1 row-column rule off by one
      - cell (r, c) on when R[r+1] or (R[r] and C[c]) turns on a cell at code 0
      - serious

@@ -212,3 +212,21 @@ With the estimated wire loads of the first floorplan (77 fF on each of ck and ck
 The clean-clone CI run of commit 5e77787 met every row but one: switch_skew read 118.7 ps at ss_cold, seed 2, against 100 ps, where the run of commit 3ad0cb1 had read 92.0 ps. On that die the turn-on crossings came 1.018 to 1.094 ns after the falling clk edge and the turn-off crossings 1.045 to 1.137 ns, so each direction alone spreads by 76 and 91 ps, and the two directions now sit about 30 ps apart. The nominal dies of the tone runs read 16 ps (tt) and 27 ps (ss_cold), so most of the spread is still the latch drivers' mismatch, The added loads may have widened it; that was not checked. The commit added three things on that path at once: the clear devices on sb and mb of every latch (at most 13 ps on the onb fall at ss_cold in one-latch decks), the resized clock buffer with its 50 fF spine, and the 6 fF gate-line loads. Which of them moved the directions apart was not found this session. A dummy device on s to match the clear device on sb is the first thing to try.
 
 The same run took 218 CPU minutes (user 12,717 s, system 362 s, 61 min wall on 8 cores), and would have taken more, because its two planted-fault reruns of the macro were stopped part way, and the clean-clone run of commit fb61c69 ran them in full. By the run folders' file times, against the run of commit 3ad0cb1: model 74.9 minutes (54.3), function 36.5 (30.3), unit_schematic 24.0 and unit 11.6 (21 together), start-up 20.9 (11.3, with one more case), step 15.0 (11.5), trim 14.7 (11.0), power 6.2 (4.7), ramp 4.7, flow 1.0, loop 0.8 and trim_steps 0.1. The whole-circuit benches took a fifth to a third longer with the latch clear, the larger clock buffer and the wire loads, and unit_schematic more than doubled with ngspice's default operating-point steps. Both items stand in signoff/pending.
+
+## Switch skew grew with the routed gate lines
+The skew of commit ca9b9e4 was taken apart on the die of ss_cold, seed 2, by reruns of the model bench's fit part alone, which reproduce the bench's 118.7 ps crossing for crossing. Without the 6 fF gate-line loads the same die read 91.1 ps, and without the clear devices 116.9 ps, with the offset between the two directions down from 28 to 9 ps, so the loads were the cause and the clear only moved the directions apart. Widening only the minimum-width drivers did not help (131 ps against 128 ps in a latch-bank bench at ss_cold), because their larger gates then loaded s and sb, and the minimum-size slave write stacks took over the delay and the mismatch. Fix: the drivers are W 0.84 (L 0.25 up, L 1 down to VL, so the rise-to-fall ratio stays), the slave write stacks have twice their widths, and a dummy of the clear device sits on s. The model bench at ss_cold then read 38.5 and 42.1 ps (seeds 1 and 2), and fit-part runs read 18.1 and 21.2 ps at tt and 12.1 and 14.3 ps at ff_hot (runs outside CI on the latch of commit 1e6101d, 2026-12-25). The larger clock-gated devices close the slaves 10 to 16 ps later (0.277 ns at ss_cold in a function run) and cost about 11 ps of hold (0.572 ns at ff_hot).
+
+## Reset row that could not see the clear
+startup_reset_level held rst_n low through the supply ramp while the clock ran, and rst_n also resets the input register, so the latches loaded code 0 through their normal path on every falling edge. With the clear line tied to vss the row would still have read under 0.001 LSB. The reset bench now stops the clock, low in one case and high in the other, starts every latch at full scale by initial conditions on its master and slave, pulses rst_n low and releases it before any clock edge. Its post fails unless the output sits at full scale before rst_n falls and the clock never moves. A .nodeset in place of the initial conditions let the operating point move some masters at clk high (code 133 at tt, 81 at ss_cold), which that check caught. The initial conditions cost the operating point a minute of gmin stepping, so the rows run at tt, where they read 0.0006 and 0.0018 LSB and the planted fault with the clear line tied to vss reads 255 LSB in both (`signoff sim signoff/sadtrim.toml reset --corner tt`, 2026-12-25).
+
+## Added spur measured the output's settling
+The added-spur figure fitted only a gain and an offset to the codes, so a converter whose every cell settled late by the same time left the record's rounding error, passed through the first difference of the codes, as a spur. A 9 ns delay failed the -70 dBc limit with no distortion at all, and a -75 dBc third harmonic behind a 6.8 ns delay moved the figure by under 0.1 dB. The fit now takes the first difference of the codes as well, the record being periodic, so a uniform delay of any length reads under -300 dBc in test_model, and a -65 dBc third harmonic behind a 9 ns delay reads -65.0 dBc.
+
+## Trim walk kept a code without comparing it
+The trim walk stopped when the next code had been read already, which only happens at codes 8 and 24, without comparing the two readings. With the target at code 23.4 on the line and code 23 half a step low, it read 8, 24 and 23 and kept 23 at -1.2% while 24 had read +0.8%. The walk now compares a code that was read already like any other, and the procedure keeps the best of every reading (test_trim, the 23 and 24 case and its mirror at 9 and 8).
+
+## Unit operating points fell back to a transient at ff_hot
+In the clean-clone CI run of commit ca9b9e4, 17 of the 180 unit_schematic runs, all at ff_hot, failed gmin and source stepping and took ngspice's transient operating point, and the bench took 23.7 CPU minutes. Newton from the default device voltages missed the sources of the 19 cells (src0 to src18, stiff between the L 15 unit sources and their cascodes) and the trim mirror input, which sits about 0.86 V below avdd (0.69 V at ss_cold, 1.17 V at ff_hot) but started at the reference chain's 1.2 V. Fix: benches/unit_core.spice starts src0 to src18 at 0.43 V and the mirror input at vdd - 0.86 V, and both unit decks keep the first Newton attempt and fall back to gmin steps by a factor of 3 that stop at 10 iterations, which ss_cold still needs. In `signoff sim` runs of unit_schematic and unit at every corner (2026-12-25), none of the 360 runs fell back to a transient, against 20 fallbacks in 18 runs of the unchanged unit_schematic. Every unit current agreed within 0.003 nA, except the samples whose old point came from a transient (up to 0.064 nA), sigma/mean moved by at most 0.0001 percentage points, and the two benches took 2,788 CPU s against 5,729 on the same machine. The trim bench now reads a corner in one ngspice session, with the same 21 readings to every printed digit, in 1,028 CPU s against 1,431.
+
+## Benches simulated periods and operating points that no figure read
+A 15-period cut of the function deck at tt, run with `rusage all`, took 3,309 time points and 13,500 Newton iterations. 927 of the points were rejected by the truncation test and none by a Newton failure, and itl4 = 20 or trtol = 7 gave the same steps point for point, so trtol protects nothing in these decks. The latch clear cost 1% of the points, the larger clock buffer 15% and the wire loads 14%, all on the clock edges. chgtol = 1e-13 halved the points but moved the hold margin by 10 ps, so the function deck keeps the default. Fix: the function, step and power decks and the model bench's fit, check and centre parts start their codes at once, because the operating point already holds the cleared latches at code 0. Each run stops 5 ns after the last sample that a figure reads, the decks no longer solve an operating point that tran solves again, and the power deck takes trapezoidal steps under a 10 ns limit. Runs side by side with the old settings (2026-12-24 and 25) gave power at tt 723 to 412 CPU s (0.41280 to 0.41286 mW), step at ss_cold and 85 C 224 to 143 s (37.793 to 37.794 ns), the model's tone run at tt 1,153 to 1,050 s (every figure within 0.01 dB and 0.02 ps) and function at tt 618 to 533 s (largest error 0.0107 to 0.0116 LSB, hold within 1 ps). In the start-up deck nine tenths of the time points fell on the 1 MHz clock's edges, which move nothing that its figures read, and chgtol = 1e-12 halves them (197 to 101 CPU s at tt and -20 C, start-up time 9.806 to 9.761 us, final level unchanged). The step deck under chgtol = 1e-13 took a quarter less (158 to 119 s at ss_cold and 85 C, 37.794 to 37.819 ns). The same setting in the power deck moved the logic power by 5%, and in the trim bench it left the bias dead at code 8, so neither took it.
