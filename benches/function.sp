@@ -4,11 +4,12 @@ sadtrim function: code sequence at 10 MS/s through register, decoder, latches an
 .model codesource d_source(input_file="$ROOT/build/stimulus/function.vec")
 .include macro_bench.spice
 .include code_vectors.spice
-* Trapezoidal steps (trtol=1 as in the model deck, though trtol moved no time point here) take about
-* 30% off a run against the configuration's gear steps. Against a 0.02 ns step-limit run of the fast
-* cold split on 2026-12-24, they read the least hold margin 0.2 ps under (gear 5.3 ps under) and
-* single edges up to 9.7 ps over; doc/failures.md has the runs.
-.option method=trap trtol=1
+* Trapezoidal steps take about 30% off a run against the configuration's gear steps, which ran past
+* 15 minutes at the fast cold split. Pure trapezoidal steps (xmu=0.5) let the register's outputs fall in
+* one 0.11 ns step as the clock source began to rise, 0.5 ns before the clk pin moved, and read a hold
+* margin of -0.65 ns there. xmu=0.4 damps that ringing at the same cost (doc/failures.md). trtol moved
+* no time point in these runs.
+.option method=trap trtol=1 xmu=0.4
 
 .control
 set num_threads=1

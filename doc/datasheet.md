@@ -48,7 +48,7 @@ Each latch opens its master and closes its slave on the rising edge, so a bit th
 
 ### Reset
 
-rst_n low clears the register to code 0 at once, without a clock. It also reaches the latch bank through a level shifter on avdd (sadtrim_rstshift) and clears the master and slave of every latch, so the output is code 0 from power-up, with the clock stopped or running, and all current flows into outp. rst_n is a dvdd-level pin that an avdd inverter reads directly, because the two supplies differ by at most 0.36 V, under the PMOS threshold, and while dvdd is down rst_n sits at 0 V and holds the clear. Hold rst_n low until both supplies are up. The first rising edge after rst_n returns high captures a new code.
+rst_n low clears the register to code 0 at once, without a clock. It also reaches the latch bank through a level shifter on avdd (sadtrim_rstshift) and clears the master and slave of every latch, so the output is code 0 from power-up, with the clock stopped or running, and all current flows into outp. rst_n is a dvdd-level pin that an avdd inverter reads directly, because the two supplies differ by at most 0.36 V, under the PMOS threshold, and while dvdd is down rst_n sits at 0 V and holds the clear. Hold rst_n low until both supplies are up. The first rising edge after rst_n returns high captures a new code, and until the falling edge after it the output stays at code 0. The reset bench checks this with the clock stopped low and stopped high, from latches that start at full scale: rst_n pulsed low brings the output to code 0, and it stays there after rst_n returns high with no clock edge.
 
 ### Trim
 
@@ -79,7 +79,7 @@ Every SFDR here is that of the period means, the output averaged over each clock
 
 ### Transistor spectrum
 
-Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 15 cycles in 32 samples (4.69 MHz), sampled half a sample after the sine's zero crossings so that no code rounds from exactly half a step, and preceded by its own last two samples, so that it plays as a tone that repeats. The model's record of the same codes and die is subtracted from the transistors' period means, and the project's row tone_model_error holds the largest bin of that difference at -65 dBc or less. The rounding of the codes is the same in both records and cancels, so a short record is enough. A model without its switch delays reads about -17.6 dBc there, all of it in the tone bin, and a model that lacks a third harmonic of -62 dBc reads -62 dBc, so both fail (test_model). The transistors' own figure is the largest spur that they add to their codes, the record less the straight line through its codes with the tone bin left out, which the project's row tone_added_spur holds at -70 dBc or less. Most of that spur is the rounding error delayed by the output's settling, and the model's own record shows it within about 0.6 dB. The SFDR of the record and of its ideal codes are printed beside these, but the ideal codes of 32 samples reach only 51.95 dB, so those two say little about the circuit.
+Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 15 cycles in 32 samples (4.69 MHz), sampled half a sample after the sine's zero crossings so that no code rounds from exactly half a step, and preceded by its own last two samples, so that it plays as a tone that repeats. The model's record of the same codes and die is subtracted from the transistors' period means, and the project's row tone_model_error holds the largest bin of that difference at -65 dBc or less. The rounding of the codes is the same in both records and cancels, so a short record is enough. A model without its switch delays reads about -17.6 dBc there, all of it in the tone bin, and a model that lacks a third harmonic of -62 dBc reads -62 dBc, so both fail (test_model). The transistors' own figure, the added spur, is their distortion: the largest bin of the record less its best fit by a gain, an offset and a share of each code change, with the tone bin left out. A period mean that settles late by tau holds tau / period of the previous code, so the fit takes any settling delay that is the same for every code as linear, however long, and what remains is what no linear response to the codes holds, such as cell mismatch, a code-dependent delay or a harmonic of the output. The project's rows tone_added_spur (tt and ss_cold) and tone_added_spur_typical (tt, the run that the crossed-bits fault reruns) hold it at -70 dBc or less. A uniform delay of 9 ns reads under -90 dBc, and a -65 dBc third harmonic behind it reads -65 dBc (test_model). Until commit 20d20ea the fit took only the gain and the offset, and most of the figure was then the rounding error delayed by the output's settling. The SFDR of the record and of its ideal codes are printed beside these, but the ideal codes of 32 samples reach only 51.95 dB, so those two say little about the circuit.
 
 In the CI run of commit 5e77787 the model error read -73.0 dBc at tt, with -78.5 dBc in the tone bin, and -74.9 dBc at ss_cold, with -80.1 dBc in the tone bin. The added spur read -73.2 and -72.0 dBc, and the transistors' SFDR 51.47 and 51.40 dB against 51.95 dB for the ideal codes.
 
