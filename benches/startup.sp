@@ -41,11 +41,6 @@ xdut avdd dvdd 0 vref clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* Nine tenths of the time points fall on the 1 MHz clock's edges, which move nothing that the figures read.
-* A charge tolerance of 1e-12 in place of 1e-14 halves them. At tt and -20 C the start-up time moved by
-* 45 ns and the final level by under 1e-5 %.
-.option chgtol=1e-12
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(avdd) v(rst_n) v(xdut.vbn) v(xdut.vbc)

@@ -130,7 +130,7 @@ The plan was reviewed before design work. This table keeps each finding with the
      - the six ramp runs alone take 120 of 150 CPU minutes, the new rows add 90 to 110, and delay gates cost more than their share of devices
      - serious
      - a profile of the function run (doc/failures.md) found the extraction's default drain and source resistance and the logic's slow edges as the largest costs; the hold is met by the clock tree, the extraction is simulated with nrd = nrs = 0, the model fault reruns two model runs, the unit decks load once, and the step, start-up, trim and function decks have explicit step limits; the ramp bench, whose logic and latch edges took four fifths of a whole-circuit ramp's time points, now simulates the reference chain, bias, extracted array and loads with the switch gates driven from the pins, and agrees with the whole-circuit ramp within 0.003 LSB of INL at every code and corner with mismatch off (doc/failures.md); the function deck takes trapezoidal steps, which took its six runs from 38 to 30 minutes
-     - the CI run of commit 2de5a3c took 183 CPU minutes, against 294 for commit 4cc9172 and 221 for commit a160586, and the run of commit 3ad0cb1, with the model's fit without mismatch and the fast cold split added, 178.4, where runs of the same simulations before the function deck's change took 178.5 to 207 (README, simulation time); test_measure (slot samples) and test_post (ramp); the run of commit 5e77787, with the latch clear, the resized clock buffer, the wire loads and one more start-up case, took 218 CPU minutes with its fault reruns cut short, and the budget is open again in signoff/pending
+     - the CI run of commit 2de5a3c took 183 CPU minutes, against 294 for commit 4cc9172 and 221 for commit a160586, and the run of commit 3ad0cb1, with the model's fit without mismatch and the fast cold split added, 178.4, where runs of the same simulations before the function deck's change took 178.5 to 207 (README, simulation time); test_measure (slot samples) and test_post (ramp); the run of commit 5e77787, with the latch clear, the resized clock buffer, the wire loads and one more start-up case, took 218 CPU minutes with its fault reruns cut short, and the budget is open again in signoff/pending; the cuts after RV22 to RV25 (unit operating points, one trim session a corner, no preroll, the crossed-bits fault on one tone run) were measured in the clean-clone run of commit e05c911 at 291 CPU minutes on a machine that ran the unchanged ramp and loop benches at about half the speed of the run of commit ca9b9e4 (246), so the budget stays open (README, simulation time)
    * - RV18 ramp puts ideal sources in place of the latch drivers
      - benches/ramp.sp drives the 38 switch gates from behavioural sources at avdd or VL behind a behavioural decoder, and the static equivalence rested on one run outside CI
      - serious
@@ -180,17 +180,17 @@ The plan was reviewed before design work. This table keeps each finding with the
      - rst_n also resets the input register and the clock ran, so the latches loaded code 0 through their normal path; with the clear line tied to vss the row still read under 0.001 LSB
      - serious
      - the reset bench stops the clock, low in one case and high in the other, starts every master and slave at full scale by initial conditions, pulses rst_n low and releases it before any clock edge; its post fails unless the output sits at full scale before rst_n falls and the clock never moves; the supply-ramp reset case of the start-up bench is gone
-     - the project's rows reset_level_clock_low and reset_level_clock_high (at most 0.5 LSB from code 0 from 0.5 us after rst_n falls to 1.5 us after it rises, tt), 0.0006 and 0.0018 LSB in `signoff sim signoff/sadtrim.toml reset --corner tt` on 2026-12-25; the planted fault clear_line_grounded.patch (clear line tied to vss) reads 255 LSB in both and is aimed at reset_level_clock_low; test_post (known codes, clock stopped high, a code after the release, latches not at full scale, a moving clock, rst_n never released, a dead bias, a missing outn)
+     - the project's rows reset_level_clock_low and reset_level_clock_high (at most 0.5 LSB from code 0 from 0.5 us after rst_n falls to 1.5 us after it rises, tt), 0.0006 and 0.0020 LSB in the clean-clone CI run of commit e05c911, where the planted fault clear_line_grounded.patch (clear line tied to vss), aimed at reset_level_clock_low, was caught; it read 255 LSB in both rows in a `signoff sim` run of 2026-12-25; test_post (known codes, clock stopped high, a code after the release, latches not at full scale, a moving clock, rst_n never released, a dead bias, a missing outn)
    * - RV23 added-spur row measures settling, not distortion
      - a fit of gain and offset alone leaves a uniform settling delay's rounding error as a spur, so 9 ns of delay fails -70 dBc and a -75 dBc third harmonic is invisible
      - moderate
      - sadtrim.model.spur_dbc fits the gain, the offset and the first difference of the codes of the periodic record, so a uniform delay reads as linear; the datasheet says what the figure is
-     - test_model (a uniform delay of 5.8 ns and of 9 ns, 9% of a period, reads under -90 dBc; a -65 dBc and a -62 dBc third harmonic behind the 9 ns delay read within 2 dB, the -65 dBc one failing the limit; a unary cell 2% strong reads over -70 dBc); the project's rows tone_added_spur (tt, ss_cold) and tone_added_spur_typical (tt), where the crossed-bits fault read -38.8 dBc at tt in a `signoff sim` run of 2026-12-25
+     - test_model (a uniform delay of 5.8 ns and of 9 ns, 9% of a period, reads under -90 dBc; a -65 dBc and a -62 dBc third harmonic behind the 9 ns delay read within 2 dB, the -65 dBc one failing the limit; a unary cell 2% strong reads over -70 dBc); the project's rows tone_added_spur (tt, ss_cold) and tone_added_spur_typical (tt), -73.1 dBc worst (tt) in the clean-clone CI run of commit e05c911, which caught the crossed-bits fault on tone_added_spur_typical (-38.8 dBc in a `signoff sim` run of 2026-12-25)
    * - RV24 switch skew cannot be closed by a dummy device alone
      - at ss_cold, seed 2, each switching direction alone spread by 76 to 91 ps after the 6 fF gate-line loads went in
      - moderate
      - fit-part reruns of that die read 91.1 ps without the gate-line loads and 116.9 ps without the clear devices, so the loads were the cause; the drivers are W 0.84 at the same lengths, the slave write stacks twice as wide, and a dummy of the clear device sits on s (doc/failures.md)
-     - the project's row switch_skew (every corner, both seeds), 38.5 and 42.1 ps at ss_cold in the model bench on the new latch and 12.1 to 21.2 ps at tt and ff_hot in fit-part runs, all outside CI on 2026-12-25, against 118.7 ps before; latch_hold, latch_slave_close and switch_gate_level in the function runs of the same latch
+     - the project's row switch_skew (every corner, both seeds), 12.1 to 41.9 ps (ss_cold, seed 2) in the clean-clone CI run of commit e05c911, against 118.7 ps before; latch_hold 0.561 ns, latch_hold_fast_cold_split 0.520 ns, latch_slave_close 0.276 ns and switch_gate_level 0.029 mV in the same run
    * - RV25 trim walk stops at a code it has read without comparing it
      - with the target at code 23.4 and code 23 half a step low, the walk read 8, 24 and 23 and kept 23 at -1.2% while 24 read +0.8%
      - moderate

@@ -11,28 +11,23 @@ sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC hard macro for a SKY
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5e77787 (2026-12-24, CI=true, empty HOME). Every row was met but switch_skew, which read 118.7 ps against 100 ps, and the run took 218 CPU minutes (user 12,717 s and system 362 s under /usr/bin/time -v, 61 min wall on 8 cores with four simulation jobs) against the 200 that a two-core machine allows, with its two planted-fault reruns of the macro stopped by hand part way. Both stand in signoff/pending. A second clean-clone run, of commit fb61c69, the same simulations with both items in signoff/pending, gave the same figures and its spec check ended OPEN with 41 of 42 rows met; it caught 3 of 3 planted faults, ended SIGNOFF OPEN for sadtrim and SIGNOFF PASS for sadtrim_array, exited 0, and took 255 CPU minutes (user 14,909 s, system 404 s, 76 min 49 s wall on 8 cores). The transistor rows simulate the extracted array. doc/datasheet.md has every row.
+The figures below come from `.ci/run` on a clean clone of commit e05c911 (2026-12-25, CI=true, empty HOME, /usr/bin/time -v). It exited 1: two start-up runs at ff_hot and -20 C did not finish within the bench's 4-minute bound, so the rows startup and startup_final_level gave no value there and the main configuration ended SIGNOFF FAIL, while every other row was met, all 4 planted faults were caught and sadtrim_array ended SIGNOFF PASS. The start-up deck then went back to the default charge tolerance and its bound to 10 minutes; rerun outside CI with `signoff sim signoff/sadtrim.toml startup` on 2026-12-25, all seven runs finished and met their rows, the ff_hot run at -20 C at 7.85 us and 0.16% (doc/failures.md), but no whole clean-clone run was made on the final commit. The run took 291 CPU minutes (user 17,123 s, system 328 s, 85 min 37 s wall on 8 cores), over the 200 that a two-core machine allows, and the budget stands in signoff/pending. The transistor rows simulate the extracted array. doc/datasheet.md has every row.
 
 | Row | Limit | Worst | Margin | Source |
 |---|---|---|---|---|
-| sfdr (90 of 100 instances around the corner's die without mismatch) | at least 50 dB | 66.55 dB (ss_cold) | 33% | model |
-| die_sfdr (project row, the fitted die itself) | at least 50 dB | 66.66 dB (ss_cold) | 33% | model |
-| model_inl | 0.25 LSB | 0.0098 LSB (ss_cold) | 96% | model against transistors |
-| model_agreement_against_ideal (project row) | at most 0.333 | 0.157 (ff_hot) | 53% | model against ideal cells |
-| switch_skew (project row) | at most 100 ps | 118.7 ps (ss_cold), missed | -19% | transistors |
-| tone_model_error (project row, 32-sample tone) | at most -65 dBc | -73.0 dBc (tt) | 8.0 dB | model against transistors |
-| tone_added_spur (project row, 32-sample tone) | at most -70 dBc | -72.0 dBc (ss_cold) | 2.0 dB | transistors |
+| sfdr (90 of 100 instances around the corner's die without mismatch) | at least 50 dB | 66.54 dB (ss_cold) | 33% | model |
+| die_sfdr (project row, the fitted die itself) | at least 50 dB | 66.63 dB (ss_cold) | 33% | model |
+| model_inl | 0.25 LSB | 0.0096 LSB (ss_cold) | 96% | model against transistors |
+| model_agreement_against_ideal (project row) | at most 0.333 | 0.245 (ff_hot) | 26% | model against ideal cells |
+| switch_skew (project row) | at most 100 ps | 41.9 ps (ss_cold, seed 2) | 58% | transistors |
+| tone_model_error (project row, 32-sample tone) | at most -65 dBc | -71.9 dBc (tt) | 6.9 dB | model against transistors |
+| tone_added_spur (project row, 32-sample tone) | at most -70 dBc | -73.1 dBc (tt) | 3.1 dB | transistors |
 | dnl | at most 0.7 LSB | 0.067 LSB (ss_cold) | 90% | transistors |
 | inl | at most 0.8 LSB | 0.114 LSB (ss_cold) | 86% | transistors |
 
-The tone rows ran on the nominal die at tt and ss_cold. The model error is the largest bin of the transistors' period means less the model's record of the same codes and die, and the added spur is the largest bin of the period means less the straight line through their codes, tone bin left out. The SFDR columns are printed beside them, and the ideal codes of 32 samples reach only 51.95 dB.
+The tone rows ran on the nominal die at tt and ss_cold. The model error is the largest bin of the transistors' period means less the model's record of the same codes and die. The added spur is the record's distortion, the largest bin of the period means less their best fit by a gain, an offset and a share of each code change, tone bin left out, so that a settling delay which is the same for every code reads as linear. The transistors' SFDR read 51.46 dB (tt) and 51.39 dB (ss_cold), against 51.95 dB for the ideal codes of 32 samples.
 
-| Corner | Model error | Its tone bin | Added spur | Transistor SFDR | Ideal codes |
-|---|---|---|---|---|---|
-| tt | -73.0 dBc | -78.5 dBc | -73.2 dBc | 51.47 dB | 51.95 dB |
-| ss_cold | -74.9 dBc | -80.1 dBc | -72.0 dBc | 51.40 dB | 51.95 dB |
-
-The other rows were met in the same run, among them function_typical at 0.0107 LSB, function_corners 0.0130 LSB, latch_hold 0.583 ns (ff_hot), latch_hold_fast_cold_split 0.553 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V), latch_slave_close 0.261 ns (ss_cold), switch_gate_level 0.045 mV (ff_hot), trim_step_min and trim_step_max 0.983 and 1.005 (ss_cold), startup_reset_level 7e-5 LSB, unit_sigma 0.57%, full_scale_trimmed 0.26%, settling 37.8 ns (ss_cold, 85 C), power_analog 0.413 mW, startup 13.3 us and hold_slack 0.115 ns. The model bench prints the INL that a 1% gradient across the matrix gives in the drawn placement: 0.0044 LSB for a linear gradient and 0.0050 LSB for a bow.
+The other rows were met in the same run, among them function_typical at 0.0123 LSB, function_corners 0.0144 LSB, latch_hold 0.561 ns (ff_hot), latch_hold_fast_cold_split 0.520 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V), latch_slave_close 0.276 ns (ss_cold), switch_gate_level 0.029 mV (ff_hot), trim_step_min and trim_step_max 0.983 and 1.005 (ss_cold), reset_level_clock_low and reset_level_clock_high 0.0006 and 0.0020 LSB, unit_sigma 0.57%, full_scale_trimmed 0.26%, settling 37.8 ns (ss_cold, 85 C), power_analog 0.416 mW, startup 13.3 us (ss_cold, 85 C, among the five runs that finished) and hold_slack 0.115 ns. The model bench prints the INL that a 1% gradient across the matrix gives in the drawn placement: 0.0044 LSB for a linear gradient and 0.0050 LSB for a bow.
 
 ## Ports
 
@@ -93,9 +88,27 @@ The register's outputs to the latches are left without a wire load: a later data
 
 ### Simulation time
 
-The CI run of commit 5e77787 took 218 CPU minutes, over the 200 that a two-core machine allows, and would have taken more, because its two planted-fault reruns of the macro were stopped by hand part way. Summed from the run folders' file times, the model bench's eight runs took 75 minutes, the six function runs 37, unit_schematic 24 and unit 12, start-up 21 (with the reset case), step 15, trim 15, power 6, ramp 5, and flow, loop and trim_steps 2 together. Against the run of commit 3ad0cb1 (178.4 CPU minutes), the whole-circuit benches took a fifth to a third longer with the latch clear, the larger clock buffer and the wire loads, and unit_schematic more than doubled with ngspice's default operating-point steps, which it needs since its off gates sit at VL. The budget stands in signoff/pending, and doc/failures.md has the figures. Earlier clean-clone runs of unchanged simulations spread from 178.5 to 207 CPU minutes with the load on the machine.
+The sign-off must fit a two-core machine, so the clean-clone `.ci/run` must take at most 200 CPU minutes (user plus system under /usr/bin/time -v), which CI's 120 minutes allow on two cores. A whole-circuit run costs about its clock periods, because the clock edges take most of the time points. The table gives each bench's simulated span and runs, and the minutes that its run folders' file times add up to in the clean-clone run of commit e05c911 (291 CPU minutes in all) and in that of commit ca9b9e4 (246).
 
-The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The specification allows no ideal source in place of or between the macro's blocks, so this is a waiver, and VL carries no driver load in the bench. Every function run guards it: the project's rows switch_gate_level hold each settled switch gate within 3 mV of avdd or VL at every corner, both split pairings and the fast cold split. The unit, unit_schematic and array_unit benches, the trim spread and the model bench's array and unit blocks also drive the switch gates from ideal sources (benches/code_gates.spice), at avdd or VL as the ramp bench does, so that they solve the array at DC alone. That is the same waiver, guarded by the same switch_gate_level rows. Hand runs of the unit decks at tt on 2026-12-24 gave the same unit currents, VBN and VBC to every printed digit with the off gates at 0 V and at VL. `make ramp-compare` ran both ramps on the nominal die at tt on 2026-12-24, and they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code, with the whole-macro ramp taking 27 minutes against under one (doc/crossings.md). The whole-circuit ramp that it replaced spent four fifths of its time points on the edges of the clock tree, register, decoder and latches, and its six runs came to about 130 of the 294 CPU minutes of the CI run of commit 4cc9172 (doc/failures.md). The model deck runs trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in its code jumps and, on a 128-sample tone, put the period means up to 0.28 LSB off (doc/failures.md). The function deck takes trapezoidal steps too, which took about 30% off each of its runs and, in hand runs of the fast cold split on 2026-12-24, read the hold margin of each clock edge within 10 ps of a run at a 0.02 ns step limit (doc/failures.md). The unit deck takes gmin steps by a factor of 3 with at most 10 iterations each, which reaches the same operating points in a third of the iterations, while unit_schematic keeps ngspice's default steps, under which its array schematic converges with the off gates at VL (doc/failures.md).
+| Bench | Simulated in one run | Runs, with fault reruns | Minutes, e05c911 | Minutes, ca9b9e4 |
+|---|---|---|---|---|
+| model, mismatch die | block runs, then 84 periods (fit 23, check 38, centre 23) | 6 | 107.8 for all 8 | 75.0 for all 8 |
+| model, nominal die with tone | block runs, then 96 periods (fit 23, check 38, tone 35) | 2, and 1 for the crossed-bits fault | 13.0 for the fault | 26.9 for the fault's two mismatch runs |
+| function | 49 periods | 6, and 1 for the swapped-latch fault | 52.4 and 7.2 | 40.7 and about 6 |
+| unit_schematic, unit | 3 operating points | 180 each | 18.4 and 18.6 | 23.7 and 13.5 |
+| trim | 7 readings of 4 periods, one session | 3 | 14.0 | 12.9 |
+| ramp (no latches or logic) | 258 code periods of the array and reference | 6 | 12.5 | 5.6 |
+| step | 8 periods at a 0.5 ns step limit | 6 | 9.6 | 14.6 |
+| startup | 32 us, 32 periods of a 1 MHz clock | 7 | 8.8, one run cut at 4 min | 19.2 for 8 |
+| power | 33 periods | 1 | 6.0 | 6.4 |
+| reset | 3 us with the clock stopped | 2, and 1 for the clear fault | 1.0 and 0.4 | none |
+| loop, trim_steps, flow, logic | AC, DC, the logic flow, Icarus | 6, 3, 1, 1 | 3.7 | 4.7 |
+
+The ramp and loop benches did not change between the two runs, yet took 2.2 and 2.1 times as long in the run of commit e05c911, and a ramp run at tt alone beside that CI run took 120 CPU s against the 56 s a run of commit ca9b9e4. The machine of that run was therefore about half as fast on these decks, and the whole-circuit benches took 1.3 to 1.4 times as long per run although their periods fell, so the cuts of this commit (doc/failures.md) could not be judged against the budget there. The budget stays in signoff/pending until a clean-clone run meets it.
+
+The ramp bench simulates the reference chain, bias, extracted array and loads at 10 MS/s, with the switch gates driven from the code pins at avdd or VL, as the latch drivers hold them once settled. The specification allows no ideal source in place of or between the macro's blocks, so this is a waiver, and VL carries no driver load in the bench. Every function run guards it: the project's rows switch_gate_level hold each settled switch gate within 3 mV of avdd or VL at every corner, both split pairings and the fast cold split. The unit, unit_schematic and array_unit benches, the trim spread and the model bench's array and unit blocks also drive the switch gates from ideal sources (benches/code_gates.spice), at avdd or VL as the ramp bench does, so that they solve the array at DC alone. That is the same waiver, guarded by the same switch_gate_level rows. Runs of the unit decks outside CI at tt on 2026-12-24 gave the same unit currents, VBN and VBC to every printed digit with the off gates at 0 V and at VL. `make ramp-compare` ran both ramps on the nominal die at tt on 2026-12-24, and they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code, with the whole-macro ramp taking 27 minutes against under one (doc/crossings.md).
+
+The simulation settings each trade time for no figure. The model and function decks take trapezoidal steps under a 10 ns step limit, because the configuration's gear steps let latches flip between time steps in the model's code jumps and cost the function deck about 30% more. The function deck damps them with xmu = 0.4, because the undamped rule flipped the register before a clock edge at the fast cold split. The step deck loosens the charge tolerance to 1e-13, which takes a quarter off its runs. The whole-circuit decks start their codes at once from the cleared latches and stop 5 ns after the last sample that a figure reads. The unit decks start the cell sources and the trim mirror input near their levels, and the trim bench reads a corner's seven codes, supplies and temperatures in one ngspice session. doc/failures.md gives the check run of each setting against the default.
 
 Every bench also checks that the bias sits in its working window (VBN from 0.45 to 1.2 V, VBC 0.2 to 0.8 V above VBN, and the full scale within 0.7 to 1.35 times the nominal of its trim code) and fails with an error outside it, because a DC solve can land the reference chain in a second state with VBN near 1.64 V.
 

@@ -18,7 +18,7 @@ sadtrim is an 8-bit, 10 MS/s segmented current-steering DAC, built as a hard mac
 | Trim mirror | Cascoded PMOS mirror with a fixed leg of 62 units and binary legs of 1 to 16 units, switched by PMOS switches from inverters on the trim pins |
 | Bias | Wide-swing cascode bias that gives VBN from a 16-unit replica of a unary cell, VBC for the cascodes and VL, the low rail of the switch drivers |
 | Array | 255 unit sources (two nfet_01v8 of W 1.4 um, L 15 um in series) in a 16 x 16 common-centroid matrix with a dummy ring, one cascode and one switch pair per cell |
-| Latches | 19 static master-slave latches that take the decoded code on the falling clk edge and drive the switch gates between VL and avdd |
+| Latches | 19 static master-slave latches that take the decoded code on the falling clk edge and drive the switch gates between VL and avdd through drivers of W 0.84 um, sized for the 6 fF route to each gate, with a clear of master and slave from rst_n |
 | Logic | Input register with asynchronous reset and the 4-to-15 decoder, SystemVerilog through the stock OpenROAD flow on sky130_fd_sc_hd |
 | Loads | Two res_high_po resistors of 4 kOhm from avdd to outp and outn |
 
@@ -81,7 +81,7 @@ Every SFDR here is that of the period means, the output averaged over each clock
 
 Twice in each sign-off, at tt and at ss_cold, the model bench runs a third part on the nominal die: a full-scale tone of 15 cycles in 32 samples (4.69 MHz), sampled half a sample after the sine's zero crossings so that no code rounds from exactly half a step, and preceded by its own last two samples, so that it plays as a tone that repeats. The model's record of the same codes and die is subtracted from the transistors' period means, and the project's row tone_model_error holds the largest bin of that difference at -65 dBc or less. The rounding of the codes is the same in both records and cancels, so a short record is enough. A model without its switch delays reads about -17.6 dBc there, all of it in the tone bin, and a model that lacks a third harmonic of -62 dBc reads -62 dBc, so both fail (test_model). The transistors' own figure, the added spur, is their distortion: the largest bin of the record less its best fit by a gain, an offset and a share of each code change, with the tone bin left out. A period mean that settles late by tau holds tau / period of the previous code, so the fit takes any settling delay that is the same for every code as linear, however long, and what remains is what no linear response to the codes holds, such as cell mismatch, a code-dependent delay or a harmonic of the output. The project's rows tone_added_spur (tt and ss_cold) and tone_added_spur_typical (tt, the run that the crossed-bits fault reruns) hold it at -70 dBc or less. A uniform delay of 9 ns reads under -90 dBc, and a -65 dBc third harmonic behind it reads -65 dBc (test_model). Until commit 20d20ea the fit took only the gain and the offset, and most of the figure was then the rounding error delayed by the output's settling. The SFDR of the record and of its ideal codes are printed beside these, but the ideal codes of 32 samples reach only 51.95 dB, so those two say little about the circuit.
 
-In the CI run of commit 5e77787 the model error read -73.0 dBc at tt, with -78.5 dBc in the tone bin, and -74.9 dBc at ss_cold, with -80.1 dBc in the tone bin. The added spur read -73.2 and -72.0 dBc, and the transistors' SFDR 51.47 and 51.40 dB against 51.95 dB for the ideal codes.
+In the clean-clone CI run of commit e05c911 the model error read -71.9 dBc at tt and -73.7 dBc at ss_cold. The added spur read -73.1 and -73.9 dBc, and the transistors' SFDR 51.46 and 51.39 dB against 51.95 dB for the ideal codes.
 
 ![The 32-sample tone on transistors, in the model of the same die and their difference](tone.png)
 
@@ -91,24 +91,24 @@ The register and decoder (rtl/sadtrim_logic.sv) are taken through the stock Open
 
 ## Characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit 5e77787, run on 2026-12-24, in which every row was met but switch_skew, which stands in signoff/pending with the CPU budget of that run. A second clean-clone run, of commit fb61c69, the same simulations with both items in signoff/pending, gave the same figures and its spec check ended OPEN with 41 of 42 rows met; it caught 3 of 3 planted faults, ended SIGNOFF OPEN for sadtrim and SIGNOFF PASS for sadtrim_array, exited 0, and took 255 CPU minutes (user 14,909 s, system 404 s, 76 min 49 s wall on 8 cores). The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
+Every figure below comes from `.ci/run` on a clean clone of commit e05c911, run on 2026-12-25. Every row was met there but startup and startup_final_level, whose two runs at ff_hot and -20 C did not finish within the bench's 4-minute bound, so the main configuration ended SIGNOFF FAIL; their figures come from the five runs that finished, and the bench's bound is now 10 minutes (doc/failures.md). All 4 planted faults were caught, sadtrim_array ended SIGNOFF PASS, and the run took 291 CPU minutes, over the budget that stands in signoff/pending. The transistor rows simulate the drawn array's extraction (Magic's, with couplings under 0.1 fF grounded at both ends), inside a macro whose other blocks are schematics with junction areas and whose logic is the routed netlist at transistor level. The model rows come from the error model, whose parameters come from transistor runs at the row's corner and seed. Mismatch rows use fixed seeds 1 and 2 (30 samples for the unit rows). The margin is the distance from the worst figure to the limit, as a share of the limit.
 
-DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. The specification allows no ideal source in place of or between the macro's blocks, so this bench is a waiver, kept because a ramp through the whole macro took 27 minutes at tt against under one minute for this bench (`make ramp-compare`, 2026-12-24, beside other runs), and six of them would not fit the two-core budget. VL carries no driver load in it. Every function run checks the stand-in: the project's rows switch_gate_level, at every corner and at both split pairings and the fast cold split, hold each settled switch gate within 3 mV of avdd or VL, and the drivers settle within 0.045 mV of them in the CI run of commit 5e77787. The unit-sigma benches, the trim spread and the model bench's array and unit blocks drive the switch gates from ideal sources too, at avdd or VL, so that they solve the array at DC alone. That is the same waiver, guarded by the same rows. `make ramp-compare` runs both ramps on the nominal die, and at tt they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code (doc/crossings.md, 2026-12-24). The function rows run the whole signal path, register, decoder and latches included.
+DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s through the reference chain, bias, extracted array and loads, with each switch gate driven from the code pins at avdd or VL through 1 kOhm, as the latch drivers hold it once settled. The specification allows no ideal source in place of or between the macro's blocks, so this bench is a waiver, kept because a ramp through the whole macro took 27 minutes at tt against under one minute for this bench (`make ramp-compare`, 2026-12-24, beside other runs), and six of them would not fit the two-core budget. VL carries no driver load in it. Every function run checks the stand-in: the project's rows switch_gate_level, at every corner and at both split pairings and the fast cold split, hold each settled switch gate within 3 mV of avdd or VL, and the drivers settle within 0.029 mV of them in the clean-clone CI run of commit e05c911. The unit-sigma benches, the trim spread and the model bench's array and unit blocks drive the switch gates from ideal sources too, at avdd or VL, so that they solve the array at DC alone. That is the same waiver, guarded by the same rows. `make ramp-compare` runs both ramps on the nominal die, and at tt they agreed within 0.0027 LSB of INL and 0.0006 LSB of DNL at every code (doc/crossings.md, 2026-12-24). The function rows run the whole signal path, register, decoder and latches included.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| function_typical: code sequence at tt, largest settled error | at most 0.25 LSB | 0.0107 LSB | tt | 96% | extracted array |
-| function_corners: the same at every corner | at most 0.5 LSB | 0.0130 LSB | ss_cold | 97% | extracted array |
-| function_split_fast_logic (project row): avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0130 LSB | ss_cold | 97% | extracted array |
-| function_split_slow_logic (project row): avdd 1.98 V, dvdd 1.62 V | at most 0.5 LSB | 0.0083 LSB | ff_hot | 98% | extracted array |
-| latch_hold (project row): slaves closed to first input move | at least 0.5 ns | 0.583 ns | ff_hot | 17% | extracted array |
-| latch_hold_split_fast_logic (project row) | at least 0.5 ns | 0.731 ns | ss_cold, dvdd 1.98 V | 46% | extracted array |
-| latch_hold_split_slow_logic (project row) | at least 0.5 ns | 0.874 ns | ff_hot, dvdd 1.62 V | 75% | extracted array |
-| function_fast_cold_split (project row): ff, -20 C, avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0117 LSB | ff_hot at -20 C | 98% | extracted array |
-| latch_hold_fast_cold_split (project row) | at least 0.5 ns | 0.553 ns | ff_hot at -20 C, avdd 1.62 V, dvdd 1.98 V | 11% | extracted array |
-| latch_slave_close (project row): slaves closed after the clk pin | at most 0.3 ns | 0.261 ns | ss_cold | 13% | extracted array |
-| switch_gate_level (project row): settled switch gates from avdd or VL, every corner | at most 3 mV | 0.045 mV | ff_hot | 99% | extracted array |
-| switch_gate_level_split_fast_logic, _split_slow_logic, _fast_cold_split (project rows) | at most 3 mV | 0.044 mV | ff_hot, dvdd 1.62 V | 99% | extracted array |
+| function_typical: code sequence at tt, largest settled error | at most 0.25 LSB | 0.0123 LSB | tt | 95% | extracted array |
+| function_corners: the same at every corner | at most 0.5 LSB | 0.0144 LSB | ss_cold | 97% | extracted array |
+| function_split_fast_logic (project row): avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0144 LSB | ss_cold | 97% | extracted array |
+| function_split_slow_logic (project row): avdd 1.98 V, dvdd 1.62 V | at most 0.5 LSB | 0.0100 LSB | ff_hot | 98% | extracted array |
+| latch_hold (project row): slaves closed to first input move | at least 0.5 ns | 0.561 ns | ff_hot | 12% | extracted array |
+| latch_hold_split_fast_logic (project row) | at least 0.5 ns | 0.711 ns | ss_cold, dvdd 1.98 V | 42% | extracted array |
+| latch_hold_split_slow_logic (project row) | at least 0.5 ns | 0.827 ns | ff_hot, dvdd 1.62 V | 65% | extracted array |
+| function_fast_cold_split (project row): ff, -20 C, avdd 1.62 V, dvdd 1.98 V | at most 0.5 LSB | 0.0141 LSB | ff_hot at -20 C | 97% | extracted array |
+| latch_hold_fast_cold_split (project row) | at least 0.5 ns | 0.520 ns | ff_hot at -20 C, avdd 1.62 V, dvdd 1.98 V | 4% | extracted array |
+| latch_slave_close (project row): slaves closed after the clk pin | at most 0.3 ns | 0.276 ns | ss_cold | 8% | extracted array |
+| switch_gate_level (project row): settled switch gates from avdd or VL, every corner | at most 3 mV | 0.029 mV | ff_hot | 99% | extracted array |
+| switch_gate_level_split_fast_logic, _split_slow_logic, _fast_cold_split (project rows) | at most 3 mV | 0.028 mV | ff_hot, dvdd 1.62 V | 99% | extracted array |
 | dnl: 256-code ramp, untrimmed | at most 0.7 LSB | 0.067 LSB | ss_cold, seed 2 | 90% | extracted array |
 | inl: endpoint INL of the ramp | at most 0.8 LSB | 0.114 LSB | ss_cold, seed 2 | 86% | extracted array |
 | unit_sigma: sigma(I)/I of one unit | at most 1% | 0.57% | ss_cold, trim 0 | 43% | extracted array |
@@ -118,44 +118,42 @@ DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s throu
 | trim_at_pins_res_high (project row) | at most 2% | 0.22% | ss_cold | 89% | extracted array |
 | trim_step_min, trim_step_max (project rows): trim steps over the mean step, every corner | 0.5 to 1.5 | 0.983 to 1.005 | ss_cold | 97% | trim mirror schematic |
 | settling to 0.5 LSB after a full-scale step | at most 50 ns | 37.8 ns | ss_cold, 85 C | 24% | extracted array |
-| power_analog at 10 MS/s | at most 0.8 mW | 0.413 mW | tt | 48% | extracted array |
+| power_analog at 10 MS/s | at most 0.8 mW | 0.416 mW | tt | 48% | extracted array |
 | loop_phase_margin of the V-I loop | at least 60 deg | 84.6 deg | ff_hot, 85 C | 41% | extracted array |
-| startup: supply ramp to within 1% of full scale | at most 20 us | 13.3 us | ss_cold, 85 C | 33% | extracted array |
-| startup_final_level (project row) | at most 2% | 0.31% | ss_cold, -20 C | 84% | extracted array |
+| startup: supply ramp to within 1% of full scale | at most 20 us | 13.3 us, ff_hot at -20 C not finished (7.85 us outside CI) | ss_cold, 85 C | 33% | extracted array |
+| startup_final_level (project row) | at most 2% | 0.31%, ff_hot at -20 C not finished (0.16% outside CI) | ss_cold, -20 C | 84% | extracted array |
 | startup_final_level_trim_high (project row) | at most 2% | 0.38% | ss_cold, -20 C, trim 31 | 81% | extracted array |
-| startup_reset_level (project row): rst_n held low through the ramp, pins at 255 | at most 0.5 LSB | 7e-5 LSB | tt | 99% | extracted array |
-| sfdr: near-Nyquist tone, level met by 90 of 100 instances | at least 50 dB | 66.55 dB | ss_cold, seed 1 | 33% | model |
-| sfdr_typical (project row) | at least 50 dB | 66.65 dB | tt, seed 1 | 33% | model |
-| die_sfdr (project row): the fitted die itself, every corner | at least 50 dB | 66.66 dB | ss_cold, seed 1 | 33% | model |
-| model_inl: INL difference, model against transistors | at most 0.25 LSB | 0.0098 LSB | ss_cold, seed 2 | 96% | model and extracted array |
-| model_agreement_against_ideal (project row) | at most 0.333 | 0.157 | ff_hot, seed 2 | 53% | model and ideal cells |
-| switch_skew (project row): spread of gate crossings | at most 100 ps | 118.7 ps, missed (signoff/pending) | ss_cold, seed 2 | -19% | extracted array |
-| tone_added_spur (project row): 32-sample tone, nominal die | at most -70 dBc | -72.0 dBc | ss_cold | 2.0 dB | extracted array |
-| tone_model_error (project row): transistors less model, same codes and die | at most -65 dBc | -73.0 dBc | tt | 8.0 dB | model and extracted array |
+| reset_level_clock_low, reset_level_clock_high (project rows): latches from full scale, rst_n pulsed low, clock stopped low or high | at most 0.5 LSB | 0.0020 LSB | tt, clock high | 99% | extracted array |
+| sfdr: near-Nyquist tone, level met by 90 of 100 instances | at least 50 dB | 66.54 dB | ss_cold, seed 1 | 33% | model |
+| sfdr_typical (project row) | at least 50 dB | 66.64 dB | tt, seed 1 | 33% | model |
+| die_sfdr (project row): the fitted die itself, every corner | at least 50 dB | 66.63 dB | ss_cold, seed 2 | 33% | model |
+| model_inl: INL difference, model against transistors | at most 0.25 LSB | 0.0096 LSB | ss_cold, seed 1 | 96% | model and extracted array |
+| model_agreement_against_ideal (project row) | at most 0.333 | 0.245 | ff_hot, seed 2 | 26% | model and ideal cells |
+| switch_skew (project row): spread of gate crossings | at most 100 ps | 41.9 ps | ss_cold, seed 2 | 58% | extracted array |
+| tone_added_spur, tone_added_spur_typical (project rows): distortion of the 32-sample tone, nominal die | at most -70 dBc | -73.1 dBc | tt | 3.1 dB | extracted array |
+| tone_model_error (project row): transistors less model, same codes and die | at most -65 dBc | -71.9 dBc | tt | 6.9 dB | model and extracted array |
 | logic_bench: failures of the self-checking testbench | 0 | 0 | | | RTL in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | setup_slack, worst of ss 100 C and ff -40 C with 5% derate | at least 0 ns | 46.1 ns | worst of both corners | | routed logic |
 | hold_slack, the same corners | at least 0 ns | 0.115 ns | worst of both corners | | routed logic |
 | route_violations | 0 | 0 | | | routed logic |
 | full_scale_trimmed_temperature (stretch): trimmed at 27 C, held over -20 to 85 C | at most 3% | 2.83% | ff_hot | 6% | extracted array |
-| sfdr_stretch | at least 55 dB | 66.55 dB | ss_cold, seed 1 | 21% | model |
-| power_logic (reported only) | none | 6.18 uW | tt | | routed logic, transistors |
+| sfdr_stretch | at least 55 dB | 66.54 dB | ss_cold, seed 1 | 21% | model |
+| power_logic (reported only) | none | 6.16 uW | tt | | routed logic, transistors |
 
-Both stretch rows are met. switch_skew is missed at 118.7 ps on the second mismatch die at ss_cold, where the nominal die reads 27 ps, and stands in signoff/pending with the CPU budget. Among the met rows the least margins are those of the tone's added spur (2.0 dB), the temperature stretch row, latch_hold_fast_cold_split, latch_slave_close and latch_hold. The added spur is mostly the rounding error of the codes delayed by the output's settling, which the model reproduces, the skew is the latch drivers' mismatch, the hold is least where the logic is fastest against the slowest slaves, and the res_high_po loads drift by +0.51e-3 /C with nothing in the reference to correct it.
+Both stretch rows are met. Among the met rows the least margins are those of latch_hold_fast_cold_split (20 ps), latch_slave_close (24 ps), the temperature stretch row and the tone's added spur (3.1 dB). The hold is least where the logic is fastest against the slowest slaves, and the wider latch drivers and write stacks that brought the switch skew from 118.7 to 41.9 ps close the slaves 10 to 16 ps later. The res_high_po loads drift by +0.51e-3 /C with nothing in the reference to correct it.
 
-The same run gives the model's other parameters at each corner and seed. The unit sigma from the 30-source block run ranged from 0.26% to 0.47%, lambda from 18.8 to 31.2 ppm/V (ss_cold to ff_hot), the noise estimate from 0.0196 to 0.0198 LSB rms, and the spread of switch-gate crossings over cells and directions from 32 to 119 ps on the mismatch dies and 16 and 27 ps on the nominal dies of the tone runs (tt and ss_cold). On the six mismatch dies the SFDR of the die without mismatch read 66.66 to 66.85 dB, against 66.66 to 66.88 dB for the fitted dies themselves.
-
-The planted faults were not all judged in that run, because its two macro fault reruns were stopped by hand part way. The run of commit fb61c69 reran them in full and caught all three.
+The same run gives the spread of switch-gate crossings over cells and directions from 12.1 to 41.9 ps on the mismatch dies. On the six mismatch dies the SFDR of the die without mismatch read 66.66 to 66.85 dB, against 66.63 to 66.85 dB for the fitted dies themselves.
 
 ## Trim spread
 
-`make trim-spread` runs the production trim on 200 model dies at each corner, drawn from a 30-sample Monte Carlo of the reference chain, trim mirror, bias and array, at 1.8 V and 27 C as production trims. In the run of 2026-12-24 every die trimmed to within 2% and none was rejected. The worst residual was +0.87% at ff_hot, about half a step there, and the legs came out at 1.01, 2.00, 3.99, 8.00 and 16.00 mean steps at every corner. doc/trim_spread.md has the tables and the run that made them.
+`make trim-spread` runs the production trim on 200 model dies at each corner, drawn from a 30-sample Monte Carlo of the reference chain, trim mirror, bias and array, at 1.8 V and 27 C as production trims. In the run of 2026-12-24 every die trimmed to within 2% and none was rejected. That run used the trim walk from before commit 20d20ea, which keeps the best of every reading, and it has not been run again since. The worst residual was +0.87% at ff_hot, about half a step there, and the legs came out at 1.01, 2.00, 3.99, 8.00 and 16.00 mean steps at every corner. doc/trim_spread.md has the tables and the run that made them.
 
 ![Trim codes and full-scale error after trim](trim_spread.png)
 
 ## Curves
 
-scripts/datasheet_plots.py generates these plots and the tone plot above from the spec folder of a sign-off run (`make datasheet`). These come from the CI run of commit 5e77787.
+scripts/datasheet_plots.py generates these plots and the tone plot above from the spec folder of a sign-off run (`make datasheet`). These come from the clean-clone CI run of commit e05c911.
 
 ![Ramp at tt: settled output, DNL and INL](transfer.png)
 

@@ -229,7 +229,10 @@ The trim walk stopped when the next code had been read already, which only happe
 In the clean-clone CI run of commit ca9b9e4, 17 of the 180 unit_schematic runs, all at ff_hot, failed gmin and source stepping and took ngspice's transient operating point, and the bench took 23.7 CPU minutes. Newton from the default device voltages missed the sources of the 19 cells (src0 to src18, stiff between the L 15 unit sources and their cascodes) and the trim mirror input, which sits about 0.86 V below avdd (0.69 V at ss_cold, 1.17 V at ff_hot) but started at the reference chain's 1.2 V. Fix: benches/unit_core.spice starts src0 to src18 at 0.43 V and the mirror input at vdd - 0.86 V, and both unit decks keep the first Newton attempt and fall back to gmin steps by a factor of 3 that stop at 10 iterations, which ss_cold still needs. In `signoff sim` runs of unit_schematic and unit at every corner (2026-12-25), none of the 360 runs fell back to a transient, against 20 fallbacks in 18 runs of the unchanged unit_schematic. Every unit current agreed within 0.003 nA, except the samples whose old point came from a transient (up to 0.064 nA), sigma/mean moved by at most 0.0001 percentage points, and the two benches took 2,788 CPU s against 5,729 on the same machine. The trim bench now reads a corner in one ngspice session, with the same 21 readings to every printed digit, in 1,028 CPU s against 1,431.
 
 ## Benches simulated periods and operating points that no figure read
-A 15-period cut of the function deck at tt, run with `rusage all`, took 3,309 time points and 13,500 Newton iterations. 927 of the points were rejected by the truncation test and none by a Newton failure, and itl4 = 20 or trtol = 7 gave the same steps point for point, so trtol protects nothing in these decks. The latch clear cost 1% of the points, the larger clock buffer 15% and the wire loads 14%, all on the clock edges. chgtol = 1e-13 halved the points but moved the hold margin by 10 ps, so the function deck keeps the default. Fix: the function, step and power decks and the model bench's fit, check and centre parts start their codes at once, because the operating point already holds the cleared latches at code 0. Each run stops 5 ns after the last sample that a figure reads, the decks no longer solve an operating point that tran solves again, and the power deck takes trapezoidal steps under a 10 ns limit. Runs side by side with the old settings (2026-12-24 and 25) gave power at tt 723 to 412 CPU s (0.41280 to 0.41286 mW), step at ss_cold and 85 C 224 to 143 s (37.793 to 37.794 ns), the model's tone run at tt 1,153 to 1,050 s (every figure within 0.01 dB and 0.02 ps) and function at tt 618 to 533 s (largest error 0.0107 to 0.0116 LSB, hold within 1 ps). In the start-up deck nine tenths of the time points fell on the 1 MHz clock's edges, which move nothing that its figures read, and chgtol = 1e-12 halves them (197 to 101 CPU s at tt and -20 C, start-up time 9.806 to 9.761 us, final level unchanged). The step deck under chgtol = 1e-13 took a quarter less (158 to 119 s at ss_cold and 85 C, 37.794 to 37.819 ns). The same setting in the power deck moved the logic power by 5%, and in the trim bench it left the bias dead at code 8, so neither took it.
+A 15-period cut of the function deck at tt, run with `rusage all`, took 3,309 time points and 13,500 Newton iterations. 927 of the points were rejected by the truncation test and none by a Newton failure, and itl4 = 20 or trtol = 7 gave the same steps point for point, so trtol protects nothing in these decks. The latch clear cost 1% of the points, the larger clock buffer 15% and the wire loads 14%, all on the clock edges. chgtol = 1e-13 halved the points but moved the hold margin by 10 ps, so the function deck keeps the default. Fix: the function, step and power decks and the model bench's fit, check and centre parts start their codes at once, because the operating point already holds the cleared latches at code 0. Each run stops 5 ns after the last sample that a figure reads, the decks no longer solve an operating point that tran solves again, and the power deck takes trapezoidal steps under a 10 ns limit. Runs side by side with the old settings (2026-12-24 and 25) gave power at tt 723 to 412 CPU s (0.41280 to 0.41286 mW), step at ss_cold and 85 C 224 to 143 s (37.793 to 37.794 ns), the model's tone run at tt 1,153 to 1,050 s (every figure within 0.01 dB and 0.02 ps) and function at tt 618 to 533 s (largest error 0.0107 to 0.0116 LSB, hold within 1 ps). In the start-up deck nine tenths of the time points fell on the 1 MHz clock's edges, and chgtol = 1e-12 halved them at tt and -20 C (197 to 101 CPU s, start-up time 9.806 to 9.761 us, final level unchanged), but it was taken out again after the clean-clone run below. The step deck under chgtol = 1e-13 took a quarter less (158 to 119 s at ss_cold and 85 C, 37.794 to 37.819 ns). The same setting in the power deck moved the logic power by 5%, and in the trim bench it left the bias dead at code 8, so neither took it.
 
 ## Trapezoidal ringing flipped the register at the fast cold split
 With the wider latch drivers and write stacks, the function run at the fast cold split (ff, -20 C, avdd 1.62 V, dvdd 1.98 V) read a hold margin of -0.766 ns, and -0.645 ns once the preroll was gone. At 2750.0 ns, where the clock source's rising edge begins, the register's outputs b0 to b3 and t10 fell in one 0.11 ns step while the clk pin was still at 0 V, which is the undamped trapezoidal rule ringing, not the circuit. A gear rerun of the same deck read 0.538 ns (with the preroll) and took 13.6 minutes against 12.0, and without the preroll a gear run did not finish within the bench's 15 minutes. Fix: the function deck keeps trapezoidal steps with xmu = 0.4, which damps them, and read 0.520 ns there at the cost of the undamped run (700 against 676 CPU s, `signoff sim signoff/sadtrim.toml function --corner ff_hot --at temp=-20 --at vdd=1.62 --at dvdd=1.98`, 2026-12-25). That leaves 20 ps of margin on latch_hold_fast_cold_split, where the old latch read 0.553 ns.
+
+## Start-up runs at ff_hot and -20 C past their bound
+In the clean-clone CI run of commit e05c911 the two start-up runs at ff_hot and -20 C (trim 16 and trim 31) did not finish within the bench's 4-minute bound, so startup and startup_final_level gave no value there and the main configuration ended SIGNOFF FAIL, with every other row met and all 4 planted faults caught. The start-up deck then ran under chgtol = 1e-12, which had been checked only at tt and -20 C. Run alone outside CI on the same netlists, the ff_hot run at -20 C reached 32 us at the default charge tolerance in 220 s of analysis (3,012 time points) with the new latch and in 234 s with the latch of commit ca9b9e4, so the latch did not cause it, and the run is simply the longest of the bench. The deck is back at the default tolerance and the bench's bound is 10 minutes. With it, `signoff sim signoff/sadtrim.toml startup` on 2026-12-25 finished all seven runs and met every start-up row, the ff_hot run at -20 C at 7.85 us and 0.16%, in 293 s of wall time beside the other six. That fix was not run in a whole clean-clone run. The same ff_hot run under chgtol = 1e-12 took 246 s of analysis for 1,690 time points, so the looser tolerance cost more iterations a point there and saved nothing.
