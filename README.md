@@ -84,7 +84,7 @@ The register's outputs to the latches are left without a wire load: a later data
 
 ### Crossings and mismatch
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges and at two split supply pairings (ss, 85 C, avdd 1.62 V with dvdd 1.98 V, and ff, -20 C, avdd 1.98 V with dvdd 1.62 V), where the code sequence runs too, and `make mismatch` runs the ramp bench at tt with ten seeds. Both write doc/crossings.md. Both were run on 2026-12-24 on the circuits and benches of commit 5e77787, with the routed logic, the latch clear, the wire loads and the redrawn array. Every one of the 32 crossing runs met every row. The least hold margin there was 0.547 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V, res and cap high), the slaves' latest closing 0.261 ns (ss, 85 C, dvdd 1.62 V) and the largest settled error of the code sequence 0.025 LSB (ff, -20 C, res high). Over the ten mismatch seeds the worst DNL was 0.057 LSB (seeds 2 and 6) and the worst INL 0.098 LSB (seed 2).
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges and at two split supply pairings (ss, 85 C, avdd 1.62 V with dvdd 1.98 V, and ff, -20 C, avdd 1.98 V with dvdd 1.62 V), where the code sequence runs too, and `make mismatch` runs the ramp bench at tt with ten seeds. Both write doc/crossings.md. Both were run on 2026-12-24 on the circuits and benches of commit 5e77787, with the routed logic, the latch clear, the wire loads and the redrawn array. Every one of the 32 crossing runs met every row. The least hold margin there was 0.547 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V, res and cap high), the slaves' latest closing 0.261 ns (ss, 85 C, dvdd 1.62 V) and the largest settled error of the code sequence 0.025 LSB (ff, -20 C, res high). Over the ten mismatch seeds the worst DNL was 0.057 LSB (seeds 2 and 6) and the worst INL 0.098 LSB (seed 2). Neither sweep has been run again since the latch drivers and write stacks were widened for the switch skew, nor with the reset bench, so the crossings of those changes are open.
 
 ### Simulation time
 
