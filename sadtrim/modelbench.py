@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model
+from . import measure, model, pipe
 
 PERIOD = model.PERIOD
 # Each part starts from an operating point with rst_n low, which clears the latches to code 0, so the fit
@@ -227,41 +227,7 @@ def slot_values(sequence, preroll=()):
     return codes + [codes[-1]] * (SLOTS - len(codes))
 
 
-class Session:
-    """ngspice in pipe mode, so the second part can be chosen after the first without losing the die."""
-
-    def __init__(self, env, name, text):
-        self.env = env
-        self.path = env.folder / f"{name}.sp"
-        self.path.write_text(text)
-        self.log = open(env.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=env.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-
-    def run(self, commands, marker):
-        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            lines.append(line)
-        else:
-            raise BenchError(f"ngspice ended before {marker}; see {self.log.name}")
-        if ERROR.search("".join(lines)):
-            raise BenchError(f"ngspice failed before {marker}; see {self.log.name}")
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.log.write(self.process.stdout.read())
-            self.process.wait()
-        self.log.close()
-
-
-def part(session, name, sequence, preroll=(), first=()):
+def part(env, session, name, sequence, preroll=(), first=()):
     """One part of the whole-circuit run: first commands, slots set, reset, transient, table written.
 
     The run goes on to the end of the last code's period, so that every period can be averaged. A
@@ -273,7 +239,7 @@ def part(session, name, sequence, preroll=(), first=()):
     commands += ["reset", "set num_threads=1", "save " + " ".join(SAVED), f"tran 2n {stop:.4e} 0 10n",
                  "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(SAVED)]
     session.run(commands, f"@@{name}")
-    return settled(session.env, name, sequence, len(preroll))
+    return settled(env, name, sequence, len(preroll))
 
 
 def settled(env, name, sequence, skipped=0):
@@ -364,26 +330,26 @@ def whole_circuit(env, conductance):
     slots = " ".join(f"c{slot}={code}" for slot, code in enumerate(slot_values(FIT_SEQUENCE)))
     sources = "\n".join(bit_source(bit, env.dvdd) for bit in range(8))
     text = WHOLE.format(header=env.head(), includes=includes, period=PERIOD, slots=slots, sources=sources)
-    session = Session(env, "whole", text)
+    session = pipe.Session(env.folder, "whole", text, ERROR, BenchError)
     try:
-        table, edges, vdiff, on_drop, off_drop = part(session, "fit", FIT_SEQUENCE)
+        table, edges, vdiff, on_drop, off_drop = part(env, session, "fit", FIT_SEQUENCE)
         die = model.fit(FIT_SEQUENCE, on_drop, off_drop, conductance)
         crossings = switch_delays(table, edges)
         changes = transitions(FIT_SEQUENCE, (), table, edges, vdiff)
         fitted = dict(zip(FIT_SEQUENCE, vdiff))
         sequence = [0, model.FULL_CODE] + model.check_codes(die)
-        table, edges, seen, _, _ = part(session, "check", sequence)
+        table, edges, seen, _, _ = part(env, session, "check", sequence)
         changes += transitions(sequence, (), table, edges, seen)
         delay_on, delay_off = model.transfer_delays(die, changes)
         die = replace(die, delay_on=delay_on, delay_off=delay_off)
         tone = None
         if env.tone:
             codes = list(model.short_codes())
-            table, edges, settled_tone, _, _ = part(session, "tone", codes, codes[-TONE_PREROLL:])
+            table, edges, settled_tone, _, _ = part(env, session, "tone", codes, codes[-TONE_PREROLL:])
             tone = (np.array(codes), period_means(table, edges), settled_tone)
         centre = die
         if env.mismatch:
-            _, _, _, on_drop, off_drop = part(session, "centre", FIT_SEQUENCE, first=["alterparam mc_mm_switch=0"])
+            _, _, _, on_drop, off_drop = part(env, session, "centre", FIT_SEQUENCE, first=["alterparam mc_mm_switch=0"])
             centre = centre_die(die, model.fit(FIT_SEQUENCE, on_drop, off_drop, conductance))
     finally:
         session.close()

@@ -8,11 +8,10 @@ reading's trim pins, supplies and temperature by alter and option.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, trim
+from . import measure, pipe, trim
 
 PERIOD = 100e-9
 MAX_STEP = 10e-9
@@ -87,45 +86,6 @@ def reading(code, supply, temperature):
     return commands
 
 
-class Session:
-    """ngspice in pipe mode on the trim deck, one reading at a time."""
-
-    def __init__(self, folder, text):
-        self.path = folder / "trim.sp"
-        self.path.write_text(text)
-        self.log = open(folder / "trim.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.run(["set num_threads=1", "save i(vammeter) v(xdut.vbn) v(xdut.vbc)"], "@@loaded")
-
-    def run(self, commands, marker):
-        """Send the commands and return what ngspice printed up to the marker."""
-        self.log.write(f"* {marker}\n")
-        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            lines.append(line)
-        else:
-            raise trim.TrimError(f"ngspice ended before {marker}; see {self.log.name}")
-        self.log.flush()
-        output = "".join(lines)
-        if ERROR.search(output):
-            raise trim.TrimError(f"ngspice failed in {marker}; see {self.log.name}")
-        return output
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.log.write(self.process.stdout.read())
-            self.process.wait()
-        self.log.close()
-
-
 class Bench:
     def __init__(self):
         try:
@@ -140,7 +100,9 @@ class Bench:
         self.session = None
 
     def start(self):
-        self.session = Session(self.folder, deck(self.header, self.netlist, self.root))
+        self.session = pipe.Session(self.folder, "trim", deck(self.header, self.netlist, self.root), ERROR,
+                                    trim.TrimError)
+        self.session.run(["set num_threads=1", "save i(vammeter) v(xdut.vbn) v(xdut.vbc)"], "@@loaded")
 
     def close(self):
         if self.session:
