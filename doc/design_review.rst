@@ -54,8 +54,8 @@ The plan was reviewed before design work. This table keeps each finding with the
    * - DR9 temperature stretch row fails by design
      - res_high_po tc1 gives -3.2% at 85 C
      - minor
-     - recorded as unmet; a CTAT correction is later work
-     - bench trim, fs_error_temp_pct
+     - unmet at 85 C on a slow, res-high die with mismatch; CTAT correction is later work
+     - bench trim, fs_error_temp_pct, 1.8 V, die without mismatch only
    * - DR10 half-step term understated
      - 0.75% at ff, not 0.65%
      - minor

@@ -190,8 +190,9 @@ worst distance of codes 24 and 31 from the trim law, and the last column trims t
 
 ## What the model dies leave out
 
-- Supply and temperature drift after the trim. The trim bench holds the trimmed code over 1.62 to 1.98 V and
-  -20 to 85 C (rows full_scale_trimmed and full_scale_trimmed_temperature).
+- Supply and temperature drift after the trim. The trim bench holds the trimmed code over 1.62 to 1.98 V at
+  27 C, and at 1.8 V alone from -20 to 85 C, on the die without mismatch (rows full_scale_trimmed and
+  full_scale_trimmed_temperature).
 - Process spread inside a corner. The process Monte Carlo is off, so the three corners stand for it.
 - The array's mismatch beyond its sum. It enters the full scale only as the mean of 255 units, and its effect
   on linearity is judged by the dnl and inl rows.

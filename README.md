@@ -27,7 +27,7 @@ The figures below come from `.ci/run` on a clean clone of commit e05c911 (2026-1
 
 The tone rows ran on the nominal die at tt and ss_cold. The model error is the largest bin of the transistors' period means less the model's record of the same codes and die. The added spur is the record's distortion, the largest bin of the period means less their best fit by a gain, an offset and a share of each code change, tone bin left out, so that a settling delay which is the same for every code reads as linear. The transistors' SFDR read 51.46 dB (tt) and 51.39 dB (ss_cold), against 51.95 dB for the ideal codes of 32 samples.
 
-The other rows were met in the same run, among them function_typical at 0.0123 LSB, function_corners 0.0144 LSB, latch_hold 0.561 ns (ff_hot), latch_hold_fast_cold_split 0.520 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V), latch_slave_close 0.276 ns (ss_cold), switch_gate_level 0.029 mV (ff_hot), trim_step_min and trim_step_max 0.983 and 1.005 (ss_cold), reset_level_clock_low and reset_level_clock_high 0.0006 and 0.0020 LSB, unit_sigma 0.57%, full_scale_trimmed 0.26%, settling 37.8 ns (ss_cold, 85 C), power_analog 0.416 mW, startup 13.3 us (ss_cold, 85 C, among the five runs that finished) and hold_slack 0.115 ns. The model bench prints the INL that a 1% gradient across the matrix gives in the drawn placement: 0.0044 LSB for a linear gradient and 0.0050 LSB for a bow.
+The other rows were met in the same run, among them function_typical at 0.0123 LSB, function_corners 0.0144 LSB, latch_hold 0.561 ns (ff_hot), latch_hold_fast_cold_split 0.520 ns (ff, -20 C, avdd 1.62 V, dvdd 1.98 V), latch_slave_close 0.276 ns (ss_cold), switch_gate_level 0.029 mV (ff_hot), trim_step_min and trim_step_max 0.983 and 1.005 (ss_cold), reset_level_clock_low and reset_level_clock_high 0.0006 and 0.0020 LSB, unit_sigma 0.57%, full_scale_trimmed 0.26%, settling 37.8 ns (ss_cold, 85 C), power_analog 0.416 mW, startup 13.3 us (ss_cold, 85 C, among the five runs that finished; 10 us supply ramp, counted from avdd at 90%, and a faster ramp takes longer) and hold_slack 0.115 ns. The model bench prints the INL that a 1% gradient across the matrix gives in the drawn placement: 0.0044 LSB for a linear gradient and 0.0050 LSB for a bow.
 
 ## Ports
 

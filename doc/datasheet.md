@@ -120,7 +120,7 @@ DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s throu
 | settling to 0.5 LSB after a full-scale step | at most 50 ns | 37.8 ns | ss_cold, 85 C | 24% | extracted array |
 | power_analog at 10 MS/s | at most 0.8 mW | 0.416 mW | tt | 48% | extracted array |
 | loop_phase_margin of the V-I loop | at least 60 deg | 84.6 deg | ff_hot, 85 C | 41% | extracted array |
-| startup: supply ramp to within 1% of full scale | at most 20 us | 13.3 us, ff_hot at -20 C not finished (7.85 us outside CI) | ss_cold, 85 C | 33% | extracted array |
+| startup: 10 us supply ramp, counted from avdd at 90%, to within 1% of full scale; a faster ramp takes longer | at most 20 us | 13.3 us, ff_hot at -20 C not finished (7.85 us outside CI) | ss_cold, 85 C | 33% | extracted array |
 | startup_final_level (project row) | at most 2% | 0.31%, ff_hot at -20 C not finished (0.16% outside CI) | ss_cold, -20 C | 84% | extracted array |
 | startup_final_level_trim_high (project row) | at most 2% | 0.38% | ss_cold, -20 C, trim 31 | 81% | extracted array |
 | reset_level_clock_low, reset_level_clock_high (project rows): latches from full scale, rst_n pulsed low, clock stopped low or high | at most 0.5 LSB | 0.0020 LSB | tt, clock high | 99% | extracted array |
@@ -137,11 +137,11 @@ DNL and INL come from the ramp bench, which steps the 256 codes at 10 MS/s throu
 | setup_slack, worst of ss 100 C and ff -40 C with 5% derate | at least 0 ns | 46.1 ns | worst of both corners | | routed logic |
 | hold_slack, the same corners | at least 0 ns | 0.115 ns | worst of both corners | | routed logic |
 | route_violations | 0 | 0 | | | routed logic |
-| full_scale_trimmed_temperature (stretch): trimmed at 27 C, held over -20 to 85 C | at most 3% | 2.83% | ff_hot | 6% | extracted array |
+| full_scale_trimmed_temperature (stretch): trimmed at 27 C and 1.8 V, held at 1.8 V from -20 to 85 C, die without mismatch | at most 3% | 2.83% | ff_hot | 6% | extracted array |
 | sfdr_stretch | at least 55 dB | 66.54 dB | ss_cold, seed 1 | 21% | model |
 | power_logic (reported only) | none | 6.16 uW | tt | | routed logic, transistors |
 
-Both stretch rows are met. Among the met rows the least margins are those of latch_hold_fast_cold_split (20 ps), latch_slave_close (24 ps), the temperature stretch row and the tone's added spur (3.1 dB). The hold is least where the logic is fastest against the slowest slaves, and the wider latch drivers and write stacks that brought the switch skew from 118.7 to 41.9 ps close the slaves 10 to 16 ps later. The res_high_po loads drift by +0.51e-3 /C with nothing in the reference to correct it.
+The SFDR stretch row is met. The temperature stretch row is met only at 1.8 V on the die without mismatch, and fails at 85 C on a slow, res-high die with mismatch, worst at 1.62 V: the res_high_po resistor that sets Iref drifts by +0.51e-3 /C, and nothing in the reference corrects it. Among the met rows the least margins are those of latch_hold_fast_cold_split (20 ps), latch_slave_close (24 ps) and the tone's added spur (3.1 dB). The hold is least where the logic is fastest against the slowest slaves, and the wider latch drivers and write stacks that brought the switch skew from 118.7 to 41.9 ps close the slaves 10 to 16 ps later.
 
 The same run gives the spread of switch-gate crossings over cells and directions from 12.1 to 41.9 ps on the mismatch dies. On the six mismatch dies the SFDR of the die without mismatch read 66.66 to 66.85 dB, against 66.63 to 66.85 dB for the fitted dies themselves.
 
